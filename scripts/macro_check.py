@@ -1,0 +1,104 @@
+#!/usr/bin/env python3
+"""bit_errors and t_access of the macro bench, from the waveforms that the deck writes."""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import macro_pattern as pattern  # noqa: E402
+
+STROBE_BEFORE_NS = 0.5
+RAIL_SHARE = 0.1
+
+
+class MeasureError(Exception):
+    pass
+
+
+def load(path, columns):
+    """Time and one row per vector from an ngspice wrdata file (time, value pairs)."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path} is garbled: {error}") from error
+    if data.shape[0] < 2 or data.shape[1] != 2 * columns:
+        raise MeasureError(f"{path} has {data.shape} values, {2 * columns} columns expected")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0) or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} has time running backwards or values that are not finite")
+    return time * 1e9, data[:, 1::2].T
+
+
+def crossings(time, wave, level, rising=None):
+    """Times at which wave crosses level, linearly interpolated."""
+    above = wave > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if rising is not None:
+        index = index[above[index + 1] == rising]
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def sample(time, wave, at):
+    return float(np.interp(at, time, wave))
+
+
+def check(time, clock, outputs, cycles, vdd):
+    """Misses at the Q strobes, and the slowest clock-to-Q of a changing bit on a read."""
+    expected, _ = pattern.expected(cycles)
+    edges = crossings(time, clock, vdd / 2, rising=True)
+    if len(edges) < len(cycles):
+        raise MeasureError(f"{len(edges)} rising clock edges found, {len(cycles)} expected")
+    if time[-1] < edges[len(cycles) - 1] + pattern.PERIOD_NS - STROBE_BEFORE_NS:
+        raise MeasureError("the run ends before the last strobe")
+    errors = 0
+    access = None
+    previous = None
+    for index, cycle in enumerate(cycles):
+        word = expected[index]
+        if word is None:
+            continue
+        strobe = edges[index] + pattern.PERIOD_NS - STROBE_BEFORE_NS
+        for bit, wave in enumerate(outputs):
+            level = sample(time, wave, strobe)
+            want = (word >> bit) & 1
+            if (want and level < (1 - RAIL_SHARE) * vdd) or (not want and level > RAIL_SHARE * vdd):
+                errors += 1
+        if cycle.cs and not cycle.we and previous is not None:
+            for bit, wave in enumerate(outputs):
+                if ((word ^ previous) >> bit) & 1 == 0:
+                    continue
+                window = (time >= edges[index]) & (time <= strobe)
+                found = crossings(time[window], wave[window], vdd / 2)
+                if len(found) == 0:
+                    continue
+                delay = found[-1] - edges[index]
+                access = delay if access is None else max(access, delay)
+        previous = word
+    if access is None:
+        raise MeasureError("no read changed any bit, so no access time was taken")
+    return errors, access
+
+
+def main():
+    run = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else None
+    if vdd is None:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    time, waves = load(run / "macro.dat", 1 + pattern.BITS)
+    errors, access = check(time, waves[0], waves[1:], pattern.macro_cycles(), vdd)
+    print(f"bit_errors = {errors}")
+    print(f"t_access = {access:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, ValueError, KeyError) as error:
+        print(f"macro_check: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,133 @@
+* self-timed control: pulse generator, timing latch, replica detector and sequencing
+.subckt sram_ctrl CLK CS WE RBL RWL WLEN PCH_B WEN SAE VDD VSS
+
+* clock delay chain, long channels; its length sets CLK to latch set and must cover
+* register and predecoder settling with 30% to spare at every corner
+XPC1 CK1 CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNC1 CK1 CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPC2 CK2 CK1 VDD VDD sg13_lv_pmos w=0.3u l=0.4u
+XNC2 CK2 CK1 VSS VSS sg13_lv_nmos w=0.15u l=0.4u
+XPC3 CK3 CK2 VDD VDD sg13_lv_pmos w=0.3u l=0.4u
+XNC3 CK3 CK2 VSS VSS sg13_lv_nmos w=0.15u l=0.4u
+XPC4 CK4 CK3 VDD VDD sg13_lv_pmos w=0.3u l=0.4u
+XNC4 CK4 CK3 VSS VSS sg13_lv_nmos w=0.15u l=0.4u
+XPC5 CK5 CK4 VDD VDD sg13_lv_pmos w=0.3u l=0.4u
+XNC5 CK5 CK4 VSS VSS sg13_lv_nmos w=0.15u l=0.4u
+XPC6 CK6 CK5 VDD VDD sg13_lv_pmos w=0.3u l=0.4u
+XNC6 CK6 CK5 VSS VSS sg13_lv_nmos w=0.15u l=0.4u
+XPC7 CK7 CK6 VDD VDD sg13_lv_pmos w=0.3u l=0.4u
+XNC7 CK7 CK6 VSS VSS sg13_lv_nmos w=0.15u l=0.4u
+XPC8 CK8 CK7 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNC8 CK8 CK7 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* three fast stages set the pulse width, well under the shortest replica loop at ff
+XPC9 CK9 CK8 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNC9 CK9 CK8 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPC10 CK10 CK9 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNC10 CK10 CK9 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPC11 CK11 CK10 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNC11 CK11 CK10 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* SAE clear pulse, from the edge until the set pulse, while the precharge is still on
+XPR1 RSTB CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPR2 RSTB CK7 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNR1 RSTB CLK NR1 VSS sg13_lv_nmos w=0.6u l=0.13u
+XNR2 NR1 CK7 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+
+* set pulse, only when CS was registered high
+XPS1 SETB CK8 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPS2 SETB CK11 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPS3 SETB CS VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNS1 SETB CK8 NS1 VSS sg13_lv_nmos w=0.9u l=0.13u
+XNS2 NS1 CK11 NS2 VSS sg13_lv_nmos w=0.9u l=0.13u
+XNS3 NS2 CS VSS VSS sg13_lv_nmos w=0.9u l=0.13u
+
+* replica detector, PMOS-heavy so it trips early on the falling RBL
+XPDET DONE RBL VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XNDET DONE RBL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPDB DONEB DONE VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNDB DONEB DONE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* timing latch, cross-coupled NANDs, reset-dominant through DONEB
+XPL1 X SETB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPL2 X LATB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNL1 X SETB NL1 VSS sg13_lv_nmos w=0.6u l=0.13u
+XNL2 NL1 LATB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XPL3 LATB X VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPL4 LATB DONEB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNL3 LATB X NL3 VSS sg13_lv_nmos w=0.6u l=0.13u
+XNL4 NL3 DONEB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XPL5 LAT LATB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNL5 LAT LATB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* wordline enable to 17 NOR inputs
+XPW1 WL1 LAT VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNW1 WL1 LAT VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPW2 WLEN WL1 VDD VDD sg13_lv_pmos w=2.4u l=0.13u
+XNW2 WLEN WL1 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+
+* read decode
+XPWB WEB WE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNWB WEB WE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* SAE latch, set by DONE on a read, reset-dominant through the clear pulse
+XPA1 SSETB DONE VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPA2 SSETB CS VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPA3 SSETB WEB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNA1 SSETB DONE NA1 VSS sg13_lv_nmos w=0.9u l=0.13u
+XNA2 NA1 CS NA2 VSS sg13_lv_nmos w=0.9u l=0.13u
+XNA3 NA2 WEB VSS VSS sg13_lv_nmos w=0.9u l=0.13u
+XPA4 Y SSETB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPA5 Y SAELB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNA4 Y SSETB NA4 VSS sg13_lv_nmos w=0.6u l=0.13u
+XNA5 NA4 SAELB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XPA6 SAELB Y VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XPA7 SAELB RSTB VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XNA6 SAELB Y NA6 VSS sg13_lv_nmos w=1.2u l=0.13u
+XNA7 NA6 RSTB VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+* SAE driver for about 80 fF of gates and wire
+XPSAE SAE SAELB VDD VDD sg13_lv_pmos w=6u l=0.13u
+XNSAE SAE SAELB VSS VSS sg13_lv_nmos w=3u l=0.13u
+
+* SAE sensed with a high threshold, so the precharge waits for SAE near its rail
+XPSS SAES SAE VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XNSS SAES SAE VSS VSS sg13_lv_nmos w=0.15u l=0.4u
+* RWL sensed with a low threshold, so it counts as fallen only near VSS
+XPRW RWLB RWL VDD VDD sg13_lv_pmos w=0.15u l=0.26u
+XNRW RWLB RWL VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+
+* read hold of the precharge from DONE until SAE is up
+XPX1 XB DONE VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPX2 XB CS VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPX3 XB WEB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPX4 XB SAES VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNX1 XB DONE NX1 VSS sg13_lv_nmos w=1.2u l=0.13u
+XNX2 NX1 CS NX2 VSS sg13_lv_nmos w=1.2u l=0.13u
+XNX3 NX2 WEB NX3 VSS sg13_lv_nmos w=1.2u l=0.13u
+XNX4 NX3 SAES VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+
+* precharge release: latch set, RWL up, or a read waiting for SAE
+XPP1 PCH1 LATB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPP2 PCH1 RWLB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPP3 PCH1 XB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNP1 PCH1 LATB NP1 VSS sg13_lv_nmos w=0.9u l=0.13u
+XNP2 NP1 RWLB NP2 VSS sg13_lv_nmos w=0.9u l=0.13u
+XNP3 NP2 XB VSS VSS sg13_lv_nmos w=0.9u l=0.13u
+XPP4 PCH2 PCH1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XNP4 PCH2 PCH1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+* PCH_B driver for 17 precharges and wire, about 35 fF
+XPP5 PCH_B PCH2 VDD VDD sg13_lv_pmos w=3u l=0.13u
+XNP5 PCH_B PCH2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+
+* write enable from the latch until RWL has fallen
+XPE1 O LATB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPE2 O RWLB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNE1 O LATB NE1 VSS sg13_lv_nmos w=0.6u l=0.13u
+XNE2 NE1 RWLB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XPE3 WENB O VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XPE4 WENB WE VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XNE3 WENB O NE3 VSS sg13_lv_nmos w=1.2u l=0.13u
+XNE4 NE3 WE VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+* WEN driver for 32 um of write-driver gates and wire
+XPEN WEN WENB VDD VDD sg13_lv_pmos w=4u l=0.13u
+XNEN WEN WENB VSS VSS sg13_lv_nmos w=2u l=0.13u
+.ends sram_ctrl
