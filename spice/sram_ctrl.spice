@@ -5,27 +5,32 @@
 * register and predecoder settling with 30% to spare at every corner
 XPC1 CK1 CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XNC1 CK1 CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XPC2 CK2 CK1 VDD VDD sg13_lv_pmos w=0.3u l=0.4u
-XNC2 CK2 CK1 VSS VSS sg13_lv_nmos w=0.15u l=0.4u
-XPC3 CK3 CK2 VDD VDD sg13_lv_pmos w=0.3u l=0.4u
-XNC3 CK3 CK2 VSS VSS sg13_lv_nmos w=0.15u l=0.4u
-XPC4 CK4 CK3 VDD VDD sg13_lv_pmos w=0.3u l=0.4u
-XNC4 CK4 CK3 VSS VSS sg13_lv_nmos w=0.15u l=0.4u
-XPC5 CK5 CK4 VDD VDD sg13_lv_pmos w=0.3u l=0.4u
-XNC5 CK5 CK4 VSS VSS sg13_lv_nmos w=0.15u l=0.4u
-XPC6 CK6 CK5 VDD VDD sg13_lv_pmos w=0.3u l=0.4u
-XNC6 CK6 CK5 VSS VSS sg13_lv_nmos w=0.15u l=0.4u
-XPC7 CK7 CK6 VDD VDD sg13_lv_pmos w=0.3u l=0.4u
-XNC7 CK7 CK6 VSS VSS sg13_lv_nmos w=0.15u l=0.4u
+XPC2 CK2 CK1 VDD VDD sg13_lv_pmos w=0.3u l=0.25u
+XNC2 CK2 CK1 VSS VSS sg13_lv_nmos w=0.15u l=0.25u
+XPC3 CK3 CK2 VDD VDD sg13_lv_pmos w=0.3u l=0.25u
+XNC3 CK3 CK2 VSS VSS sg13_lv_nmos w=0.15u l=0.25u
+XPC4 CK4 CK3 VDD VDD sg13_lv_pmos w=0.3u l=0.25u
+XNC4 CK4 CK3 VSS VSS sg13_lv_nmos w=0.15u l=0.25u
+XPC5 CK5 CK4 VDD VDD sg13_lv_pmos w=0.3u l=0.25u
+XNC5 CK5 CK4 VSS VSS sg13_lv_nmos w=0.15u l=0.25u
+XPC6 CK6 CK5 VDD VDD sg13_lv_pmos w=0.3u l=0.25u
+XNC6 CK6 CK5 VSS VSS sg13_lv_nmos w=0.15u l=0.25u
+XPC7 CK7 CK6 VDD VDD sg13_lv_pmos w=0.3u l=0.25u
+XNC7 CK7 CK6 VSS VSS sg13_lv_nmos w=0.15u l=0.25u
 XPC8 CK8 CK7 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XNC8 CK8 CK7 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-* three fast stages set the pulse width, well under the shortest replica loop at ff
+* five stages set the pulse width, long enough to set the latch under mismatch and still
+* shorter than the replica loop, which cannot restore DONE before the pulse ends
 XPC9 CK9 CK8 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XNC9 CK9 CK8 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC10 CK10 CK9 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XNC10 CK10 CK9 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC11 CK11 CK10 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XNC11 CK11 CK10 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPC12 CK12 CK11 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNC12 CK12 CK11 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPC13 CK13 CK12 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNC13 CK13 CK12 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * SAE clear pulse, from the edge until the set pulse, while the precharge is still on
 XPR1 RSTB CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u
@@ -35,10 +40,10 @@ XNR2 NR1 CK7 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
 * set pulse, only when CS was registered high
 XPS1 SETB CK8 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XPS2 SETB CK11 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPS2 SETB CK13 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XPS3 SETB CS VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XNS1 SETB CK8 NS1 VSS sg13_lv_nmos w=0.9u l=0.13u
-XNS2 NS1 CK11 NS2 VSS sg13_lv_nmos w=0.9u l=0.13u
+XNS2 NS1 CK13 NS2 VSS sg13_lv_nmos w=0.9u l=0.13u
 XNS3 NS2 CS VSS VSS sg13_lv_nmos w=0.9u l=0.13u
 
 * replica detector, PMOS-heavy so it trips early on the falling RBL
@@ -90,9 +95,9 @@ XNSAE SAE SAELB VSS VSS sg13_lv_nmos w=3u l=0.13u
 
 * SAE sensed with a high threshold, so the precharge waits for SAE near its rail
 XPSS SAES SAE VDD VDD sg13_lv_pmos w=1.0u l=0.13u
-XNSS SAES SAE VSS VSS sg13_lv_nmos w=0.15u l=0.4u
+XNSS SAES SAE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * RWL sensed with a low threshold, so it counts as fallen only near VSS
-XPRW RWLB RWL VDD VDD sg13_lv_pmos w=0.15u l=0.26u
+XPRW RWLB RWL VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XNRW RWLB RWL VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
 * read hold of the precharge from DONE until SAE is up

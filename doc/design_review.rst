@@ -1,0 +1,108 @@
+Design review findings
+======================
+
+The plan was reviewed before design work by reviewers who had no part in it, working by hand
+calculation from the requirements and the plan. A second set of cases came later from a reading of
+the plan and the specification, with nothing simulated. Each finding that held is kept here with
+the test or run that covers it. "Pending" means the part that covers it is not built yet, and the
+item stands in ``signoff/pending``.
+
+Serious findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - SAE and the precharge switched on the same latch edges, so a read restarted the precharge
+       before SAE isolated the sense nodes, and clearing SAE on a released bitline stepped it
+       towards the old data.
+     - serious
+     - SAE is cleared by the clock-edge pulse while the precharge is still on. PCH_B returns only
+       after SAE has passed a high-threshold sense and RWL has fallen (``sram_ctrl``).
+     - readpath at every corner with 30 samples: W0, W1, R0, R1, R0 with ``dv_sae`` signed,
+       ``sae_to_pch`` and ``bl_dip`` printed; macro reads at every corner.
+   * - R2
+     - A replica wordline that skipped the decoder led the far wordline, so the far column's write
+       window closed early.
+     - serious
+     - RWL has its own row NOR and driver in ``sram_rowdec``, a full row of gate loads and wire in
+       ``sram_replica``, and WEN and the precharge are held until RWL has fallen.
+     - macro inverse-write phase at every corner, column 15 included; readpath prints
+       ``write_window`` at its far-end column.
+   * - R3
+     - With SAE low the isolation devices conduct, so a write dragged the sense node and the output
+       followed the write data.
+     - serious
+     - The output latch of ``sram_sense`` is set and reset only through stacks gated by SAE.
+     - macro strobes Q after writes and deselected cycles against the last value read; readpath
+       strobes Q after its final write.
+   * - R4
+     - A read-path bench with only the wordline load fired SAE early, so its swing was not the
+       macro's.
+     - serious
+     - readpath carries the other 15 columns' gate loads and wire on WL, SAE, PCH_B and WEN, with
+       its column at the far end.
+     - Comparison of readpath against the macro at ss and fs within 10 ps and 10 mV: pending.
+   * - R5
+     - The macro run at a 10 ps step could not finish inside signoff's 30-minute limit.
+     - serious
+     - The macro deck runs with a 50 ps maximum step and ``minutes = 45``.
+     - One macro run at ss and one whole ``signoff run`` are timed and recorded in the README.
+       The 10 ps comparison of ``t_access`` is pending.
+   * - R6
+     - Planted faults rerun their row at every corner, and a fault caught by the macro would take
+       the run past the CI limit.
+     - serious
+     - Circuit faults aim at the snm, wm and model rows, the logic fault at bist, the layout fault
+       at the column's own DRC or LVS.
+     - Pending: no fault is planted yet.
+   * - R7
+     - The model's access sum left out stages and read 19% short.
+     - serious
+     - The model sums six stage delays, each from a block deck with its macro load.
+     - Pending: the model is not built yet.
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - In a checkerboard a word's data depends only on A0, so a decoder that merges two addresses
+       still reads back every word correctly.
+     - serious
+     - The macro deck adds a walking-one pass, word i holding only bit i, and reads all 16 words
+       back into ``bit_errors``.
+     - macro at every corner.
+   * - C2
+     - Inputs held 1 ns after the clock hide a hold failure, and no setup or hold figure was stated.
+     - serious
+     - Setup and hold at the CLK pin are stated in the port table from the register bench.
+     - Switching the macro deck's inputs at the hold limit and using the figures in the flow
+       constraints: pending.
+   * - C3
+     - No transistor bench ran a cycle with CS low, so a set pulse not gated by CS would pass.
+     - serious
+     - The macro deck adds deselected cycles: writes of the opposite data after each write phase,
+       and a deselected read after each read phase.
+     - macro at every corner (the stored words are read back afterwards and Q is strobed).
+   * - C4
+     - Mismatch runs never overwrote an opposite bit inside the replica-timed pulse.
+     - serious
+     - readpath starts each written cell from the opposite value by initial conditions and counts
+       a failed write in ``sense_errors``.
+     - readpath at every corner with 30 samples.
