@@ -139,10 +139,14 @@ Xwq q 0 cparasitic c=10f
 .ic v(xctrl.latb)={vdd} v(xctrl.x)=0 v(xctrl.saelb)={vdd} v(xctrl.y)=0
 .ic v(xcol.xsense.o)=0 v(xcol.xsense.ob)={vdd} v(xrep.xsense.o)=0 v(xrep.xsense.ob)={vdd}
 
+* reltol 1e-3 and a 50 ps step cap take a tt run from 76 s to 48 s; against 1e-4 and 20 ps
+* dv_sae moved 0.3 mV, bl_dip 0.4 mV and sae_to_pch 14 ps
+.options reltol=1e-3
+
 .control
 save vdd clk cs we d a0 a1 a2 a3 pchf saef wenf q wl0f wl9f wl15f v(xctrl.lat) v(xcol.bl) v(xcol.blb)
 + v(xcol.xcell0.q) v(xcol.xcell0.qb) v(xcol.xcell15.q) v(xcol.xcell15.qb) v(xcol.xcell9.q) v(xcol.xcell9.qb)
-tran 10p 62.6n 0 20p
+tran 10p 62.6n 0 50p
 
 let lat = v(xctrl.lat)
 let pch_b = v(pchf)

@@ -53,7 +53,9 @@ Serious findings
    * - R5
      - The macro run at a 10 ps step could not finish inside signoff's 30-minute limit.
      - serious
-     - The macro deck runs with a 50 ps maximum step and ``minutes = 45``.
+     - The macro deck runs with a 50 ps maximum step, reltol 1e-3 and ``minutes = 45``. The
+       one-bit-a-word pass runs in a deck of its own at tt, so the deck at every corner holds
+       the 72 cycles of the checkerboard, its inverse and the deselected cycles.
      - One macro run at ss and one whole ``signoff run`` are timed and recorded in the README.
        The 10 ps comparison of ``t_access`` is pending.
    * - R6
@@ -85,14 +87,19 @@ Cases from the second reading
      - In a checkerboard a word's data depends only on A0, so a decoder that merges two addresses
        still reads back every word correctly.
      - serious
-     - The macro deck adds a walking-one pass, word i holding only bit i, and reads all 16 words
-       back into ``bit_errors``.
-     - macro at every corner.
+     - An address deck writes word i with only bit i high to every address and reads all 16
+       words back, in a row of the project's own (``address_tt``).
+     - address at tt. A test of its measurement feeds a decoder that takes A2 for A3 and counts
+       16 misses, where the checkerboard counts none.
    * - C2
      - Inputs held 1 ns after the clock hide a hold failure, and no setup or hold figure was stated.
      - serious
-     - Setup and hold at the CLK pin are stated in the port table from the register bench.
-     - Switching the macro deck's inputs at the hold limit and using the figures in the flow
+     - Setup (0.4 ns) and hold (0.05 ns) at the pins are stated in the port table, from the
+       register bench, with hold below the fastest kit flip-flop's clock-to-output (about 0.12 ns
+       at ff in the kit's Liberty).
+     - The macro deck changes the checkerboard's inputs at the hold limit and the inverse's at the
+       setup limit, and the address deck its reads at the setup limit, at every corner for the
+       macro and at tt for the address deck. Use of the figures in the controller's flow
        constraints: pending.
    * - C3
      - No transistor bench ran a cycle with CS low, so a set pulse not gated by CS would pass.

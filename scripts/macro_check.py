@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""bit_errors and t_access of the macro bench, from the waveforms that the deck writes."""
+"""bit_errors and t_access of a macro bench, from the waveforms that its deck writes.
+
+The argument names the bench (macro or address), which sets the cycle table and the data file.
+"""
 import os
 import sys
 from pathlib import Path
@@ -85,20 +88,26 @@ def check(time, clock, outputs, cycles, vdd):
     return errors, access
 
 
-def main():
+BENCHES = {"macro": pattern.macro_cycles, "address": pattern.address_cycles}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        raise MeasureError(f"one bench name expected, out of {', '.join(BENCHES)}")
+    name = arguments[0]
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else None
     if vdd is None:
         raise MeasureError("SIGNOFF_VDD is not set")
-    time, waves = load(run / "macro.dat", 1 + pattern.BITS)
-    errors, access = check(time, waves[0], waves[1:], pattern.macro_cycles(), vdd)
+    time, waves = load(run / f"{name}.dat", 1 + pattern.BITS)
+    errors, access = check(time, waves[0], waves[1:], BENCHES[name](), vdd)
     print(f"bit_errors = {errors}")
     print(f"t_access = {access:.4f}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (MeasureError, ValueError, KeyError) as error:
         print(f"macro_check: {error}", file=sys.stderr)
         sys.exit(1)

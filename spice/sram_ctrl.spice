@@ -19,8 +19,8 @@ XPC7 CK7 CK6 VDD VDD sg13_lv_pmos w=0.3u l=0.25u
 XNC7 CK7 CK6 VSS VSS sg13_lv_nmos w=0.15u l=0.25u
 XPC8 CK8 CK7 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XNC8 CK8 CK7 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-* five stages set the pulse width, long enough to set the latch under mismatch and still
-* shorter than the replica loop, which cannot restore DONE before the pulse ends
+* seven stages set the pulse width, long enough to set the latch under mismatch at ff and
+* still shorter than the replica loop, which cannot restore DONE before the pulse ends
 XPC9 CK9 CK8 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XNC9 CK9 CK8 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC10 CK10 CK9 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
@@ -31,6 +31,10 @@ XPC12 CK12 CK11 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XNC12 CK12 CK11 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC13 CK13 CK12 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XNC13 CK13 CK12 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPC14 CK14 CK13 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNC14 CK14 CK13 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPC15 CK15 CK14 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNC15 CK15 CK14 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * SAE clear pulse, from the edge until the set pulse, while the precharge is still on
 XPR1 RSTB CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u
@@ -40,10 +44,10 @@ XNR2 NR1 CK7 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
 * set pulse, only when CS was registered high
 XPS1 SETB CK8 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XPS2 SETB CK13 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPS2 SETB CK15 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XPS3 SETB CS VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XNS1 SETB CK8 NS1 VSS sg13_lv_nmos w=0.9u l=0.13u
-XNS2 NS1 CK13 NS2 VSS sg13_lv_nmos w=0.9u l=0.13u
+XNS2 NS1 CK15 NS2 VSS sg13_lv_nmos w=0.9u l=0.13u
 XNS3 NS2 CS VSS VSS sg13_lv_nmos w=0.9u l=0.13u
 
 * replica detector, PMOS-heavy so it trips early on the falling RBL
@@ -53,14 +57,15 @@ XPDB DONEB DONE VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XNDB DONEB DONE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * timing latch, cross-coupled NANDs, reset-dominant through DONEB
-XPL1 X SETB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XPL2 X LATB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPL1 X SETB VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XPL2 X LATB VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XNL1 X SETB NL1 VSS sg13_lv_nmos w=0.6u l=0.13u
 XNL2 NL1 LATB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XPL3 LATB X VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XPL4 LATB DONEB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XNL3 LATB X NL3 VSS sg13_lv_nmos w=0.6u l=0.13u
-XNL4 NL3 DONEB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+* LATB carries about 6 um of gates, so it must fall well inside the set pulse at ff
+XPL3 LATB X VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XPL4 LATB DONEB VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XNL3 LATB X NL3 VSS sg13_lv_nmos w=1.5u l=0.13u
+XNL4 NL3 DONEB VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 XPL5 LAT LATB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XNL5 LAT LATB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 

@@ -14,15 +14,18 @@ CYCLES = [pattern.write(0, 0x00FF), pattern.write(1, 0xF0F0), pattern.read(0), p
           pattern.idle(1, 0, 0xFFFF), pattern.read(0)]
 
 
-def waves(cycles, delay, late=None, flip=None):
-    """Clock and Q as an ideal macro would give them, with Q settling delay ns after each read edge."""
+def waves(cycles, delay, late=None, flip=None, words=None):
+    """Clock and Q as an ideal macro would give them, with Q settling delay ns after each read edge.
+
+    words replaces the Q of each cycle, as a macro with a fault would give it.
+    """
     end = pattern.edge_ns(len(cycles)) + 1
     time = np.arange(0, end, STEP)
     clock = np.zeros_like(time)
     for index in range(len(cycles) + 1):
         edge = pattern.edge_ns(index)
         clock[(time >= edge) & (time < edge + pattern.PERIOD_NS / 2)] = VDD
-    expected, _ = pattern.expected(cycles)
+    expected = words if words is not None else pattern.expected(cycles)[0]
     outputs = np.zeros((pattern.BITS, len(time)))
     for index, word in enumerate(expected):
         if word is None:
@@ -105,3 +108,36 @@ def test_files(tmp_path):
     time, values = macro_check.load(case, 2)
     assert time[-1] == pytest.approx(2.0)
     assert values[1][-1] == pytest.approx(0.6)
+
+
+def merged_decoder_words(cycles):
+    """Q of a macro whose decoder takes A2 in place of A3, so that it has 8 rows, not 16."""
+    rows = {}
+    last = None
+    result = []
+    for cycle in cycles:
+        row = (cycle.address & 0b0111) | ((cycle.address & 0b0100) << 1)
+        if cycle.cs and cycle.we:
+            rows[row] = cycle.data
+        elif cycle.cs:
+            last = rows[row]
+        result.append(last)
+    return result
+
+
+def test_address_pattern_catches_a_merged_decoder():
+    cycles = pattern.address_cycles()
+    time, clock, outputs = waves(cycles, 2.0, words=merged_decoder_words(cycles))
+    assert macro_check.check(time, clock, outputs, cycles, VDD)[0] == 8 * 2
+
+
+def test_checkerboard_alone_misses_a_merged_decoder():
+    cycles = pattern.macro_cycles()
+    time, clock, outputs = waves(cycles, 2.0, words=merged_decoder_words(cycles))
+    assert macro_check.check(time, clock, outputs, cycles, VDD)[0] == 0
+
+
+@pytest.mark.parametrize("arguments", [[], ["wrongbench"], ["macro", "address"]])
+def test_bench_name_is_required(arguments):
+    with pytest.raises(macro_check.MeasureError):
+        macro_check.main(arguments)
