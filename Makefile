@@ -1,7 +1,7 @@
 CORNER ?= tt
 CONFIG := signoff/isasram16x16.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := macro address power leak readpath snm wm hold rowdec dff
+BENCHES := macro address power leak readpath snm wm hold rowdec dff step50 step10
 PYTHON ?= python3
 
 .PHONY: all netlists sim test check signoff $(BENCHES)

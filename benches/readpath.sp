@@ -29,14 +29,26 @@ xba1 a1 a1src vdrv 0 sg13g2_buf_2
 xba2 a2 a2src vdrv 0 sg13g2_buf_2
 xba3 a3 a3src vdrv 0 sg13g2_buf_2
 
-* clock wire, with the clock inputs of the 15 other data registers
+* clock wire, with the 15 other data registers as whole registers: gate loads alone left the
+* clock edge about 13 ps fast against the macro, as they carry no Miller charge
 Xrclk clk clkf Rparasitic r=60
 Xcclk clk 0 cparasitic c=8f
 Xcclkf clkf 0 cparasitic c=8f
-Xnclk 0 clk 0 0 sg13_lv_nmos w=3.2u l=0.13u
-Xpclk vdd clk vdd vdd sg13_lv_pmos w=5.6u l=0.13u
-Xnclkf 0 clkf 0 0 sg13_lv_nmos w=2.8u l=0.13u
-Xpclkf vdd clkf vdd vdd sg13_lv_pmos w=4.9u l=0.13u
+xregl0 0 clk ql0 vdd 0 sram_dff
+xregl1 0 clk ql1 vdd 0 sram_dff
+xregl2 0 clk ql2 vdd 0 sram_dff
+xregl3 0 clk ql3 vdd 0 sram_dff
+xregl4 0 clk ql4 vdd 0 sram_dff
+xregl5 0 clk ql5 vdd 0 sram_dff
+xregl6 0 clk ql6 vdd 0 sram_dff
+xregl7 0 clk ql7 vdd 0 sram_dff
+xregl8 0 clkf ql8 vdd 0 sram_dff
+xregl9 0 clkf ql9 vdd 0 sram_dff
+xregl10 0 clkf ql10 vdd 0 sram_dff
+xregl11 0 clkf ql11 vdd 0 sram_dff
+xregl12 0 clkf ql12 vdd 0 sram_dff
+xregl13 0 clkf ql13 vdd 0 sram_dff
+xregl14 0 clkf ql14 vdd 0 sram_dff
 
 * registers, this column's data register at the far end of the clock
 xrega0 a0 clk ar0 vdd 0 sram_dff
@@ -139,12 +151,13 @@ Xwq q 0 cparasitic c=10f
 .ic v(xctrl.latb)={vdd} v(xctrl.x)=0 v(xctrl.saelb)={vdd} v(xctrl.y)=0
 .ic v(xcol.xsense.o)=0 v(xcol.xsense.ob)={vdd} v(xrep.xsense.o)=0 v(xrep.xsense.ob)={vdd}
 
-* reltol 1e-3 and a 50 ps step cap take a tt run from 76 s to 48 s; against 1e-4 and 20 ps
-* dv_sae moved 0.3 mV, bl_dip 0.4 mV and sae_to_pch 14 ps
-.options reltol=1e-3
+* reltol 2e-4 and a 50 ps step cap, as in the macro deck: at ff under mismatch the set pulse comes
+* within 10 ps of a 10 ps-step run at 1e-4; at 1e-3 the steps jumped the pulse chain and lost the
+* latch set
+.options reltol=2e-4
 
 .control
-save vdd clk cs we d a0 a1 a2 a3 pchf saef wenf q wl0f wl9f wl15f v(xctrl.lat) v(xcol.bl) v(xcol.blb)
+save vdd clk cs we d a0 a1 a2 a3 pchf saef wenf q wl0f wl9f wl15f v(xctrl.lat) v(xctrl.done) v(xcol.bl) v(xcol.blb)
 + v(xcol.xcell0.q) v(xcol.xcell0.qb) v(xcol.xcell15.q) v(xcol.xcell15.qb) v(xcol.xcell9.q) v(xcol.xcell9.qb)
 tran 10p 62.6n 0 50p
 
@@ -163,6 +176,18 @@ let q_row9 = v(xcol.xcell9.q)
 let qb_row9 = v(xcol.xcell9.qb)
 let q_row15 = v(xcol.xcell15.q)
 let qb_row15 = v(xcol.xcell15.qb)
+* far-column read timing of the first reads of a 0 and a 1, compared with the macro's column 15
+let half = 0.5 * v(vdd)[0]
+let split1 = v(xcol.bl) - v(xcol.blb)
+let split0 = v(xcol.blb) - v(xcol.bl)
+meas tran clk_sae_r0 trig v(clk) val=$&half rise=1 td=21n targ v(saef) val=$&half rise=1 td=21n
+meas tran done_sae_r0 trig v(xctrl.done) val=$&half rise=1 td=21n targ v(saef) val=$&half rise=1 td=21n
+meas tran sae_pch_r0 trig v(saef) val=$&half rise=1 td=21n targ v(pchf) val=$&half fall=1 td=21n
+meas tran dv15_r0 find split0 when v(saef)=$&half rise=1 td=21n
+meas tran clk_sae_r1 trig v(clk) val=$&half rise=1 td=31n targ v(saef) val=$&half rise=1 td=31n
+meas tran done_sae_r1 trig v(xctrl.done) val=$&half rise=1 td=31n targ v(saef) val=$&half rise=1 td=31n
+meas tran sae_pch_r1 trig v(saef) val=$&half rise=1 td=31n targ v(pchf) val=$&half fall=1 td=31n
+meas tran dv15_r1 find split1 when v(saef)=$&half rise=1 td=31n
 set wr_singlescale
 set wr_vecnames
 wrdata readpath_waves.txt vdd clk cs we d a0 a1 a2 a3 lat pch_b sae wen bl blb q wl_row0 wl_row9 wl_row15 q_row0 qb_row0 q_row9 qb_row9 q_row15 qb_row15

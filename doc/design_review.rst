@@ -49,15 +49,22 @@ Serious findings
      - serious
      - readpath carries the other 15 columns' gate loads and wire on WL, SAE, PCH_B and WEN, with
        its column at the far end.
-     - Comparison of readpath against the macro at ss and fs within 10 ps and 10 mV: pending.
+     - ``step50`` (the macro deck's settings on its first 24 cycles) against readpath at ss and
+       fs without mismatch, on the first reads of a 0 and a 1 in the far column (row 0 in both,
+       then row 1 in the macro and row 15 in readpath): CLK to SAE within 6.3 ps, DONE to SAE
+       within 8.0 ps, SAE to the precharge's return within 8.0 ps, the signed bitline split at
+       SAE within 3.6 mV. The first comparison found CLK to SAE 11 to 15 ps early in readpath,
+       and its clock wire now carries whole registers.
    * - R5
      - The macro run at a 10 ps step could not finish inside signoff's 30-minute limit.
      - serious
-     - The macro deck runs with a 50 ps maximum step, reltol 1e-3 and ``minutes = 45``. The
+     - The macro deck runs with a 50 ps maximum step, reltol 3e-4 and ``minutes = 45``. The
        one-bit-a-word pass runs in a deck of its own at tt, so the deck at every corner holds
        the 72 cycles of the checkerboard, its inverse and the deselected cycles.
      - One macro run at ss and one whole ``signoff run`` are timed and recorded in the README.
-       The 10 ps comparison of ``t_access`` is pending.
+       ``step50`` against ``step10`` (9.9 ps cap, reltol 1e-4) at ss: ``t_access`` 3.419 ns
+       against 3.367 ns, 1.5% above, with no bit error in either; the tolerance study behind
+       reltol 2e-4 is in the design notes.
    * - R6
      - Planted faults rerun their row at every corner, and a fault caught by the macro would take
        the run past the CI limit.

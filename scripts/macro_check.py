@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """bit_errors and t_access of a macro bench, from the waveforms that its deck writes.
 
-The argument names the bench (macro or address), which sets the cycle table and the data file.
+The argument names the bench (macro, address, step50 or step10), which sets the cycle table and the data file.
 """
 import os
 import sys
@@ -88,7 +88,8 @@ def check(time, clock, outputs, cycles, vdd):
     return errors, access
 
 
-BENCHES = {"macro": pattern.macro_cycles, "address": pattern.address_cycles}
+BENCHES = {"macro": pattern.macro_cycles, "address": pattern.address_cycles,
+           "step50": pattern.step_cycles, "step10": pattern.step_cycles}
 
 
 def main(arguments):

@@ -74,6 +74,11 @@ def address_cycles():
     return cycles
 
 
+def step_cycles():
+    """The first 24 cycles of the macro pattern: 16 writes, 2 deselected writes, 6 reads."""
+    return macro_cycles()[:24]
+
+
 def power_cycles():
     """Every word written and one read, then 8 writes and 8 reads alternating."""
     cycles = [write(address, checker(address)) for address in range(WORDS)] + [read(0)]
@@ -172,13 +177,19 @@ INPUTS = " ".join(f"D{bit}" for bit in range(BITS))
 SAVED_OUTPUTS = " ".join(f"v(q{bit})" for bit in range(BITS))
 
 
-def deck(title, name, control):
+# reltol 2e-4 in place of the configuration's 1e-4: on the first 24 cycles at ss, t_access came
+# 1.5% above a 9.9 ps-step run at 1e-4, against 2.1% at 3e-4 and 2.5% at 1e-3, in 79% of the
+# time taken at 1e-4; at 1e-3 the steps also jumped the CK8 to CK15 chain at ff under mismatch
+DECK_OPTIONS = ".options method=gear reltol=2e-4"
+
+
+def deck(title, name, control, options=DECK_OPTIONS, stimulus=None):
     """A macro deck: the macro on VDD, kit drivers and output loads on the bench's own VIO."""
     lines = [title, BANNER,
              ".include spice/isasram16x16.spice",
              ".include spice/sram_column.spice",
              ".include spice/sram_replica.spice",
-             f".include benches/{name}_stimulus.inc",
+             f".include benches/{stimulus or name}_stimulus.inc",
              "",
              "VDD VDD 0 {vdd}",
              "VIO VIO 0 {vdd}",
@@ -187,10 +198,37 @@ def deck(title, name, control):
              "* output loads"]
     for bit in range(BITS):
         lines += [f"XLOAD{bit} QL{bit} Q{bit} VIO 0 sg13g2_buf_1", f"XWIRE{bit} Q{bit} 0 cparasitic c=10f"]
-    # reltol 1e-3 halves the run against the configuration's 1e-4, and the steps stay at the 50 ps cap
-    # outside the edges either way; it overrides the configuration's line, which comes first
-    lines += ["", ".options method=gear reltol=1e-3", ".control"] + control + [".endc", ".end", ""]
+    # the deck's .options line overrides the configuration's, which comes first
+    lines += ["", options, ".control"] + control + [".endc", ".end", ""]
     (ROOT / "benches" / f"{name}.sp").write_text("\n".join(lines))
+
+
+# the far column's nets, for the comparison with the readpath bench
+COMPARED = ("v(vdd)", "v(xdut.saef)", "v(xdut.pch_bf)", "v(xdut.xctrl.done)", "v(xdut.xcol15.bl)", "v(xdut.xcol15.blb)")
+
+
+def comparison(cycles):
+    """Clock to SAE, done to SAE, SAE to the precharge's return and the far column's signed
+    bitline split at SAE, on the first reads of a 0 and of a 1 in column 15, as meas lines."""
+    lines = ["* far-column read timing, compared with the readpath bench's reads of a 0 and a 1",
+             "let half = 0.5 * v(vdd)[0]",
+             "let split1 = v(xdut.xcol15.bl) - v(xdut.xcol15.blb)",
+             "let split0 = v(xdut.xcol15.blb) - v(xdut.xcol15.bl)"]
+    reads = [index for index, cycle in enumerate(cycles) if cycle.cs and not cycle.we]
+    stored = expected(cycles)[1]
+    for value in (0, 1):
+        index = next(i for i in reads if (stored[cycles[i].address] >> (BITS - 1)) & 1 == value)
+        edge = nanoseconds(edge_ns(index) - 1)
+        lines += [
+            f"meas tran clk_sae_r{value} trig v(clk) val=$&half rise=1 td={edge}"
+            f" targ v(xdut.saef) val=$&half rise=1 td={edge}",
+            f"meas tran done_sae_r{value} trig v(xdut.xctrl.done) val=$&half rise=1 td={edge}"
+            f" targ v(xdut.saef) val=$&half rise=1 td={edge}",
+            f"meas tran sae_pch_r{value} trig v(xdut.saef) val=$&half rise=1 td={edge}"
+            f" targ v(xdut.pch_bf) val=$&half fall=1 td={edge}",
+            # signed in the direction of the stored value: BLB falls on a 1, BL on a 0
+            f"meas tran dv15_r{value} find split{value} when v(xdut.saef)=$&half rise=1 td={edge}"]
+    return lines
 
 
 def main():
@@ -203,6 +241,20 @@ def main():
              [f"save v(clk) {SAVED_OUTPUTS}",
               f"tran 10p {stop:g}n 0 50p",
               f"wrdata {name}.dat v(clk) {SAVED_OUTPUTS}"])
+
+    # the step check: the macro deck's 50 ps cap and reltol 2e-4 against a 10 ps cap at the
+    # configuration's reltol 1e-4, on the first 24 cycles, which hold 5 reads that change Q
+    cycles = step_cycles()
+    stop = edge_ns(len(cycles)) + 0.5
+    write_stimulus("step", cycles, len(cycles))
+    for name, step, options in (("step50", 50, DECK_OPTIONS),
+                                # 9.9 ps, as a 10 ps grid met a clock breakpoint 1e-23 s short at ss
+                                # and ngspice stopped with its timestep too small
+                                ("step10", 9.9, "* the configuration's reltol 1e-4 and method gear")):
+        deck(f"isasram16x16 step check, first 24 macro cycles at a {step:g} ps maximum step", name,
+             [f"save v(clk) {SAVED_OUTPUTS} {' '.join(COMPARED)}",
+              f"tran 10p {stop:g}n 0 {step:g}p",
+              f"wrdata {name}.dat v(clk) {SAVED_OUTPUTS}"] + comparison(cycles), options, "step")
 
     cycles = power_cycles()
     write_stimulus("power", cycles, len(cycles))

@@ -141,3 +141,10 @@ def test_checkerboard_alone_misses_a_merged_decoder():
 def test_bench_name_is_required(arguments):
     with pytest.raises(macro_check.MeasureError):
         macro_check.main(arguments)
+
+
+def test_step_pattern_takes_an_access_time():
+    cycles = pattern.step_cycles()
+    assert sum(1 for cycle in cycles if cycle.cs and not cycle.we) == 6
+    time, clock, outputs = waves(cycles, 3.0)
+    assert macro_check.check(time, clock, outputs, cycles, VDD) == (0, pytest.approx(3.0, abs=0.02))

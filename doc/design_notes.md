@@ -71,3 +71,47 @@ latch output inverter, the precharge and write-enable NANDs and the latch's own 
 pulled down by a stack of two 0.6 um NMOS, so it was still near mid-rail when SETB returned and
 the latch fell back. The LATB stack is now 1.5 um, its pull-ups 1.2 um, X's pull-ups 1.2 um, and
 the set pulse has seven stages (CK9 to CK15). The ff run then read and wrote without error.
+
+## Set pulse lost to the solver's tolerance, not the circuit
+
+After the pulse was widened, 20 of 30 mismatch samples of `readpath` at ff still never set the
+timing latch on the first cycle. A rerun of sample 1 with more nodes saved showed the cause in the
+numerics: at reltol 1e-3 with the 50 ps step cap, CK8 rose 19 ps late and CK15 fell 27 ps early
+against a run at reltol 1e-4 and a 10 ps step, so the set pulse was 71 ps wide in place of 117 ps
+and SETB reached only 0.48 V. At reltol 1e-4, or 3e-4, with the same 50 ps cap, the pulse came
+within 10 ps of the fine run and the latch set. The readpath, macro, address, power and leak decks
+now run at reltol 3e-4 (about 30% more steps than 1e-3, about 25% fewer than 1e-4). The step
+check compares the macro deck's figures with a 10 ps step at reltol 1e-4.
+
+## Reference run stopped on a breakpoint
+
+The step check's reference deck at a 10 ps step cap stopped at ss on the fifth clock edge with
+"timestep too small" (1.25e-23 s) on the VIO source. Changing reltol, abstol or the method did
+not move it, and every run stopped at the same step: the steps all sat at the cap, and the 10 ps
+grid from the previous breakpoint came to rest 1e-23 s short of the clock's breakpoint at
+44.95 ns. A cap of 9.9 ps (or 9.7 ps) runs through; the reference deck uses 9.9 ps.
+
+## Solver tolerance of the macro decks
+
+On the first 24 macro cycles at ss, with the 50 ps cap, t_access against a reference at a 9.9 ps
+cap and reltol 1e-4 (3.367 ns) came out as follows (ngspice alone on one core, same deck):
+
+| reltol | t_access | above the reference | wall time |
+|---|---|---|---|
+| 1e-3 | 3.450 ns | 2.5% | 462 s |
+| 3e-4 | 3.437 ns | 2.1% | not taken alone |
+| 2e-4 | 3.419 ns | 1.5% | 639 s |
+| 1e-4 | 3.395 ns | 0.8% | 810 s |
+
+At 3e-4 and a 20 ps cap it was 3.382 ns (0.5%) in 883 s, so the cap, not only the tolerance,
+sets the error, but the deck keeps the 50 ps cap of the plan. The decks run at 2e-4, the loosest
+of these within 2%. The error is in the slow direction: CLK to SAE was 2.393 ns at 2e-4 against
+2.345 ns in the reference.
+
+## Read-path bench ahead of the macro
+
+Against the macro deck's first 24 cycles at ss and fs, the `readpath` bench fired SAE 11 to 15 ps
+early from CLK, while DONE to SAE, SAE to the precharge's return and the far column's split at
+SAE agreed within 9 ps and 4 mV. The readpath bench stood for the 15 other data registers with
+plain gate loads on the clock wire, which carry no Miller charge. With 15 whole registers in their
+place, CLK to SAE agrees within 6.3 ps at ss and 4.9 ps at fs; a readpath run takes about 45% longer.
