@@ -4,9 +4,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := macro address power leak readpath snm wm hold rowdec dff step50 step10
 PYTHON ?= python3
 
-.PHONY: all netlists sim test check signoff $(BENCHES)
+.PHONY: all setup netlists sim test check signoff $(BENCHES)
 
 all: netlists
+
+# the Python packages that the measurement scripts and their tests import
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
 
 # regular netlists and decks, typed out by their scripts
 netlists:
@@ -16,10 +20,10 @@ netlists:
 
 sim: macro
 
-$(BENCHES): netlists
+$(BENCHES): setup netlists
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
-check:
+check: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists

@@ -58,7 +58,7 @@ Serious findings
    * - R5
      - The macro run at a 10 ps step could not finish inside signoff's 30-minute limit.
      - serious
-     - The macro deck runs with a 50 ps maximum step, reltol 3e-4 and ``minutes = 45``. The
+     - The macro deck runs with a 50 ps maximum step, reltol 2e-4 and ``minutes = 45``. The
        one-bit-a-word pass runs in a deck of its own at tt, so the deck at every corner holds
        the 72 cycles of the checkerboard, its inverse and the deselected cycles.
      - One macro run at ss and one whole ``signoff run`` are timed and recorded in the README.

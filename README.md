@@ -33,7 +33,33 @@ no bias point to start up.
 
 ## Results
 
-RESULTS
+Figures from the schematic netlists (no layout is drawn yet), from one `signoff run` of commit
+8d5a52a on 2026-12-25, with 30 mismatch samples at each corner where the row has samples. The
+corners are tt (1.2 V, 27 C), ss (1.08 V, 125 C), ff (1.32 V, -40 C), sf (1.08 V, -40 C) and
+fs (1.08 V, 125 C). The verdict was SIGNOFF OPEN: every row built is met, and the model, the
+controller and its flow are not built yet.
+
+| Row | Limit | Value | Worst corner | From | Run |
+|---|---|---|---|---|---|
+| function_tt, bit errors of checkerboard and inverse at 100 MHz | 0 | 0 | tt | schematic | signoff run, 8d5a52a |
+| function, the same at every corner | 0 | 0 at all five corners | - | schematic | signoff run, 8d5a52a |
+| access, CLK to valid Q | at most 5 ns | 3.43 ns (tt 2.07, ff 1.36, sf 2.48, fs 2.76) | ss | schematic | signoff run, 8d5a52a |
+| read_snm at 1.08 V | at least 120 mV | 157.2 mV | fs, sample 26 | schematic | signoff run, 8d5a52a |
+| write_margin at 1.08 V | at least 250 mV | 412.6 mV | sf, sample 2 | schematic | signoff run, 8d5a52a |
+| bitline_swing, differential at SAE | at least 80 mV | 1043.5 mV | fs, sample 4 | schematic | signoff run, 8d5a52a |
+| sense, wrong decisions | 0 | 0 in all 150 samples | - | schematic | signoff run, 8d5a52a |
+| leakage, standby current | at most 20 uA | 9.76 uA | ff, 125 C | schematic | signoff run, 8d5a52a |
+| power at 100 MHz | at most 300 uW | 201.7 uW | tt | schematic | signoff run, 8d5a52a |
+| retention, hold SNM at 0.7 V (stretch) | at least 1 mV | 216.1 mV | fs, sample 26 | schematic | signoff run, 8d5a52a |
+| address_tt (own row), one bit a word to every address | 0 | 0 | tt | schematic | signoff run, 8d5a52a |
+| model_access | at most 15% | not measured | - | model not built | pending |
+| bist_bench, bist_reset | 0 | not measured | - | controller not built | pending |
+| flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | not measured | - | flow not built | pending |
+
+The bitline differential at SAE is close to the supply at every corner, so the falling bitline
+is near VSS when SAE fires. The replica timing leaves a wide margin over the 80 mV limit, paid in
+access time and bitline power; bringing it down belongs to the sizing search, which is not
+written yet.
 
 ## Ports
 
@@ -110,11 +136,17 @@ as the kit's `Rparasitic` and `cparasitic` devices. No layout is drawn yet.
 | `address` | whole macro, word i written with bit i alone and all words read, at tt | `bit_errors` |
 | `power` | whole macro, 16 writes and a read, then 8 writes and 8 reads alternating | `p_avg` (uW) |
 | `leak` | whole macro, every word written and one read, then CLK stopped | `i_standby` (uA) |
-| `readpath` | far column with replica, control, decoder and registers, other columns as gate loads, under mismatch | `dv_sae` (mV), `sense_errors`, `sae_to_pch` (ps) |
+| `readpath` | far column with replica, control, decoder and registers, the other columns' gate loads and wire on WL, SAE, PCH_B and WEN, the other data registers on the clock; W0, W1, R0, R1, R0 and a write to a third row, under mismatch | `dv_sae` (mV), `sense_errors`, `sae_to_pch` (ps), `bl_dip` (mV), `write_window` (ps) |
 | `snm` | one bitcell, read butterfly | `read_snm` (mV) |
 | `wm` | one bitcell, DC sweep of the wordline from each stored state | `write_margin` (mV) |
 | `hold` | one bitcell, butterfly with WL at 0 | `hold_snm` (mV) |
 | `rowdec`, `dff` | the decoder and the register alone | delays and decode errors |
+| `step50`, `step10` | whole macro, first 24 cycles of `macro` at the deck's 50 ps step cap and at a 9.9 ps cap with reltol 1e-4, with far-column read timing | `bit_errors`, `t_access`, CLK to SAE, DONE to SAE, SAE to precharge, bitline split |
+
+The macro decks and `readpath` run at reltol 2e-4 with a 50 ps step cap, which puts `t_access`
+1.5% above a run at a 9.9 ps cap and reltol 1e-4 (the design notes give the study). `step50`,
+`step10`, `rowdec` and `dff` have no row of the specification and are not run by `signoff run`;
+`make step50 CORNER=ss` runs one.
 
 Every macro deck drives its inputs through kit `sg13g2_buf_2` cells on a supply of their own and
 loads each Q with a kit `sg13g2_buf_1` and 10 fF. The macro, address, power and leak decks and
@@ -137,4 +169,16 @@ make test    # what CI runs: script tests, then signoff run on each configuratio
 `make BENCH CORNER=ss` runs one bench at one corner without mismatch, for each bench in the table
 above. `.ci/run` installs what it needs and calls `make test`.
 
-RUNTIMES
+## Run times
+
+Measured on this machine's 8 cores, with one ngspice thread a run:
+
+| Run | Wall time |
+|---|---|
+| one `macro` run at ss, 72 cycles, inside the whole `signoff run` of 8d5a52a with all cores busy | 32.9 min (tt 38.3, ff 38.4, sf 38.1, fs 31.8) |
+| the whole `signoff run` of 8d5a52a | 60.7 min (387 core-minutes) |
+| the whole `.ci/run` on a clean clone | CI_TIME |
+
+The plan aims at 30 minutes for the whole run and caps it at 60. The five macro runs, near 38
+minutes each against their 45-minute bound, and the 150 readpath runs, about a minute each, take
+most of it.

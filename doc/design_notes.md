@@ -80,8 +80,8 @@ numerics: at reltol 1e-3 with the 50 ps step cap, CK8 rose 19 ps late and CK15 f
 against a run at reltol 1e-4 and a 10 ps step, so the set pulse was 71 ps wide in place of 117 ps
 and SETB reached only 0.48 V. At reltol 1e-4, or 3e-4, with the same 50 ps cap, the pulse came
 within 10 ps of the fine run and the latch set. The readpath, macro, address, power and leak decks
-now run at reltol 3e-4 (about 30% more steps than 1e-3, about 25% fewer than 1e-4). The step
-check compares the macro deck's figures with a 10 ps step at reltol 1e-4.
+now run at a tighter reltol, chosen in the next note, and the step check compares the macro
+deck's figures with a fine run.
 
 ## Reference run stopped on a breakpoint
 
