@@ -177,7 +177,7 @@ Measured on this machine's 8 cores, with one ngspice thread a run:
 |---|---|
 | one `macro` run at ss, 72 cycles, inside the whole `signoff run` of 8d5a52a with all cores busy | 32.9 min (tt 38.3, ff 38.4, sf 38.1, fs 31.8) |
 | the whole `signoff run` of 8d5a52a | 60.7 min (387 core-minutes) |
-| the whole `.ci/run` on a clean clone | CI_TIME |
+| the whole `.ci/run` on a clean clone of f82d4d8 (script tests, then `signoff run`), SIGNOFF OPEN with the same figures | 62.2 min |
 
 The plan aims at 30 minutes for the whole run and caps it at 60. The five macro runs, near 38
 minutes each against their 45-minute bound, and the 150 readpath runs, about a minute each, take
