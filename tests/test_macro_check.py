@@ -1,4 +1,5 @@
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -112,17 +113,9 @@ def test_files(tmp_path):
 
 def merged_decoder_words(cycles):
     """Q of a macro whose decoder takes A2 in place of A3, so that it has 8 rows, not 16."""
-    rows = {}
-    last = None
-    result = []
-    for cycle in cycles:
-        row = (cycle.address & 0b0111) | ((cycle.address & 0b0100) << 1)
-        if cycle.cs and cycle.we:
-            rows[row] = cycle.data
-        elif cycle.cs:
-            last = rows[row]
-        result.append(last)
-    return result
+    merged = [replace(cycle, address=(cycle.address & 0b0111) | ((cycle.address & 0b0100) << 1))
+              for cycle in cycles]
+    return pattern.expected(merged)[0]
 
 
 def test_address_pattern_catches_a_merged_decoder():
