@@ -29,8 +29,8 @@ xba1 a1 a1src vdrv 0 sg13g2_buf_2
 xba2 a2 a2src vdrv 0 sg13g2_buf_2
 xba3 a3 a3src vdrv 0 sg13g2_buf_2
 
-* clock wire, with the 15 other data registers as whole registers: gate loads alone left the
-* clock edge about 13 ps fast against the macro, as they carry no Miller charge
+* clock wire, with the 15 other data registers as whole registers: gate loads alone, which carry
+* no Miller charge, left SAE 11 to 15 ps early from CLK against the macro
 Xrclk clk clkf Rparasitic r=60
 Xcclk clk 0 cparasitic c=8f
 Xcclkf clkf 0 cparasitic c=8f
@@ -151,9 +151,9 @@ Xwq q 0 cparasitic c=10f
 .ic v(xctrl.latb)={vdd} v(xctrl.x)=0 v(xctrl.saelb)={vdd} v(xctrl.y)=0
 .ic v(xcol.xsense.o)=0 v(xcol.xsense.ob)={vdd} v(xrep.xsense.o)=0 v(xrep.xsense.ob)={vdd}
 
-* reltol 2e-4 and a 50 ps step cap, as in the macro deck: at ff under mismatch the set pulse comes
-* within 10 ps of a 10 ps-step run at 1e-4; at 1e-3 the steps jumped the pulse chain and lost the
-* latch set
+* reltol 2e-4 and a 50 ps step cap, as in the macro deck: at ff under mismatch the set pulse came
+* within 10 ps of a 10 ps-step run at 1e-4 with the 50 ps cap at 3e-4 and at 1e-4; at 1e-3 the
+* steps jumped the pulse chain and lost the latch set
 .options reltol=2e-4
 
 .control

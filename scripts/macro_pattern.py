@@ -242,7 +242,7 @@ def main():
               f"tran 10p {stop:g}n 0 50p",
               f"wrdata {name}.dat v(clk) {SAVED_OUTPUTS}"])
 
-    # the step check: the macro deck's 50 ps cap and reltol 2e-4 against a 10 ps cap at the
+    # the step check: the macro deck's 50 ps cap and reltol 2e-4 against a 9.9 ps cap at the
     # configuration's reltol 1e-4, on the first 24 cycles, which hold 5 reads that change Q
     cycles = step_cycles()
     stop = edge_ns(len(cycles)) + 0.5
