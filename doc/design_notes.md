@@ -115,3 +115,9 @@ early from CLK, while DONE to SAE, SAE to the precharge's return and the far col
 SAE agreed within 9 ps and 4 mV. The readpath bench stood for the 15 other data registers with
 plain gate loads on the clock wire, which carry no Miller charge. With 15 whole registers in their
 place, CLK to SAE agrees within 6.3 ps at ss and 4.9 ps at fs; a readpath run takes about 45% longer.
+
+## Differential measure on hierarchical nets
+
+The first `step50` run ended with "no such vector as v(xdut.xcol15.blb,xdut.xcol15.bl)": in a
+control-block `meas ... find`, ngspice did not take the two-node form on hierarchical names. The
+decks now form the split as a `let` vector (`split0`, `split1`) and measure that.
