@@ -80,8 +80,8 @@ def step_cycles():
 
 
 def power_cycles():
-    """Every word written and one read, then 8 writes and 8 reads alternating."""
-    cycles = [write(address, checker(address)) for address in range(WORDS)] + [read(0)]
+    """One read of the stored checkerboard, then 8 writes and 8 reads alternating."""
+    cycles = [read(0)]
     for step in range(8):
         address = (5 * step + 3) % WORDS
         cycles.append(write(address, (0x9A5C * (step + 1)) & MASK))
@@ -90,17 +90,21 @@ def power_cycles():
 
 
 def leak_cycles():
-    """Every word written and one read, before the clock stops."""
-    return [write(address, checker(address)) for address in range(WORDS)] + [read(0)]
+    """One read of the stored checkerboard, before the clock stops."""
+    return [read(0)]
+
+
+def stored_checkerboard():
+    return [checker(address) for address in range(WORDS)]
 
 
 def edge_ns(index):
     return FIRST_EDGE_NS + index * PERIOD_NS
 
 
-def expected(cycles):
+def expected(cycles, initial=None):
     """Q after each cycle, or None while no read has happened yet, and the stored words."""
-    memory = [None] * WORDS
+    memory = list(initial) if initial is not None else [None] * WORDS
     last = None
     result = []
     for cycle in cycles:
@@ -183,7 +187,31 @@ SAVED_OUTPUTS = " ".join(f"v(q{bit})" for bit in range(BITS))
 DECK_OPTIONS = ".options method=gear reltol=2e-4"
 
 
-def deck(title, name, control, options=DECK_OPTIONS, stimulus=None):
+def node(instance, net):
+    """A net inside the macro, by the instance path below XDUT."""
+    return f"v(xdut.{instance}.{net})"
+
+
+def initial_state(memory):
+    """.ic lines that store the words and clear every register, latch and output latch, so no
+    bistable starts the run at its metastable point."""
+    lines = ["* stored words, registers, timing and SAE latches and output latches set by initial conditions"]
+    for row, word in enumerate(memory):
+        for column in range(BITS):
+            bit = (word >> column) & 1
+            cell = f"xcol{column}.xcell{row}"
+            lines.append(f".ic {node(cell, 'q')}={'{vdd}' if bit else 0} {node(cell, 'qb')}={0 if bit else '{vdd}'}")
+    registers = [f"xrega{bit}" for bit in range(4)] + ["xregcs", "xregwe"] + [f"xregd{bit}" for bit in range(BITS)]
+    for register in registers:
+        lines.append(f".ic {node(register, 's1')}={{vdd}} {node(register, 's2')}=0")
+    lines.append(f".ic {node('xctrl', 'latb')}={{vdd}} {node('xctrl', 'x')}=0 "
+                 f"{node('xctrl', 'saelb')}={{vdd}} {node('xctrl', 'y')}=0")
+    for sense in [f"xcol{column}.xsense" for column in range(BITS)] + ["xreplica.xsense"]:
+        lines.append(f".ic {node(sense, 'o')}=0 {node(sense, 'ob')}={{vdd}}")
+    return lines
+
+
+def deck(title, name, control, options=DECK_OPTIONS, stimulus=None, initial=()):
     """A macro deck: the macro on VDD, kit drivers and output loads on the bench's own VIO."""
     lines = [title, BANNER,
              ".include spice/isasram16x16.spice",
@@ -198,6 +226,8 @@ def deck(title, name, control, options=DECK_OPTIONS, stimulus=None):
              "* output loads"]
     for bit in range(BITS):
         lines += [f"XLOAD{bit} QL{bit} Q{bit} VIO 0 sg13g2_buf_1", f"XWIRE{bit} Q{bit} 0 cparasitic c=10f"]
+    if initial:
+        lines += [""] + list(initial)
     # the deck's .options line overrides the configuration's, which comes first
     lines += ["", options, ".control"] + control + [".endc", ".end", ""]
     (ROOT / "benches" / f"{name}.sp").write_text("\n".join(lines))
@@ -256,6 +286,8 @@ def main():
               f"tran 10p {stop:g}n 0 {step:g}p",
               f"wrdata {name}.dat v(clk) {SAVED_OUTPUTS}"] + comparison(cycles), options, "step")
 
+    # power and leak start from stored words by initial conditions and read once before they measure
+    initial = initial_state(stored_checkerboard())
     cycles = power_cycles()
     write_stimulus("power", cycles, len(cycles))
     start, stop = edge_ns(len(cycles) - 16), edge_ns(len(cycles))
@@ -266,7 +298,7 @@ def main():
           f"meas tran supply avg i(vdd) from={start:g}n to={stop:g}n",
           f"meas tran rail avg v(vdd) from={start:g}n to={stop:g}n",
           "let p_avg = -supply * rail * 1e6",
-          'echo "p_avg = $&p_avg"'])
+          'echo "p_avg = $&p_avg"'], initial=initial)
 
     # the clock stops low after the read
     cycles = leak_cycles()
@@ -278,7 +310,7 @@ def main():
           f"tran 10p {stopped + 30.5:g}n 0 50p",
           f"meas tran standby avg i(vdd) from={stopped + 20:g}n to={stopped + 30:g}n",
           "let i_standby = -standby * 1e6",
-          'echo "i_standby = $&i_standby"'])
+          'echo "i_standby = $&i_standby"'], initial=initial)
 
 
 if __name__ == "__main__":

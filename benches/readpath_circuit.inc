@@ -1,0 +1,129 @@
+* read-path macro: the far data column with replica, control, decoder, input registers and the
+* other columns' loads, driven from the source nodes *src through kit buffers on vdrv
+xbclk clk clksrc vdrv 0 sg13g2_buf_2
+xbcs cs cssrc vdrv 0 sg13g2_buf_2
+xbwe we wesrc vdrv 0 sg13g2_buf_2
+xbd d dsrc vdrv 0 sg13g2_buf_2
+xba0 a0 a0src vdrv 0 sg13g2_buf_2
+xba1 a1 a1src vdrv 0 sg13g2_buf_2
+xba2 a2 a2src vdrv 0 sg13g2_buf_2
+xba3 a3 a3src vdrv 0 sg13g2_buf_2
+
+* clock wire with the clock side of the 15 other data registers. Each holds 0, so its clocked
+* devices sit at the levels below; gate loads alone, with no Miller charge, left SAE 11 to 15 ps
+* early from CLK against the macro
+.subckt register_clock CLK VDD VSS
+XNC1 clkn CLK VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XPC1 clkn CLK VDD VDD sg13_lv_pmos w=0.7u l=0.13u
+XNC2 clkp clkn VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XPC2 clkp clkn VDD VDD sg13_lv_pmos w=0.7u l=0.13u
+* master gates and keeper at 0, slave gates and keeper at 1
+XNM VSS clkn VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XPM VSS clkp VSS VDD sg13_lv_pmos w=0.4u l=0.13u
+XPMK2 VSS clkn VSS VDD sg13_lv_pmos w=0.15u l=0.13u
+XNMK2 VSS clkp VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XNS VDD clkp VDD VSS sg13_lv_nmos w=0.8u l=0.13u
+XPS VDD clkn VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XPSK2 VDD clkp VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+XNSK2 VDD clkn VDD VSS sg13_lv_nmos w=0.15u l=0.13u
+.ends register_clock
+
+Xrclk clk clkf Rparasitic r=60
+Xcclk clk 0 cparasitic c=8f
+Xcclkf clkf 0 cparasitic c=8f
+xregl0 clk vdd 0 register_clock
+xregl1 clk vdd 0 register_clock
+xregl2 clk vdd 0 register_clock
+xregl3 clk vdd 0 register_clock
+xregl4 clk vdd 0 register_clock
+xregl5 clk vdd 0 register_clock
+xregl6 clk vdd 0 register_clock
+xregl7 clk vdd 0 register_clock
+xregl8 clkf vdd 0 register_clock
+xregl9 clkf vdd 0 register_clock
+xregl10 clkf vdd 0 register_clock
+xregl11 clkf vdd 0 register_clock
+xregl12 clkf vdd 0 register_clock
+xregl13 clkf vdd 0 register_clock
+xregl14 clkf vdd 0 register_clock
+
+* registers, this column's data register at the far end of the clock
+xrega0 a0 clk ar0 vdd 0 sram_dff
+xrega1 a1 clk ar1 vdd 0 sram_dff
+xrega2 a2 clk ar2 vdd 0 sram_dff
+xrega3 a3 clk ar3 vdd 0 sram_dff
+xregcs cs clk csr vdd 0 sram_dff
+xregwe we clk wer vdd 0 sram_dff
+xregd d clkf dr vdd 0 sram_dff
+
+xctrl clk csr wer rbl rwl wlen pch_b wen sae vdd 0 sram_ctrl
+xrowdec ar0 ar1 ar2 ar3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd 0 sram_rowdec
+xrep rwl pchf rbl vdd 0 sram_replica
+
+* wordlines, the rows in use carry the pass gates of 8 columns at the near end and 7 at the far end
+Xrwl0 wl0 wl0f Rparasitic r=40
+Xcwl0 wl0 0 cparasitic c=4f
+Xcwl0f wl0f 0 cparasitic c=4f
+Xgwl0 0 wl0 0 0 sg13_lv_nmos w=4.8u l=0.3u
+Xgwl0f 0 wl0f 0 0 sg13_lv_nmos w=4.2u l=0.3u
+Xrwl9 wl9 wl9f Rparasitic r=40
+Xcwl9 wl9 0 cparasitic c=4f
+Xcwl9f wl9f 0 cparasitic c=4f
+Xgwl9 0 wl9 0 0 sg13_lv_nmos w=4.8u l=0.3u
+Xgwl9f 0 wl9f 0 0 sg13_lv_nmos w=4.2u l=0.3u
+Xrwl15 wl15 wl15f Rparasitic r=40
+Xcwl15 wl15 0 cparasitic c=4f
+Xcwl15f wl15f 0 cparasitic c=4f
+Xgwl15 0 wl15 0 0 sg13_lv_nmos w=4.8u l=0.3u
+Xgwl15f 0 wl15f 0 0 sg13_lv_nmos w=4.2u l=0.3u
+
+* idle rows keep their wire only
+Xrwl1 wl1 wl1f Rparasitic r=40
+Xcwl1f wl1f 0 cparasitic c=4f
+Xrwl2 wl2 wl2f Rparasitic r=40
+Xcwl2f wl2f 0 cparasitic c=4f
+Xrwl3 wl3 wl3f Rparasitic r=40
+Xcwl3f wl3f 0 cparasitic c=4f
+Xrwl4 wl4 wl4f Rparasitic r=40
+Xcwl4f wl4f 0 cparasitic c=4f
+Xrwl5 wl5 wl5f Rparasitic r=40
+Xcwl5f wl5f 0 cparasitic c=4f
+Xrwl6 wl6 wl6f Rparasitic r=40
+Xcwl6f wl6f 0 cparasitic c=4f
+Xrwl7 wl7 wl7f Rparasitic r=40
+Xcwl7f wl7f 0 cparasitic c=4f
+Xrwl8 wl8 wl8f Rparasitic r=40
+Xcwl8f wl8f 0 cparasitic c=4f
+Xrwl10 wl10 wl10f Rparasitic r=40
+Xcwl10f wl10f 0 cparasitic c=4f
+Xrwl11 wl11 wl11f Rparasitic r=40
+Xcwl11f wl11f 0 cparasitic c=4f
+Xrwl12 wl12 wl12f Rparasitic r=40
+Xcwl12f wl12f 0 cparasitic c=4f
+Xrwl13 wl13 wl13f Rparasitic r=40
+Xcwl13f wl13f 0 cparasitic c=4f
+Xrwl14 wl14 wl14f Rparasitic r=40
+Xcwl14f wl14f 0 cparasitic c=4f
+
+* column lines, 8 columns' gates at the near end and 7 at the far end
+Xrpch pch_b pchf Rparasitic r=50
+Xcpch pch_b 0 cparasitic c=5f
+Xcpchf pchf 0 cparasitic c=5f
+Xgpch vdd pch_b vdd vdd sg13_lv_pmos w=12u l=0.13u
+Xgpchf vdd pchf vdd vdd sg13_lv_pmos w=10.5u l=0.13u
+Xrwen wen wenf Rparasitic r=50
+Xcwen wen 0 cparasitic c=5f
+Xcwenf wenf 0 cparasitic c=5f
+Xgwen 0 wen 0 0 sg13_lv_nmos w=16u l=0.13u
+Xgwenf 0 wenf 0 0 sg13_lv_nmos w=14u l=0.13u
+Xrsae sae saef Rparasitic r=50
+Xcsae sae 0 cparasitic c=5f
+Xcsaef saef 0 cparasitic c=5f
+Xgsaen 0 sae 0 0 sg13_lv_nmos w=25.6u l=0.13u
+Xgsaep vdd sae vdd vdd sg13_lv_pmos w=9.6u l=0.13u
+Xgsaefn 0 saef 0 0 sg13_lv_nmos w=22.4u l=0.13u
+Xgsaefp vdd saef vdd vdd sg13_lv_pmos w=8.4u l=0.13u
+
+xcol wl0f wl1f wl2f wl3f wl4f wl5f wl6f wl7f wl8f wl9f wl10f wl11f wl12f wl13f wl14f wl15f pchf wenf saef dr q vdd 0 sram_column
+xbq qo q vdrv 0 sg13g2_buf_1
+Xwq q 0 cparasitic c=10f
