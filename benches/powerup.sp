@@ -10,12 +10,12 @@ Vdd vdd 0 pwl(0 0 100n {vdd})
 Vdrv vdrv 0 pwl(0 0 100n {vdd})
 
 * edge:  122   132   142   152   162
-* op:    W1    R     W0    R     idle
-* row:   9     9     9     9     -
+* op:    W1    R     W0    R     W1
+* row:   9     9     9     9     9
 Vclk clksrc 0 pulse(0 {vdd} 121.95n {tr} {tr} 4.9n 10n)
-Vcs cssrc 0 pwl(0 0 110n 0 {110n+tr} {vdd} 153n {vdd} {153n+tr} 0)
-Vwe wesrc 0 pwl(0 0 110n 0 {110n+tr} {vdd} 123n {vdd} {123n+tr} 0 133n 0 {133n+tr} {vdd} 143n {vdd} {143n+tr} 0)
-Vd dsrc 0 pwl(0 0 110n 0 {110n+tr} {vdd} 133n {vdd} {133n+tr} 0)
+Vcs cssrc 0 pwl(0 0 110n 0 {110n+tr} {vdd} 163n {vdd} {163n+tr} 0)
+Vwe wesrc 0 pwl(0 0 110n 0 {110n+tr} {vdd} 123n {vdd} {123n+tr} 0 133n 0 {133n+tr} {vdd} 143n {vdd} {143n+tr} 0 153n 0 {153n+tr} {vdd})
+Vd dsrc 0 pwl(0 0 110n 0 {110n+tr} {vdd} 133n {vdd} {133n+tr} 0 153n 0 {153n+tr} {vdd})
 Va0 a0src 0 pwl(0 0 110n 0 {110n+tr} {vdd})
 Va1 a1src 0 0
 Va2 a2src 0 0
@@ -29,7 +29,7 @@ Va3 a3src 0 pwl(0 0 110n 0 {110n+tr} {vdd})
 save vdd clk cs we d a0 a1 a2 a3 pchf saef wenf q rwl v(xctrl.lat) v(xcol.bl) v(xcol.blb)
 + wl0f wl1f wl2f wl3f wl4f wl5f wl6f wl7f wl8f wl9f wl10f wl11f wl12f wl13f wl14f wl15f
 + v(xcol.xcell9.q) v(xcol.xcell9.qb)
-tran 10p 162.6n 0 50p uic
+tran 10p 172.6n 0 50p uic
 
 let lat = v(xctrl.lat)
 let pch_b = v(pchf)

@@ -121,3 +121,17 @@ place, CLK to SAE agrees within 6.3 ps at ss and 4.9 ps at fs; a readpath run ta
 The first `step50` run ended with "no such vector as v(xdut.xcol15.blb,xdut.xcol15.bl)": in a
 control-block `meas ... find`, ngspice did not take the two-node form on hierarchical names. The
 decks now form the split as a `let` vector (`split0`, `split1`) and measure that.
+
+## Power-up bench with no closing edge
+
+The first power-up deck ended with an idle cycle after its last read, and the read measure
+stopped on it: the read's figures close on the next release of the precharge, and a cycle with
+CS low never releases it. The deck now ends with a write of 1 to the same word, whose cycle
+releases the precharge once more and gives the last read its closing edge.
+
+## Locked limits not copied again
+
+After the locked limits file was reordered (same rows and limits, long single runs first),
+`rsync -rl` left the project's copy as it was. The reordered file has exactly the old size, and
+rsync skips a file on its size and modification time unless `-c` asks it to compare contents.
+The file was copied with `cp`, and a copy is now checked with `cmp` afterwards.
