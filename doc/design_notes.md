@@ -135,3 +135,11 @@ After the locked limits file was reordered (same rows and limits, long single ru
 `rsync -rl` left the project's copy as it was. The reordered file has exactly the old size, and
 rsync skips a file on its size and modification time unless `-c` asks it to compare contents.
 The file was copied with `cp`, and a copy is now checked with `cmp` afterwards.
+
+## KLU in the transient decks
+
+Every transient deck runs with `.options klu` from the configuration's options. On the step
+check at ss (`signoff sim signoff/isasram16x16.toml step50 --corner ss`, 2026-12-25), `t_access`
+came out at 3.417 ns against 3.419 ns with the default Sparse solver, and CLK to SAE at 2.395 ns
+against 2.393 ns, in 452 s of wall time against 639 s. The power bench at tt, whose stored words
+are now set by initial conditions, gave 201.7 uW as before.
