@@ -10,7 +10,7 @@ all: netlists
 
 # the Python packages that the measurement scripts and their tests import
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy klayout
 
 # regular netlists and decks, typed out by their scripts
 netlists:
