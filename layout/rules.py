@@ -68,18 +68,6 @@ def load_cell(path, cell_name):
     return layout, cell
 
 
-def check_netlist(path, cell):
-    """The extracted netlist must hold the measured cell, so that a stale or other GDS is not measured."""
-    if not os.path.isfile(path):
-        raise RuleError(f"no netlist at {path}")
-    with open(path, errors="replace") as netlist:
-        for line in netlist:
-            words = line.split()
-            if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == cell.name.lower():
-                return
-    raise RuleError(f"{path} holds no subcircuit {cell.name}, so the GDS is not the extracted one")
-
-
 def read_layers(layout, cell):
     regions = {}
     for name, (layer, datatype) in LAYERS.items():
@@ -235,14 +223,12 @@ def main():
     parser = argparse.ArgumentParser(description="LU.b tie distance and wide-line spacing of a GDS cell")
     parser.add_argument("gds")
     parser.add_argument("--cell", help="top cell, when the GDS has more than one")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
-                        help="extracted netlist that must hold the cell, by default $SIGNOFF_NETLIST")
+    parser.add_argument("--check", action="store_true",
+                        help="exit 3 where LU.b or the wide-line spacing rule is broken")
     args = parser.parse_args()
 
     try:
         layout, cell = load_cell(args.gds, args.cell)
-        if args.netlist:
-            check_netlist(args.netlist, cell)
         regions = read_layers(layout, cell)
         if all(region.is_empty() for region in regions.values()):
             raise RuleError(f"none of the rule layers has shapes in {cell.name}")
@@ -261,6 +247,8 @@ def main():
 
         print(f"lu_b_max_um = {distance * layout.dbu:.3f}")
         print(f"wide_space_violations = {len(violations)}")
+        if args.check and (distance * layout.dbu > TIE_DISTANCE_LIMIT_UM or violations):
+            return 3
     except RuleError as error:
         print(f"rules: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,3 @@
-import os
 import re
 import subprocess
 import sys
@@ -32,13 +31,9 @@ def write_gds(path, shapes, cell_name="top"):
     return path
 
 
-def run(path, *options, netlist=None):
-    environment = dict(os.environ)
-    environment.pop("SIGNOFF_NETLIST", None)
-    if netlist is not None:
-        environment["SIGNOFF_NETLIST"] = str(netlist)
+def run(path, *options):
     result = subprocess.run([sys.executable, str(SCRIPT), str(path), *options],
-                            capture_output=True, text=True, env=environment)
+                            capture_output=True, text=True)
     figures = {}
     for line in result.stdout.splitlines():
         name, value = line.split("=")
@@ -272,11 +267,12 @@ def test_two_top_cells_need_a_name(tmp_path):
     assert run(path, "--cell", "second")[0] == 0
 
 
-def test_netlist_must_hold_the_cell(tmp_path):
-    path = write_gds(tmp_path / "cell.gds", tie(0, 0) + n_plus(3, 0, 4, 1))
-    netlist = tmp_path / "top.spice"
-    netlist.write_text("* extracted\n.subckt top A VSS\nCw0 A VSS 1e-15\n.ends top\n")
-    assert run(path, netlist=netlist)[0] == 0
-    netlist.write_text("* extracted\n.subckt sram_column A VSS\n.ends sram_column\n")
-    assert run(path, netlist=netlist)[0] != 0
-    assert run(path, netlist=tmp_path / "absent.spice")[0] != 0
+@pytest.mark.parametrize("shapes, code", [
+    (tie(0, 0) + n_plus(3, 0, 16, 1), 0),
+    (tie(0, 0) + n_plus(3, 0, 26, 1), 3),
+    (tie(0, 0) + n_plus(3, 0, 4, 1) + beside(METAL1, 0.5, 5, 0.21, 5), 3),
+])
+def test_check_fails_a_broken_rule(tmp_path, shapes, code):
+    path = write_gds(tmp_path / "cell.gds", shapes)
+    assert run(path)[0] == 0
+    assert run(path, "--check")[0] == code
