@@ -43,12 +43,9 @@ def bitline_wire(prefix):
 def column():
     wordlines = " ".join(f"WL{row}" for row in range(ROWS))
     lines = [BANNER, f".subckt sram_column {wordlines} PCH_B WEN SAE D Q VDD VSS",
-             "* cells, rows 0 to 7 at the far end of the bitlines"]
+             "* cells, row 0 at the far end of the bitlines; the wire comes from the layout's extraction"]
     for row in range(ROWS):
-        seg = "T" if row < ROWS // 2 else "M"
-        lines.append(f"XCELL{row} BL{seg} BLB{seg} WL{row} VDD VSS sram_bitcell")
-    lines += ["", "* bitline wire, about 45 um of Metal2 split at the middle of the array"]
-    lines += bitline_wire("")
+        lines.append(f"XCELL{row} BL BLB WL{row} VDD VSS sram_bitcell")
     lines += ["", "* periphery at the near end",
               "XPRECHARGE BL BLB PCH_B VDD sram_precharge",
               "XWRITE BL BLB D WEN VDD VSS sram_wdrv",
