@@ -1,0 +1,173 @@
+import os
+
+import pya
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+GDS = os.path.join(ROOT, "build", "gds", "sram_column.gds")
+
+ly = pya.Layout()
+ly.dbu = 0.001
+ly.technology_name = "sg13g2"
+
+LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+          "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
+          "via3": (49, 0), "m4": (50, 0)}
+TEXTS = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25)}
+layer = {name: ly.layer(*number) for name, number in LAYERS.items()}
+text_layer = {name: ly.layer(*number) for name, number in TEXTS.items()}
+
+# column pitch and bitcell height
+PITCH = 2.56
+HALF = PITCH / 2
+CELL_H = 3.095
+ROWS = 16
+
+
+# shapes
+
+def box(cell, name, x1, y1, x2, y2):
+    cell.shapes(layer[name]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def square(cell, name, x, y, size):
+    box(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def cont(cell, x, y):
+    square(cell, "cont", x, y, 0.16)
+
+
+def via(cell, level, x, y, below=(0.145, 0.105), above=(0.1, 0.145)):
+    """A via cut with its landing pads, given as half widths and half heights."""
+    lower, upper = f"m{level}", f"m{level + 1}"
+    square(cell, f"via{level}", x, y, 0.19)
+    if below:
+        box(cell, lower, x - below[0], y - below[1], x + below[0], y + below[1])
+    if above:
+        box(cell, upper, x - above[0], y - above[1], x + above[0], y + above[1])
+
+
+def poly_contact(cell, x, y, metal=(0.13, 0.08)):
+    box(cell, "poly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    cont(cell, x, y)
+    box(cell, "m1", x - metal[0], y - metal[1], x + metal[0], y + metal[1])
+
+
+def label(cell, name, text, x, y):
+    cell.shapes(text_layer[name]).insert(pya.DText(text, x, y))
+
+
+# kit transistors
+
+class Device:
+    def __init__(self, gates, strips, activ):
+        self.gates = gates
+        self.strips = strips
+        self.activ = activ
+
+
+variants = {}
+
+
+def shapes_of(pcell, name, trans):
+    found = []
+    for item in pcell.begin_shapes_rec(layer[name]):
+        if not item.shape().is_text():
+            found.append(item.shape().dbbox().transformed(item.dtrans()).transformed(trans))
+    return sorted(set(found), key=lambda b: (round(b.left, 3), round(b.bottom, 3)))
+
+
+def mos(cell, kind, w, l, x, y, ng=1, turn=0, flip=False):
+    """Places a kit MOS with its Activ's lower left corner at (x, y), turned in quarter turns, flip mirrors x."""
+    key = (kind, w, l, ng)
+    if key not in variants:
+        variants[key] = ly.create_cell(kind, "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "ng": ng})
+    pcell = variants[key]
+    trans = pya.DTrans(turn, False, 0, 0)
+    if flip:
+        trans = pya.DTrans.M90 * trans
+    activ = pcell.dbbox_per_layer(layer["activ"]).transformed(trans)
+    trans = pya.DTrans(x - activ.left, y - activ.bottom) * trans
+    cell.insert(pya.DCellInstArray(pcell.cell_index(), trans))
+    return Device(shapes_of(pcell, "poly", trans), shapes_of(pcell, "m1", trans),
+                  pcell.dbbox_per_layer(layer["activ"]).transformed(trans))
+
+
+# bitcell: VSS boundary with the shared bitline contacts and substrate tie at y = 0, NMOS row,
+# cross-coupling lines, PMOS row, VDD boundary with the well tie at the top
+
+def bitcell():
+    cell = ly.create_cell("sram_bitcell")
+    h = CELL_H
+
+    # pass gates, turned so the wordline gate is horizontal and the bitline contact sits on the boundary
+    for side in (-1, 1):
+        mos(cell, "nmos", 0.3, 0.3, -1.175 if side < 0 else 0.875, -0.15, turn=1, flip=side > 0)
+
+    # pull-downs share the VSS contact on the centre line, pull-ups the VDD contact
+    mos(cell, "nmos", 0.9, 0.13, -0.66, 0.625)
+    mos(cell, "nmos", 0.9, 0.13, -0.15, 0.625, flip=True)
+    mos(cell, "pmos", 0.2, 0.5, -1.09, 2.365)
+    mos(cell, "pmos", 0.2, 0.5, -0.15, 2.365, flip=True)
+    box(cell, "nwell", -1.40, 1.945, 1.40, h + 0.39)
+
+    for side in (-1, 1):
+        def x(value):
+            return side * value
+
+        # gate poly from the pull-down up to the pull-up
+        box(cell, "poly", x(0.19), 1.6, x(0.32), 2.235)
+        box(cell, "poly", x(0.19), 2.135, x(0.35), 2.295)
+
+        # bitline contact, its via and the bitline
+        box(cell, "m1", x(0.875), -0.125, x(1.19), 0.125)
+        box(cell, "m1", x(0.735), -0.08, x(0.875), 0.08)
+        via(cell, 1, x(1.025), 0, below=None, above=None)
+        box(cell, "m2", x(0.925), -0.145, x(1.125), h)
+
+        # wordline contact on the pass gate's inner end cap
+        poly_contact(cell, x(0.65), 0.365, metal=(0.13, 0.08))
+
+        # storage node: pass gate, pull-down drain and pull-up drain
+        box(cell, "m1", x(0.875), 0.6, x(1.035), 2.645)
+        box(cell, "m1", x(0.43), 0.9, x(1.02), 1.06)
+
+    # wordline
+    box(cell, "m1", -0.78, 0.285, 0.78, 0.445)
+
+    # cross-coupling: the right gate to Q low in the gap, the left gate to QB above it
+    poly_contact(cell, 0.14, 1.785)
+    box(cell, "m1", -1.02, 1.705, 0.27, 1.865)
+    poly_contact(cell, -0.34, 2.125)
+    box(cell, "m1", -0.47, 2.045, 1.02, 2.205)
+
+    # substrate tie on the VSS boundary, shared with the mirrored cell
+    box(cell, "activ", -0.25, -0.15, 0.25, 0.15)
+    box(cell, "psd", -0.35, -0.18, 0.35, 0.18)
+    cont(cell, 0, 0)
+    box(cell, "m1", -0.25, -0.105, 0.25, 0.105)
+    via(cell, 1, 0, 0, below=None, above=None)
+    via(cell, 2, 0, 0, below=None, above=None)
+    box(cell, "m2", -0.1, -0.145, 0.1, 1.22)
+    box(cell, "m1", -0.105, 0.93, 0.105, 1.22)
+    via(cell, 1, 0, 1.075, below=None, above=None)
+
+    # well tie on the VDD boundary
+    box(cell, "activ", -0.25, h - 0.15, 0.25, h + 0.15)
+    cont(cell, 0, h)
+    box(cell, "m1", -0.25, h - 0.105, 0.25, h + 0.105)
+    box(cell, "m1", -0.08, 2.385, 0.08, h)
+    via(cell, 1, 0, h, below=None, above=None)
+    box(cell, "m2", -0.19, h - 0.19, 0.19, h + 0.19)
+    via(cell, 2, 0, h, below=None, above=None)
+
+    # supply rails
+    box(cell, "m3", -HALF, -0.2, HALF, 0.2)
+    box(cell, "m3", -HALF, h - 0.2, HALF, h + 0.2)
+    return cell
+
+
+cell = bitcell()
+top = ly.create_cell("sram_column")
+os.makedirs(os.path.dirname(GDS), exist_ok=True)
+ly.write(GDS)
