@@ -167,7 +167,35 @@ def bitcell():
     return cell
 
 
-cell = bitcell()
+def array():
+    """Rows 15 at the bottom to 0 at the top, mirrored in pairs, with VDD boundaries at both ends."""
+    cell = ly.create_cell("sram_array")
+    unit = bitcell()
+    for row in range(ROWS):
+        base = (ROWS - 1 - row) * CELL_H
+        if row % 2:
+            trans = pya.DTrans(0, base + CELL_H) * pya.DTrans.M0
+        else:
+            trans = pya.DTrans(0, base)
+        cell.insert(pya.DCellInstArray(unit.cell_index(), trans))
+
+    # vertical straps, VSS left and VDD right of the centre line
+    height = ROWS * CELL_H
+    box(cell, "m4", -0.75, -0.25, -0.35, height + 0.25)
+    box(cell, "m4", 0.35, -0.25, 0.75, height + 0.25)
+    for boundary in range(ROWS + 1):
+        via(cell, 3, -0.55 if boundary % 2 else 0.55, boundary * CELL_H, below=None, above=None)
+    return cell
+
+
+def wordline_y(row):
+    base = (ROWS - 1 - row) * CELL_H
+    return base + CELL_H - 0.365 if row % 2 else base + 0.365
+
+
 top = ly.create_cell("sram_column")
+top.insert(pya.DCellInstArray(array().cell_index(), pya.DTrans()))
+for row in range(ROWS):
+    label(top, "m1", f"WL{row}", 0, wordline_y(row))
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
 ly.write(GDS)
