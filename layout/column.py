@@ -188,6 +188,114 @@ def array():
     return cell
 
 
+def bitline_via(cell, y):
+    for side in (-1, 1):
+        via(cell, 1, side * 1.025, y, below=(0.145, 0.105), above=None)
+
+
+def supply_via(cell, x, y, rail):
+    """M1 up to an M3 rail and the M4 strap above it, for a supply contact at (x, y)."""
+    via(cell, 1, x, y, below=(0.145, 0.105), above=(0.19, 0.19))
+    via(cell, 2, x, y, below=None, above=None)
+    box(cell, "m3", -HALF, y - 0.2, HALF, y + 0.2)
+    via(cell, 3, -0.55 if rail == "VSS" else 0.55, y, below=None, above=None)
+
+
+def tie_row(cell, y, rail):
+    """A tie across the column under an M1 rail, taken up to the M3 rail and the strap."""
+    box(cell, "activ", -1.1, y - 0.15, 1.1, y + 0.15)
+    if rail == "VSS":
+        box(cell, "psd", -1.13, y - 0.18, 1.13, y + 0.18)
+    for step in range(-2, 3):
+        cont(cell, step * 0.45, y)
+    box(cell, "m1", -1.17, y - 0.105, 1.17, y + 0.105)
+    supply_via(cell, 0, y, rail)
+
+
+def precharge(cell):
+    """Two PMOS sharing the VDD contact below the array's bottom well tie, the equaliser under them."""
+    mos(cell, "pmos", 0.6, 0.13, -0.66, -1.08)
+    mos(cell, "pmos", 0.6, 0.13, -0.15, -1.08, flip=True)
+    box(cell, "m1", -0.08, -0.48, 0.08, -0.105)
+    for side in (-1, 1):
+        box(cell, "m1", side * 1.17, -0.86, side * 0.43, -0.70)
+    bitline_via(cell, -0.78)
+
+    # PCH_B: both gates and the equaliser's joined by a poly bar, contacted left of the equaliser
+    box(cell, "poly", -0.55, -1.47, 0.32, -1.25)
+    mos(cell, "pmos", 0.3, 0.13, -0.405, -1.94)
+    poly_contact(cell, -0.65, -1.35)
+    box(cell, "m1", -0.86, -1.485, -0.45, -1.26)
+    via(cell, 1, -0.595, -1.37, below=None, above=(0.1, 0.36))
+    via(cell, 2, -0.595, -1.37, below=None, above=None)
+    box(cell, "m3", -HALF, -1.57, HALF, -1.17)
+    for side in (-1, 1):
+        box(cell, "m1", side * 1.17, -1.87, side * 0.175, -1.71)
+    bitline_via(cell, -1.79)
+
+
+def write_driver(cell):
+    """Keepers and the data inverter in the precharge well, then the NMOS stacks in one strip."""
+    mos(cell, "pmos", 0.15, 0.13, -0.72, -2.92)
+    mos(cell, "pmos", 0.15, 0.13, -0.15, -2.92, flip=True)
+
+    # the left keeper's gate to BLB above the row, the right one's to BL below it
+    poly_contact(cell, -0.36, -2.38)
+    box(cell, "m1", -0.49, -2.46, 1.17, -2.30)
+    poly_contact(cell, 0.36, -3.16)
+    box(cell, "m1", -1.17, -3.24, 0.49, -3.08)
+    box(cell, "m1", -0.65, -3.08, -0.49, -2.90)
+    box(cell, "m1", 0.49, -2.64, 0.65, -2.46)
+    via(cell, 1, 1.025, -2.38, above=None)
+    via(cell, 1, -1.025, -3.16, above=None)
+
+    # keeper and inverter VDD through an M2 spine to the array's bottom well tie
+    box(cell, "m1", -0.175, -2.90, 0.175, -2.64)
+    via(cell, 1, 0, -2.77, below=None, above=None)
+    mos(cell, "pmos", 0.3, 0.13, -0.15, -4.00)
+    box(cell, "m1", -0.16, -4.00, 0.16, -3.70)
+    via(cell, 1, 0, -3.85, below=None, above=None)
+    box(cell, "m2", -0.1, -3.995, 0.1, 0)
+    box(cell, "nwell", -1.40, -4.31, 1.40, 0)
+    box(cell, "psd", -0.9, -4.30, 0.9, -0.18)
+
+    # data inverter NMOS, its gate line runs on into the D side of the strip
+    mos(cell, "nmos", 0.15, 0.13, -0.18, -4.92)
+    box(cell, "poly", 0.19, -4.53, 0.32, -4.16)
+
+    # DB from the inverter drains over to the DB gate of the strip
+    strip = -6.62
+    box(cell, "m1", 0.43, -4.90, 0.62, -3.70)
+    box(cell, "m1", -0.48, -4.36, 0.62, -4.20)
+    box(cell, "m1", -0.48, -5.27, -0.32, -4.20)
+    poly_contact(cell, -0.40, -5.14, metal=(0.08, 0.08))
+    poly_contact(cell, 0.40, -5.16)
+    box(cell, "m1", 0.27, -5.43, 0.53, -5.08)
+    box(cell, "poly", -0.32, strip + 1.15, -0.19, -4.99)
+    box(cell, "poly", 0.19, strip + 1.15, 0.32, -5.00)
+
+    # BL, WEN, NL, DB, VSS, D, NR, WEN, BLB
+    for x, flip in ((-1.17, False), (-0.66, False), (-0.15, True), (0.36, True)):
+        mos(cell, "nmos", 1.0, 0.13, x, strip, flip=flip)
+    box(cell, "m1", -0.11, strip + 1.0, 0.08, -4.64)
+    bitline_via(cell, strip + 0.5)
+
+    # WEN gates joined under the strip
+    for side in (-1, 1):
+        box(cell, "poly", side * 0.70, strip - 0.49, side * 0.83, strip - 0.10)
+    box(cell, "poly", -0.83, strip - 0.49, 0.83, strip - 0.36)
+    poly_contact(cell, 0.55, strip - 0.62, metal=(0.15, 0.15))
+    via(cell, 1, 0.55, strip - 0.62, below=None, above=(0.1, 0.36))
+    via(cell, 2, 0.55, strip - 0.62, below=None, above=None)
+    box(cell, "m3", -HALF, strip - 0.82, HALF, strip - 0.42)
+
+    # strip VSS down an M2 spine to the substrate tie row
+    box(cell, "m1", -0.105, strip + 0.35, 0.105, strip + 0.65)
+    via(cell, 1, 0, strip + 0.5, below=None, above=None)
+    box(cell, "m2", -0.1, strip - 1.25, 0.1, strip + 0.65)
+    tie_row(cell, strip - 1.25, "VSS")
+
+
 def wordline_y(row):
     base = (ROWS - 1 - row) * CELL_H
     return base + CELL_H - 0.365 if row % 2 else base + 0.365
@@ -195,6 +303,18 @@ def wordline_y(row):
 
 top = ly.create_cell("sram_column")
 top.insert(pya.DCellInstArray(array().cell_index(), pya.DTrans()))
+periphery = ly.create_cell("sram_periphery")
+precharge(periphery)
+write_driver(periphery)
+bottom = -8.0
+for side in (-1, 1):
+    box(periphery, "m2", side * 0.925, bottom, side * 1.125, 0)
+box(periphery, "m4", -0.75, bottom, -0.35, 0)
+box(periphery, "m4", 0.35, bottom, 0.75, 0)
+top.insert(pya.DCellInstArray(periphery.cell_index(), pya.DTrans()))
+for name, metal, x, y in (("PCH_B", "m3", 0, -1.37), ("WEN", "m3", 0, -7.24), ("D", "m1", 0.40, -5.16),
+                          ("VDD", "m4", 0.55, -1.0), ("VSS", "m4", -0.55, -1.0)):
+    label(top, metal, name, x, y)
 for row in range(ROWS):
     label(top, "m1", f"WL{row}", 0, wordline_y(row))
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
