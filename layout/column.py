@@ -77,12 +77,16 @@ def shapes_of(pcell, name, trans):
     return sorted(set(found), key=lambda b: (round(b.left, 3), round(b.bottom, 3)))
 
 
-def mos(cell, kind, w, l, x, y, ng=1, turn=0, flip=False):
-    """Places a kit MOS with its Activ's lower left corner at (x, y), turned in quarter turns, flip mirrors x."""
+def variant(kind, w, l, ng=1):
     key = (kind, w, l, ng)
     if key not in variants:
         variants[key] = ly.create_cell(kind, "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "ng": ng})
-    pcell = variants[key]
+    return variants[key]
+
+
+def mos(cell, kind, w, l, x, y, ng=1, turn=0, flip=False):
+    """Places a kit MOS with its Activ's lower left corner at (x, y), turned in quarter turns, flip mirrors x."""
+    pcell = variant(kind, w, l, ng)
     trans = pya.DTrans(turn, False, 0, 0)
     if flip:
         trans = pya.DTrans.M90 * trans
@@ -188,9 +192,9 @@ def array():
     return cell
 
 
-def bitline_via(cell, y):
+def bitline_via(cell, y, pad=(0.145, 0.105)):
     for side in (-1, 1):
-        via(cell, 1, side * 1.025, y, below=(0.145, 0.105), above=None)
+        via(cell, 1, side * 1.025, y, below=pad, above=None)
 
 
 def supply_via(cell, x, y, rail):
@@ -296,6 +300,156 @@ def write_driver(cell):
     tie_row(cell, strip - 1.25, "VSS")
 
 
+def pair(cell, kind, w, l, y):
+    """Two devices mirrored about the centre line, sharing the contact on it."""
+    length = variant(kind, w, l).dbbox_per_layer(layer["activ"]).width()
+    mos(cell, kind, w, l, 0.15 - length, y)
+    mos(cell, kind, w, l, -0.15, y, flip=True)
+
+
+def sae_contact(cell, x, y):
+    """Poly to M1, then up to the M3 SAE line and the M4 spine on the centre line."""
+    poly_contact(cell, x, y)
+    box(cell, "m1", x - 0.2, y - 0.12, x + 0.2, y + 0.12)
+    via(cell, 1, x, y, below=None, above=(0.19, 0.19))
+    via(cell, 2, x, y, below=None, above=None)
+    box(cell, "m3", -HALF, y - 0.2, HALF, y + 0.2)
+    via(cell, 3, 0, y, below=None, above=None)
+
+
+def cross_couple(cell, upper, gate, outer):
+    """The gap between an NMOS pair above and a PMOS pair below: each gate to the far drain."""
+    lower_edge = upper - 0.18
+    y1 = lower_edge - 0.08
+    y2 = y1 - 0.48
+    for side in (-1, 1):
+        box(cell, "poly", side * gate[0], y2 - 0.15, side * gate[1], upper + 0.05)
+    inner = gate[0] - 0.19
+    poly_contact(cell, inner + 0.15, y1, metal=(0.08, 0.08))
+    box(cell, "m1", -outer[1], y1 - 0.08, inner + 0.28, y1 + 0.08)
+    poly_contact(cell, -inner - 0.15, y2, metal=(0.08, 0.08))
+    box(cell, "m1", -inner - 0.28, y2 - 0.08, outer[1], y2 + 0.08)
+
+
+def sense_amp(cell):
+    """Tail, latch, isolation and buffers, then the output latch, its keepers and the Q driver."""
+    # tail, its SAE gates joined above it; VSS up to the tie row over the write driver
+    sae_contact(cell, 0, -8.50)
+    box(cell, "poly", -0.32, -8.65, 0.32, -8.49)
+    mos(cell, "nmos", 2.0, 0.13, -0.66, -9.80, ng=2)
+    for side in (-1, 1):
+        box(cell, "m1", side * 0.43, -8.80, side * 0.59, -7.975)
+
+    # latch: NMOS pair on the tail, PMOS pair under the well edge, drains SN left and SNB right
+    pair(cell, "nmos", 1.2, 0.26, -11.54)
+    box(cell, "m1", -0.08, -10.34, 0.08, -9.80)
+    pair(cell, "pmos", 0.6, 0.26, -13.14)
+    cross_couple(cell, -11.54, (0.19, 0.45), (0.56, 0.72))
+    box(cell, "nwell", -1.40, -15.86, 1.40, -11.96)
+
+    # well tie under the latch
+    box(cell, "activ", -0.35, -13.77, 0.35, -13.47)
+    for x in (-0.2, 0.2):
+        cont(cell, x, -13.62)
+    box(cell, "m1", -0.38, -13.725, 0.38, -13.515)
+    box(cell, "m1", -0.08, -13.515, 0.08, -13.14)
+    supply_via(cell, 0, -13.62, "VDD")
+
+    # isolation, bitline outside and sense node inside, SAE gates contacted below
+    mos(cell, "pmos", 0.6, 0.13, -1.17, -14.70)
+    mos(cell, "pmos", 0.6, 0.13, 0.36, -14.70, flip=True)
+    bitline_via(cell, -14.40, pad=(0.105, 0.145))
+    for side in (-1, 1):
+        box(cell, "m1", side * 0.72, -14.545, side * 0.56, -10.34)
+        poly_contact(cell, side * 0.765, -14.96, metal=(0.08, 0.08))
+    box(cell, "m1", -1.065, -15.04, 1.065, -14.88)
+    for side in (-1, 1):
+        box(cell, "m1", side * 1.065, -15.09, side * 0.775, -14.88)
+        via(cell, 1, side * 0.92, -14.985, below=None, above=None)
+        box(cell, "m2", side * 1.02, -15.48, side * 0.82, -14.76)
+        via(cell, 2, side * 0.92, -14.985, below=None, above=None)
+    box(cell, "m3", -HALF, -15.185, HALF, -14.785)
+    via(cell, 3, 0, -14.985, below=None, above=None)
+
+    # sense node buffers, their gates taken from SN and SNB over M2
+    pair(cell, "pmos", 0.15, 0.13, -15.55)
+    pair(cell, "nmos", 0.5, 0.13, -16.67)
+    for side in (-1, 1):
+        def x(value):
+            return side * value
+        box(cell, "poly", x(0.35), -16.01, x(0.19), -15.64)
+        poly_contact(cell, x(0.27), -15.85, metal=(0.08, 0.08))
+        box(cell, "m1", x(0.45), -15.99, x(0.10), -15.71)
+        via(cell, 1, x(0.51), -14.40, below=(0.105, 0.145), above=None)
+        box(cell, "m2", x(0.61), -15.95, x(0.41), -14.255)
+        box(cell, "m2", x(0.61), -15.95, x(0.125), -15.75)
+        via(cell, 1, x(0.27), -15.85, below=None, above=None)
+
+        # buffer outputs joined outside the gate contacts
+        box(cell, "m1", x(0.79), -16.45, x(0.63), -15.27)
+        box(cell, "m1", x(0.79), -16.45, x(0.43), -16.17)
+
+    # buffer VDD up an M2 spine to the well tie under the latch
+    box(cell, "m1", -0.175, -15.53, 0.175, -15.27)
+    via(cell, 1, 0, -15.39, below=None, above=None)
+    box(cell, "m2", -0.1, -15.535, 0.1, -13.62)
+    box(cell, "psd", -1.2, -15.775, 1.2, -13.80)
+
+    # substrate tie between the buffers and the output latch
+    box(cell, "activ", -0.33, -17.3, 0.33, -17)
+    box(cell, "psd", -0.36, -17.33, 0.36, -16.97)
+    cont(cell, 0, -17.15)
+    box(cell, "m1", -0.2, -17.255, 0.2, -17.045)
+    box(cell, "m1", -0.08, -17.63, 0.08, -16.67)
+    supply_via(cell, 0, -17.15, "VSS")
+
+    # output latch: O, SNI, NRO, SAE, VSS, SAE, NSO, SNBI, OB
+    for x, flip in ((-1.17, False), (-0.66, False), (-0.15, True), (0.36, True)):
+        mos(cell, "nmos", 0.6, 0.13, x, -18.23, flip=flip)
+    for side in (-1, 1):
+        def x(value):
+            return side * value
+        poly_contact(cell, x(0.765), -17.37, metal=(0.08, 0.08))
+        box(cell, "m1", x(0.59), -17.45, x(0.43), -16.17)
+        box(cell, "m1", x(0.895), -17.45, x(0.43), -17.29)
+    box(cell, "poly", -0.32, -18.54, 0.32, -18.4)
+    sae_contact(cell, 0, -18.67)
+
+    # output keepers, cross-coupled across the second well edge
+    pair(cell, "nmos", 0.15, 0.39, -19.45)
+    box(cell, "m1", -0.175, -19.43, 0.175, -19.17)
+    supply_via(cell, 0, -19.3, "VSS")
+    pair(cell, "pmos", 0.15, 0.39, -20.73)
+    cross_couple(cell, -19.45, (0.22, 0.61), (0.75, 0.91))
+    for side in (-1, 1):
+        box(cell, "m1", side * 0.91, -20.71, side * 0.75, -18.39)
+        box(cell, "m1", side * 1.10, -18.55, side * 0.75, -18.39)
+        box(cell, "m1", side * 1.10, -18.55, side * 0.94, -18.23)
+    box(cell, "nwell", -1.40, -22.53, 1.40, -19.93)
+
+    # well tie between the keepers and the Q driver
+    box(cell, "activ", -0.35, -21.29, 0.35, -20.99)
+    for x in (-0.2, 0.2):
+        cont(cell, x, -21.14)
+    box(cell, "m1", -0.38, -21.25, 0.38, -21.03)
+    box(cell, "m1", -0.08, -21.62, 0.08, -20.71)
+    supply_via(cell, 0, -21.14, "VDD")
+
+    # Q driver, both gates on OB through a bar under the NMOS pair
+    pair(cell, "pmos", 0.6, 0.13, -22.22)
+    pair(cell, "nmos", 0.3, 0.13, -23.14)
+    for side in (-1, 1):
+        box(cell, "poly", side * 0.19, -22.86, side * 0.32, -22.2)
+        box(cell, "m1", side * 0.59, -22.84, side * 0.43, -22.22)
+    box(cell, "m1", -0.59, -22.61, 0.59, -22.45)
+    box(cell, "poly", -0.32, -23.47, 0.55, -23.32)
+    poly_contact(cell, 0.55, -23.5, metal=(0.08, 0.08))
+    box(cell, "m1", 0.42, -23.58, 0.95, -23.42)
+    box(cell, "m1", 0.79, -23.58, 0.95, -20.45)
+    box(cell, "m1", -0.08, -23.87, 0.08, -23.14)
+    tie_row(cell, -23.87, "VSS")
+
+
 def wordline_y(row):
     base = (ROWS - 1 - row) * CELL_H
     return base + CELL_H - 0.365 if row % 2 else base + 0.365
@@ -306,13 +460,15 @@ top.insert(pya.DCellInstArray(array().cell_index(), pya.DTrans()))
 periphery = ly.create_cell("sram_periphery")
 precharge(periphery)
 write_driver(periphery)
-bottom = -8.0
+sense_amp(periphery)
+bottom = -24.2
 for side in (-1, 1):
-    box(periphery, "m2", side * 0.925, bottom, side * 1.125, 0)
+    box(periphery, "m2", side * 0.925, -14.55, side * 1.125, 0)
+box(periphery, "m4", -0.1, -18.815, 0.1, -8.355)
 box(periphery, "m4", -0.75, bottom, -0.35, 0)
 box(periphery, "m4", 0.35, bottom, 0.75, 0)
 top.insert(pya.DCellInstArray(periphery.cell_index(), pya.DTrans()))
-for name, metal, x, y in (("PCH_B", "m3", 0, -1.37), ("WEN", "m3", 0, -7.24), ("D", "m1", 0.40, -5.16),
+for name, metal, x, y in (("PCH_B", "m3", 0, -1.37), ("WEN", "m3", 0, -7.24), ("D", "m1", 0.40, -5.16), ("SAE", "m3", 0, -8.50), ("Q", "m1", 0, -22.53),
                           ("VDD", "m4", 0.55, -1.0), ("VSS", "m4", -0.55, -1.0)):
     label(top, metal, name, x, y)
 for row in range(ROWS):
