@@ -3,8 +3,9 @@ CONFIG := signoff/isasram16x16.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := macro address power leak readpath snm wm hold rowdec dff step50 step10
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup netlists sim test check signoff $(BENCHES)
+.PHONY: all setup netlists layout sim test check signoff $(BENCHES)
 
 all: netlists
 
@@ -18,6 +19,10 @@ netlists:
 	$(PYTHON) scripts/gen_arrays.py
 	$(PYTHON) scripts/macro_pattern.py
 
+# column GDS into build/gds, and its picture into doc
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/column.py
+
 sim: macro
 
 $(BENCHES): setup netlists
@@ -26,7 +31,7 @@ $(BENCHES): setup netlists
 check: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

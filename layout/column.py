@@ -4,6 +4,7 @@ import pya
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = os.path.join(ROOT, "build", "gds", "sram_column.gds")
+PNG = os.path.join(ROOT, "doc", "column_layout.png")
 
 ly = pya.Layout()
 ly.dbu = 0.001
@@ -450,6 +451,38 @@ def sense_amp(cell):
     tie_row(cell, -23.87, "VSS")
 
 
+def snapshot(path):
+    """Front-end layers up to Metal2, the column cut into three strips side by side."""
+    view = pya.LayoutView()
+    view.load_layout(GDS)
+    view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                                       "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    shown = {LAYERS[name] for name in ("nwell", "activ", "poly", "cont", "m1", "via1", "m2")}
+    node = view.begin_layers()
+    while not node.at_end():
+        node.current().visible = (node.current().source_layer, node.current().source_datatype) in shown
+        node.next()
+
+    frame = ly.top_cell().dbbox()
+    strip = frame.height() / 3
+    scale = 32
+    width, height, gap = int(frame.width() * scale), int(strip * scale), 12
+    picture = pya.PixelBuffer(3 * width + 2 * gap, height)
+    picture.fill(0xffffffff)
+    for index in range(3):
+        top_edge = frame.top - index * strip
+        pixels = view.get_pixels_with_options(width, height, 0, 1, 0,
+                                              pya.DBox(frame.left, top_edge - strip, frame.right, top_edge))
+        for x in range(width):
+            for y in range(height):
+                picture.set_pixel(index * (width + gap) + x, y, pixels.pixel(x, y))
+    picture.write_png(path)
+
+
 def wordline_y(row):
     base = (ROWS - 1 - row) * CELL_H
     return base + CELL_H - 0.365 if row % 2 else base + 0.365
@@ -475,3 +508,4 @@ for row in range(ROWS):
     label(top, "m1", f"WL{row}", 0, wordline_y(row))
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
 ly.write(GDS)
+snapshot(PNG)
