@@ -115,6 +115,7 @@ def bitcell():
     mos(cell, "pmos", 0.2, 0.5, -1.09, 2.365)
     mos(cell, "pmos", 0.2, 0.5, -0.15, 2.365, flip=True)
     box(cell, "nwell", -1.40, 1.945, 1.40, h + 0.39)
+    box(cell, "psd", -HALF, 2.115, HALF, 2.915)
 
     for side in (-1, 1):
         def x(value):
@@ -210,7 +211,7 @@ def tie_row(cell, y, rail):
     """A tie across the column under an M1 rail, taken up to the M3 rail and the strap."""
     box(cell, "activ", -1.1, y - 0.15, 1.1, y + 0.15)
     if rail == "VSS":
-        box(cell, "psd", -1.13, y - 0.18, 1.13, y + 0.18)
+        box(cell, "psd", -HALF, y - 0.18, HALF, y + 0.18)
     for step in range(-2, 3):
         cont(cell, step * 0.45, y)
     box(cell, "m1", -1.17, y - 0.105, 1.17, y + 0.105)
@@ -226,13 +227,15 @@ def precharge(cell):
         box(cell, "m1", side * 1.17, -0.86, side * 0.43, -0.70)
     bitline_via(cell, -0.78)
 
-    # PCH_B: both gates and the equaliser's joined by a poly bar, contacted left of the equaliser
-    box(cell, "poly", -0.55, -1.47, 0.32, -1.25)
+    # PCH_B: both gates and the equaliser's joined by a poly bar, contacted on both sides so that
+    # BL and BLB see the same coupling to it
+    box(cell, "poly", -0.55, -1.47, 0.55, -1.25)
     mos(cell, "pmos", 0.3, 0.13, -0.405, -1.94)
-    poly_contact(cell, -0.65, -1.35)
-    box(cell, "m1", -0.86, -1.485, -0.45, -1.26)
-    via(cell, 1, -0.595, -1.37, below=None, above=(0.1, 0.36))
-    via(cell, 2, -0.595, -1.37, below=None, above=None)
+    for side in (-1, 1):
+        poly_contact(cell, side * 0.65, -1.35)
+        box(cell, "m1", side * 0.86, -1.485, side * 0.45, -1.26)
+        via(cell, 1, side * 0.595, -1.37, below=None, above=(0.1, 0.36))
+        via(cell, 2, side * 0.595, -1.37, below=None, above=None)
     box(cell, "m3", -HALF, -1.57, HALF, -1.17)
     for side in (-1, 1):
         box(cell, "m1", side * 1.17, -1.87, side * 0.175, -1.71)
@@ -289,9 +292,10 @@ def write_driver(cell):
     for side in (-1, 1):
         box(cell, "poly", side * 0.70, strip - 0.49, side * 0.83, strip - 0.10)
     box(cell, "poly", -0.83, strip - 0.49, 0.83, strip - 0.36)
-    poly_contact(cell, 0.55, strip - 0.62, metal=(0.15, 0.15))
-    via(cell, 1, 0.55, strip - 0.62, below=None, above=(0.1, 0.36))
-    via(cell, 2, 0.55, strip - 0.62, below=None, above=None)
+    for side in (-1, 1):
+        poly_contact(cell, side * 0.55, strip - 0.62, metal=(0.15, 0.15))
+        via(cell, 1, side * 0.55, strip - 0.62, below=None, above=(0.1, 0.36))
+        via(cell, 2, side * 0.55, strip - 0.62, below=None, above=None)
     box(cell, "m3", -HALF, strip - 0.82, HALF, strip - 0.42)
 
     # strip VSS down an M2 spine to the substrate tie row
@@ -394,7 +398,7 @@ def sense_amp(cell):
     box(cell, "m1", -0.175, -15.53, 0.175, -15.27)
     via(cell, 1, 0, -15.39, below=None, above=None)
     box(cell, "m2", -0.1, -15.535, 0.1, -13.62)
-    box(cell, "psd", -1.2, -15.775, 1.2, -13.80)
+    box(cell, "psd", -HALF, -15.775, HALF, -13.80)
 
     # substrate tie between the buffers and the output latch
     box(cell, "activ", -0.33, -17.3, 0.33, -17)
@@ -421,6 +425,7 @@ def sense_amp(cell):
     box(cell, "m1", -0.175, -19.43, 0.175, -19.17)
     supply_via(cell, 0, -19.3, "VSS")
     pair(cell, "pmos", 0.15, 0.39, -20.73)
+    box(cell, "psd", -HALF, -20.955, HALF, -20.205)
     cross_couple(cell, -19.45, (0.22, 0.61), (0.75, 0.91))
     for side in (-1, 1):
         box(cell, "m1", side * 0.91, -20.71, side * 0.75, -18.39)
