@@ -60,22 +60,7 @@ def label(cell, name, text, x, y):
 
 # kit transistors
 
-class Device:
-    def __init__(self, gates, strips, activ):
-        self.gates = gates
-        self.strips = strips
-        self.activ = activ
-
-
 variants = {}
-
-
-def shapes_of(pcell, name, trans):
-    found = []
-    for item in pcell.begin_shapes_rec(layer[name]):
-        if not item.shape().is_text():
-            found.append(item.shape().dbbox().transformed(item.dtrans()).transformed(trans))
-    return sorted(set(found), key=lambda b: (round(b.left, 3), round(b.bottom, 3)))
 
 
 def variant(kind, w, l, ng=1):
@@ -86,7 +71,7 @@ def variant(kind, w, l, ng=1):
 
 
 def mos(cell, kind, w, l, x, y, ng=1, turn=0, flip=False):
-    """Places a kit MOS with its Activ's lower left corner at (x, y), turned in quarter turns, flip mirrors x."""
+    """A kit MOS with its Activ's lower left corner at (x, y), turned in quarter turns, flip mirrors x."""
     pcell = variant(kind, w, l, ng)
     trans = pya.DTrans(turn, False, 0, 0)
     if flip:
@@ -94,14 +79,12 @@ def mos(cell, kind, w, l, x, y, ng=1, turn=0, flip=False):
     activ = pcell.dbbox_per_layer(layer["activ"]).transformed(trans)
     trans = pya.DTrans(x - activ.left, y - activ.bottom) * trans
     cell.insert(pya.DCellInstArray(pcell.cell_index(), trans))
-    return Device(shapes_of(pcell, "poly", trans), shapes_of(pcell, "m1", trans),
-                  pcell.dbbox_per_layer(layer["activ"]).transformed(trans))
 
 
-# bitcell: VSS boundary with the shared bitline contacts and substrate tie at y = 0, NMOS row,
-# cross-coupling lines, PMOS row, VDD boundary with the well tie at the top
+# cells
 
 def bitcell():
+    """VSS boundary at y = 0 and VDD boundary at the top, each shared with the mirrored neighbour."""
     cell = ly.create_cell("sram_bitcell")
     h = CELL_H
 
@@ -121,33 +104,33 @@ def bitcell():
         def x(value):
             return side * value
 
-        # gate poly from the pull-down up to the pull-up
+        # inverter gate
         box(cell, "poly", x(0.19), 1.6, x(0.32), 2.235)
         box(cell, "poly", x(0.19), 2.135, x(0.35), 2.295)
 
-        # bitline contact, its via and the bitline
+        # bitline
         box(cell, "m1", x(0.875), -0.125, x(1.19), 0.125)
         box(cell, "m1", x(0.735), -0.08, x(0.875), 0.08)
         via(cell, 1, x(1.025), 0, below=None, above=None)
         box(cell, "m2", x(0.925), -0.145, x(1.125), h)
 
         # wordline contact on the pass gate's inner end cap
-        poly_contact(cell, x(0.65), 0.365, metal=(0.13, 0.08))
+        poly_contact(cell, x(0.65), 0.365)
 
-        # storage node: pass gate, pull-down drain and pull-up drain
+        # storage node
         box(cell, "m1", x(0.875), 0.6, x(1.035), 2.645)
         box(cell, "m1", x(0.43), 0.9, x(1.02), 1.06)
 
     # wordline
     box(cell, "m1", -0.78, 0.285, 0.78, 0.445)
 
-    # cross-coupling: the right gate to Q low in the gap, the left gate to QB above it
+    # cross-coupling
     poly_contact(cell, 0.14, 1.785)
     box(cell, "m1", -1.02, 1.705, 0.27, 1.865)
     poly_contact(cell, -0.34, 2.125)
     box(cell, "m1", -0.47, 2.045, 1.02, 2.205)
 
-    # substrate tie on the VSS boundary, shared with the mirrored cell
+    # substrate tie and VSS
     box(cell, "activ", -0.25, -0.15, 0.25, 0.15)
     box(cell, "psd", -0.35, -0.18, 0.35, 0.18)
     cont(cell, 0, 0)
@@ -158,7 +141,7 @@ def bitcell():
     box(cell, "m1", -0.105, 0.93, 0.105, 1.22)
     via(cell, 1, 0, 1.075, below=None, above=None)
 
-    # well tie on the VDD boundary
+    # well tie and VDD
     box(cell, "activ", -0.25, h - 0.15, 0.25, h + 0.15)
     cont(cell, 0, h)
     box(cell, "m1", -0.25, h - 0.105, 0.25, h + 0.105)
@@ -185,7 +168,7 @@ def array():
             trans = pya.DTrans(0, base)
         cell.insert(pya.DCellInstArray(unit.cell_index(), trans))
 
-    # vertical straps, VSS left and VDD right of the centre line
+    # supply straps
     height = ROWS * CELL_H
     box(cell, "m4", -0.75, -0.25, -0.35, height + 0.25)
     box(cell, "m4", 0.35, -0.25, 0.75, height + 0.25)
@@ -247,7 +230,7 @@ def write_driver(cell):
     mos(cell, "pmos", 0.15, 0.13, -0.72, -2.92)
     mos(cell, "pmos", 0.15, 0.13, -0.15, -2.92, flip=True)
 
-    # the left keeper's gate to BLB above the row, the right one's to BL below it
+    # keeper gates, crossed
     poly_contact(cell, -0.36, -2.38)
     box(cell, "m1", -0.49, -2.46, 1.17, -2.30)
     poly_contact(cell, 0.36, -3.16)
@@ -257,7 +240,7 @@ def write_driver(cell):
     via(cell, 1, 1.025, -2.38, above=None)
     via(cell, 1, -1.025, -3.16, above=None)
 
-    # keeper and inverter VDD through an M2 spine to the array's bottom well tie
+    # VDD spine to the array's bottom well tie
     box(cell, "m1", -0.175, -2.90, 0.175, -2.64)
     via(cell, 1, 0, -2.77, below=None, above=None)
     mos(cell, "pmos", 0.3, 0.13, -0.15, -4.00)
@@ -267,11 +250,11 @@ def write_driver(cell):
     box(cell, "nwell", -1.40, -4.31, 1.40, 0)
     box(cell, "psd", -0.9, -4.30, 0.9, -0.18)
 
-    # data inverter NMOS, its gate line runs on into the D side of the strip
+    # data inverter NMOS on the D gate line
     mos(cell, "nmos", 0.15, 0.13, -0.18, -4.92)
     box(cell, "poly", 0.19, -4.53, 0.32, -4.16)
 
-    # DB from the inverter drains over to the DB gate of the strip
+    # DB to the strip
     strip = -6.62
     box(cell, "m1", 0.43, -4.90, 0.62, -3.70)
     box(cell, "m1", -0.48, -4.36, 0.62, -4.20)
@@ -288,7 +271,7 @@ def write_driver(cell):
     box(cell, "m1", -0.11, strip + 1.0, 0.08, -4.64)
     bitline_via(cell, strip + 0.5)
 
-    # WEN gates joined under the strip
+    # WEN
     for side in (-1, 1):
         box(cell, "poly", side * 0.70, strip - 0.49, side * 0.83, strip - 0.10)
     box(cell, "poly", -0.83, strip - 0.49, 0.83, strip - 0.36)
@@ -298,7 +281,7 @@ def write_driver(cell):
         via(cell, 2, side * 0.55, strip - 0.62, below=None, above=None)
     box(cell, "m3", -HALF, strip - 0.82, HALF, strip - 0.42)
 
-    # strip VSS down an M2 spine to the substrate tie row
+    # VSS spine to the tie row
     box(cell, "m1", -0.105, strip + 0.35, 0.105, strip + 0.65)
     via(cell, 1, 0, strip + 0.5, below=None, above=None)
     box(cell, "m2", -0.1, strip - 1.25, 0.1, strip + 0.65)
@@ -338,21 +321,21 @@ def cross_couple(cell, upper, gate, outer):
 
 def sense_amp(cell):
     """Tail, latch, isolation and buffers, then the output latch, its keepers and the Q driver."""
-    # tail, its SAE gates joined above it; VSS up to the tie row over the write driver
+    # tail
     sae_contact(cell, 0, -8.50)
     box(cell, "poly", -0.32, -8.65, 0.32, -8.49)
     mos(cell, "nmos", 2.0, 0.13, -0.66, -9.80, ng=2)
     for side in (-1, 1):
         box(cell, "m1", side * 0.43, -8.80, side * 0.59, -7.975)
 
-    # latch: NMOS pair on the tail, PMOS pair under the well edge, drains SN left and SNB right
+    # latch, SN left and SNB right
     pair(cell, "nmos", 1.2, 0.26, -11.54)
     box(cell, "m1", -0.08, -10.34, 0.08, -9.80)
     pair(cell, "pmos", 0.6, 0.26, -13.14)
     cross_couple(cell, -11.54, (0.19, 0.45), (0.56, 0.72))
     box(cell, "nwell", -1.40, -15.86, 1.40, -11.96)
 
-    # well tie under the latch
+    # well tie
     box(cell, "activ", -0.35, -13.77, 0.35, -13.47)
     for x in (-0.2, 0.2):
         cont(cell, x, -13.62)
@@ -360,7 +343,7 @@ def sense_amp(cell):
     box(cell, "m1", -0.08, -13.515, 0.08, -13.14)
     supply_via(cell, 0, -13.62, "VDD")
 
-    # isolation, bitline outside and sense node inside, SAE gates contacted below
+    # isolation
     mos(cell, "pmos", 0.6, 0.13, -1.17, -14.70)
     mos(cell, "pmos", 0.6, 0.13, 0.36, -14.70, flip=True)
     bitline_via(cell, -14.40, pad=(0.105, 0.145))
@@ -376,7 +359,7 @@ def sense_amp(cell):
     box(cell, "m3", -HALF, -15.185, HALF, -14.785)
     via(cell, 3, 0, -14.985, below=None, above=None)
 
-    # sense node buffers, their gates taken from SN and SNB over M2
+    # sense node buffers
     pair(cell, "pmos", 0.15, 0.13, -15.55)
     pair(cell, "nmos", 0.5, 0.13, -16.67)
     for side in (-1, 1):
@@ -390,17 +373,17 @@ def sense_amp(cell):
         box(cell, "m2", x(0.61), -15.95, x(0.125), -15.75)
         via(cell, 1, x(0.27), -15.85, below=None, above=None)
 
-        # buffer outputs joined outside the gate contacts
+        # buffer output
         box(cell, "m1", x(0.79), -16.45, x(0.63), -15.27)
         box(cell, "m1", x(0.79), -16.45, x(0.43), -16.17)
 
-    # buffer VDD up an M2 spine to the well tie under the latch
+    # buffer VDD spine
     box(cell, "m1", -0.175, -15.53, 0.175, -15.27)
     via(cell, 1, 0, -15.39, below=None, above=None)
     box(cell, "m2", -0.1, -15.535, 0.1, -13.62)
     box(cell, "psd", -HALF, -15.775, HALF, -13.80)
 
-    # substrate tie between the buffers and the output latch
+    # substrate tie
     box(cell, "activ", -0.33, -17.3, 0.33, -17)
     box(cell, "psd", -0.36, -17.33, 0.36, -16.97)
     cont(cell, 0, -17.15)
@@ -408,7 +391,7 @@ def sense_amp(cell):
     box(cell, "m1", -0.08, -17.63, 0.08, -16.67)
     supply_via(cell, 0, -17.15, "VSS")
 
-    # output latch: O, SNI, NRO, SAE, VSS, SAE, NSO, SNBI, OB
+    # output latch strip: O, SNI, NRO, SAE, VSS, SAE, NSO, SNBI, OB
     for x, flip in ((-1.17, False), (-0.66, False), (-0.15, True), (0.36, True)):
         mos(cell, "nmos", 0.6, 0.13, x, -18.23, flip=flip)
     for side in (-1, 1):
@@ -420,7 +403,7 @@ def sense_amp(cell):
     box(cell, "poly", -0.32, -18.54, 0.32, -18.4)
     sae_contact(cell, 0, -18.67)
 
-    # output keepers, cross-coupled across the second well edge
+    # output keepers
     pair(cell, "nmos", 0.15, 0.39, -19.45)
     box(cell, "m1", -0.175, -19.43, 0.175, -19.17)
     supply_via(cell, 0, -19.3, "VSS")
@@ -433,7 +416,7 @@ def sense_amp(cell):
         box(cell, "m1", side * 1.10, -18.55, side * 0.94, -18.23)
     box(cell, "nwell", -1.40, -22.53, 1.40, -19.93)
 
-    # well tie between the keepers and the Q driver
+    # well tie
     box(cell, "activ", -0.35, -21.29, 0.35, -20.99)
     for x in (-0.2, 0.2):
         cont(cell, x, -21.14)
@@ -441,7 +424,7 @@ def sense_amp(cell):
     box(cell, "m1", -0.08, -21.62, 0.08, -20.71)
     supply_via(cell, 0, -21.14, "VDD")
 
-    # Q driver, both gates on OB through a bar under the NMOS pair
+    # Q driver
     pair(cell, "pmos", 0.6, 0.13, -22.22)
     pair(cell, "nmos", 0.3, 0.13, -23.14)
     for side in (-1, 1):
@@ -493,24 +476,32 @@ def wordline_y(row):
     return base + CELL_H - 0.365 if row % 2 else base + 0.365
 
 
-top = ly.create_cell("sram_column")
-top.insert(pya.DCellInstArray(array().cell_index(), pya.DTrans()))
-periphery = ly.create_cell("sram_periphery")
-precharge(periphery)
-write_driver(periphery)
-sense_amp(periphery)
-bottom = -24.2
-for side in (-1, 1):
-    box(periphery, "m2", side * 0.925, -14.55, side * 1.125, 0)
-box(periphery, "m4", -0.1, -18.815, 0.1, -8.355)
-box(periphery, "m4", -0.75, bottom, -0.35, 0)
-box(periphery, "m4", 0.35, bottom, 0.75, 0)
-top.insert(pya.DCellInstArray(periphery.cell_index(), pya.DTrans()))
-for name, metal, x, y in (("PCH_B", "m3", 0, -1.37), ("WEN", "m3", 0, -7.24), ("D", "m1", 0.40, -5.16), ("SAE", "m3", 0, -8.50), ("Q", "m1", 0, -22.53),
-                          ("VDD", "m4", 0.55, -1.0), ("VSS", "m4", -0.55, -1.0)):
-    label(top, metal, name, x, y)
-for row in range(ROWS):
-    label(top, "m1", f"WL{row}", 0, wordline_y(row))
+def column():
+    top = ly.create_cell("sram_column")
+    top.insert(pya.DCellInstArray(array().cell_index(), pya.DTrans()))
+
+    # periphery below the array, from y = 0 down
+    periphery = ly.create_cell("sram_periphery")
+    precharge(periphery)
+    write_driver(periphery)
+    sense_amp(periphery)
+    for side in (-1, 1):
+        box(periphery, "m2", side * 0.925, -14.55, side * 1.125, 0)
+    box(periphery, "m4", -0.1, -18.815, 0.1, -8.355)
+    box(periphery, "m4", -0.75, -24.2, -0.35, 0)
+    box(periphery, "m4", 0.35, -24.2, 0.75, 0)
+    top.insert(pya.DCellInstArray(periphery.cell_index(), pya.DTrans()))
+
+    # ports
+    pins = [("PCH_B", "m3", 0, -1.37), ("WEN", "m3", 0, -7.24), ("D", "m1", 0.40, -5.16),
+            ("SAE", "m3", 0, -8.50), ("Q", "m1", 0, -22.53), ("VDD", "m4", 0.55, -1.0),
+            ("VSS", "m4", -0.55, -1.0)]
+    pins += [(f"WL{row}", "m1", 0, wordline_y(row)) for row in range(ROWS)]
+    for name, metal, x, y in pins:
+        label(top, metal, name, x, y)
+
+
+column()
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
 ly.write(GDS)
 snapshot(PNG)
