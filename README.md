@@ -125,8 +125,12 @@ scripts beside them and say so in their first line.
 | Replica column | `sram_replica RWL PCH_B RBL VDD VSS` | `scripts/gen_arrays.py` |
 | Macro | `isasram16x16` | `scripts/gen_arrays.py` |
 
-Wire loads on the long nets (wordlines, bitlines, PCH_B, WEN, SAE and CLK) are estimates, written
-as the kit's `Rparasitic` and `cparasitic` devices. No layout is drawn yet.
+Wire loads on the long nets (wordlines, PCH_B, WEN, SAE and CLK) are estimates, written as the
+kit's `Rparasitic` and `cparasitic` devices. The column is drawn by `layout/column.py` from the
+kit's transistor cells, so its schematic carries no wire estimates. `make layout` writes
+`build/gds/sram_column.gds` and the picture `doc/column_layout.png`, and `signoff/column.toml`
+holds the column's DRC, LVS, area and a write and read of its extracted netlist at tt, ss and ff
+(bench `column`).
 
 ## Benches
 
@@ -163,6 +167,7 @@ and parts still open are listed in `signoff/pending`, which it prints.
 
 ```
 make sim     # macro bench at typical, prints bit_errors and t_access
+make layout  # column GDS and its picture
 make test    # what CI runs: script tests, then signoff run on each configuration in signoff/
 ```
 
