@@ -23,6 +23,10 @@ HALF = PITCH / 2
 CELL_H = 3.095
 ROWS = 16
 
+# The periphery's M3 lines are kept 0.38 um wide, under the 0.39 um from which the wide-line
+# spacing of 0.24 um applies.
+LINE = 0.19
+
 
 # shapes
 
@@ -186,7 +190,7 @@ def supply_via(cell, x, y, rail):
     """M1 up to an M3 rail and the M4 strap above it, for a supply contact at (x, y)."""
     via(cell, 1, x, y, below=(0.145, 0.105), above=(0.19, 0.19))
     via(cell, 2, x, y, below=None, above=None)
-    box(cell, "m3", -HALF, y - 0.2, HALF, y + 0.2)
+    box(cell, "m3", -HALF, y - LINE, HALF, y + LINE)
     via(cell, 3, -0.55 if rail == "VSS" else 0.55, y, below=None, above=None)
 
 
@@ -219,7 +223,7 @@ def precharge(cell):
         box(cell, "m1", side * 0.86, -1.485, side * 0.45, -1.26)
         via(cell, 1, side * 0.595, -1.37, below=None, above=(0.1, 0.36))
         via(cell, 2, side * 0.595, -1.37, below=None, above=None)
-    box(cell, "m3", -HALF, -1.57, HALF, -1.17)
+    box(cell, "m3", -HALF, -1.37 - LINE, HALF, -1.37 + LINE)
     for side in (-1, 1):
         box(cell, "m1", side * 1.17, -1.87, side * 0.175, -1.71)
     bitline_via(cell, -1.79)
@@ -279,7 +283,7 @@ def write_driver(cell):
         poly_contact(cell, side * 0.55, strip - 0.62, metal=(0.15, 0.15))
         via(cell, 1, side * 0.55, strip - 0.62, below=None, above=(0.1, 0.36))
         via(cell, 2, side * 0.55, strip - 0.62, below=None, above=None)
-    box(cell, "m3", -HALF, strip - 0.82, HALF, strip - 0.42)
+    box(cell, "m3", -HALF, strip - 0.62 - LINE, HALF, strip - 0.62 + LINE)
 
     # VSS spine to the tie row
     box(cell, "m1", -0.105, strip + 0.35, 0.105, strip + 0.65)
@@ -301,7 +305,7 @@ def sae_contact(cell, x, y):
     box(cell, "m1", x - 0.2, y - 0.12, x + 0.2, y + 0.12)
     via(cell, 1, x, y, below=None, above=(0.19, 0.19))
     via(cell, 2, x, y, below=None, above=None)
-    box(cell, "m3", -HALF, y - 0.2, HALF, y + 0.2)
+    box(cell, "m3", -HALF, y - LINE, HALF, y + LINE)
     via(cell, 3, 0, y, below=None, above=None)
 
 
@@ -356,7 +360,7 @@ def sense_amp(cell):
         via(cell, 1, side * 0.92, -14.985, below=None, above=None)
         box(cell, "m2", side * 1.02, -15.48, side * 0.82, -14.76)
         via(cell, 2, side * 0.92, -14.985, below=None, above=None)
-    box(cell, "m3", -HALF, -15.185, HALF, -14.785)
+    box(cell, "m3", -HALF, -14.985 - LINE, HALF, -14.985 + LINE)
     via(cell, 3, 0, -14.985, below=None, above=None)
 
     # sense node buffers
