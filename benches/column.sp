@@ -1,10 +1,9 @@
 sram_column bench, a 0 and a 1 written and read through one column
-* accesses to row 0 every 10 ns from 2 ns: write 0, read, write 1, read
-* each access: PCH_B rises at its start, WL0 from 0.2 ns, WEN with it on a write, SAE at 0.5 ns on a read
 .param tr=100p
 
 Vdd vdd 0 {vdd}
 
+* write 0, read, write 1 and read on row 0, one access each 10 ns, with SAE 0.3 ns after WL0
 Vpch pchsrc 0 pwl(0 0 2n 0 {2n+tr} {vdd} 3.6n {vdd} {3.6n+tr} 0 12n 0 {12n+tr} {vdd} 13.6n {vdd} {13.6n+tr} 0
 + 22n 0 {22n+tr} {vdd} 23.6n {vdd} {23.6n+tr} 0 32n 0 {32n+tr} {vdd} 33.6n {vdd} {33.6n+tr} 0)
 Vwl wlsrc 0 pwl(0 0 2.2n 0 {2.2n+tr} {vdd} 3.2n {vdd} {3.2n+tr} 0 12.2n 0 {12.2n+tr} {vdd} 12.5n {vdd} {12.5n+tr} 0
