@@ -5,7 +5,7 @@ BENCHES := macro address power leak readpath snm wm hold rowdec dff step50 step1
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup netlists layout sim test check signoff $(BENCHES)
+.PHONY: all setup netlists layout rules sim test check signoff $(BENCHES)
 
 all: netlists
 
@@ -23,6 +23,10 @@ netlists:
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/column.py
 
+# LU.b and the wide-line spacing rule on the column, measured by the project's own script
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/sram_column.gds --check
+
 sim: macro
 
 $(BENCHES): setup netlists
@@ -37,4 +41,4 @@ signoff: netlists layout
 		signoff run $$config || exit 1; \
 	done
 
-test: netlists check signoff
+test: netlists check rules signoff

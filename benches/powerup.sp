@@ -1,7 +1,9 @@
 * power-up bench: read-path macro from VDD at 0, CLK low, no reset, then write and read one word
 
-.include spice/sram_column.spice
 .include spice/sram_replica.spice
+.include spice/sram_precharge.spice
+.include spice/sram_wdrv.spice
+.include spice/sram_sense.spice
 
 .param tr=100p
 
@@ -28,7 +30,7 @@ Va3 a3src 0 pwl(0 0 110n 0 {110n+tr} {vdd})
 .control
 save vdd clk cs we d a0 a1 a2 a3 pchf saef wenf q rwl v(xctrl.lat) v(xcol.bl) v(xcol.blb)
 + wl0f wl1f wl2f wl3f wl4f wl5f wl6f wl7f wl8f wl9f wl10f wl11f wl12f wl13f wl14f wl15f
-+ v(xcol.xcell9.q) v(xcol.xcell9.qb)
++ v(xcol.xcell9_q) v(xcol.xcell9_qb)
 tran 10p 172.6n 0 50p uic
 
 let lat = v(xctrl.lat)
@@ -37,8 +39,8 @@ let sae = v(saef)
 let wen = v(wenf)
 let bl = v(xcol.bl)
 let blb = v(xcol.blb)
-let q_row9 = v(xcol.xcell9.q)
-let qb_row9 = v(xcol.xcell9.qb)
+let q_row9 = v(xcol.xcell9_q)
+let qb_row9 = v(xcol.xcell9_qb)
 let wl_row0 = v(wl0f)
 let wl_row1 = v(wl1f)
 let wl_row2 = v(wl2f)

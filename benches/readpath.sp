@@ -1,7 +1,9 @@
 * readpath bench: last data column with replica, control, decoder and input registers
 
-.include spice/sram_column.spice
 .include spice/sram_replica.spice
+.include spice/sram_precharge.spice
+.include spice/sram_wdrv.spice
+.include spice/sram_sense.spice
 
 .param tr=100p
 
@@ -23,16 +25,16 @@ Va3 a3src 0 pwl(0 0 3n 0 {3n+tr} {vdd} 13n {vdd} {13n+tr} 0 23n 0 {23n+tr} {vdd}
 .include benches/readpath_circuit.inc
 
 * written cells start opposite to the data, the rest hold 1 against the reads of 0 on row 0
-.ic v(xcol.xcell0.q)={vdd} v(xcol.xcell0.qb)=0
-.ic v(xcol.xcell15.q)=0 v(xcol.xcell15.qb)={vdd}
-.ic v(xcol.xcell9.q)=0 v(xcol.xcell9.qb)={vdd}
-.ic v(xcol.xcell1.q)={vdd} v(xcol.xcell1.qb)=0 v(xcol.xcell2.q)={vdd} v(xcol.xcell2.qb)=0
-.ic v(xcol.xcell3.q)={vdd} v(xcol.xcell3.qb)=0 v(xcol.xcell4.q)={vdd} v(xcol.xcell4.qb)=0
-.ic v(xcol.xcell5.q)={vdd} v(xcol.xcell5.qb)=0 v(xcol.xcell6.q)={vdd} v(xcol.xcell6.qb)=0
-.ic v(xcol.xcell7.q)={vdd} v(xcol.xcell7.qb)=0 v(xcol.xcell8.q)={vdd} v(xcol.xcell8.qb)=0
-.ic v(xcol.xcell10.q)={vdd} v(xcol.xcell10.qb)=0 v(xcol.xcell11.q)={vdd} v(xcol.xcell11.qb)=0
-.ic v(xcol.xcell12.q)={vdd} v(xcol.xcell12.qb)=0 v(xcol.xcell13.q)={vdd} v(xcol.xcell13.qb)=0
-.ic v(xcol.xcell14.q)={vdd} v(xcol.xcell14.qb)=0
+.ic v(xcol.xcell0_q)={vdd} v(xcol.xcell0_qb)=0
+.ic v(xcol.xcell15_q)=0 v(xcol.xcell15_qb)={vdd}
+.ic v(xcol.xcell9_q)=0 v(xcol.xcell9_qb)={vdd}
+.ic v(xcol.xcell1_q)={vdd} v(xcol.xcell1_qb)=0 v(xcol.xcell2_q)={vdd} v(xcol.xcell2_qb)=0
+.ic v(xcol.xcell3_q)={vdd} v(xcol.xcell3_qb)=0 v(xcol.xcell4_q)={vdd} v(xcol.xcell4_qb)=0
+.ic v(xcol.xcell5_q)={vdd} v(xcol.xcell5_qb)=0 v(xcol.xcell6_q)={vdd} v(xcol.xcell6_qb)=0
+.ic v(xcol.xcell7_q)={vdd} v(xcol.xcell7_qb)=0 v(xcol.xcell8_q)={vdd} v(xcol.xcell8_qb)=0
+.ic v(xcol.xcell10_q)={vdd} v(xcol.xcell10_qb)=0 v(xcol.xcell11_q)={vdd} v(xcol.xcell11_qb)=0
+.ic v(xcol.xcell12_q)={vdd} v(xcol.xcell12_qb)=0 v(xcol.xcell13_q)={vdd} v(xcol.xcell13_qb)=0
+.ic v(xcol.xcell14_q)={vdd} v(xcol.xcell14_qb)=0
 
 * registers, timing latch, SAE latch and output latches start cleared
 .ic v(xrega0.s1)={vdd} v(xrega0.s2)=0 v(xrega1.s1)={vdd} v(xrega1.s2)=0
@@ -40,7 +42,7 @@ Va3 a3src 0 pwl(0 0 3n 0 {3n+tr} {vdd} 13n {vdd} {13n+tr} 0 23n 0 {23n+tr} {vdd}
 .ic v(xregcs.s1)={vdd} v(xregcs.s2)=0 v(xregwe.s1)={vdd} v(xregwe.s2)=0
 .ic v(xregd.s1)={vdd} v(xregd.s2)=0
 .ic v(xctrl.latb)={vdd} v(xctrl.x)=0 v(xctrl.saelb)={vdd} v(xctrl.y)=0
-.ic v(xcol.xsense.o)=0 v(xcol.xsense.ob)={vdd} v(xrep.xsense.o)=0 v(xrep.xsense.ob)={vdd}
+.ic v(xcol.xsense_o)=0 v(xcol.xsense_ob)={vdd} v(xrep.xsense.o)=0 v(xrep.xsense.ob)={vdd}
 
 * reltol 2e-4 and a 50 ps step cap, as in the macro deck: at ff under mismatch the set pulse came
 * within 10 ps of a 10 ps-step run at 1e-4 with the 50 ps cap at 3e-4 and at 1e-4; at 1e-3 the
@@ -49,7 +51,7 @@ Va3 a3src 0 pwl(0 0 3n 0 {3n+tr} {vdd} 13n {vdd} {13n+tr} 0 23n 0 {23n+tr} {vdd}
 
 .control
 save vdd clk cs we d a0 a1 a2 a3 pchf saef wenf q wl0f wl9f wl15f v(xctrl.lat) v(xctrl.done) v(xcol.bl) v(xcol.blb)
-+ v(xcol.xcell0.q) v(xcol.xcell0.qb) v(xcol.xcell15.q) v(xcol.xcell15.qb) v(xcol.xcell9.q) v(xcol.xcell9.qb)
++ v(xcol.xcell0_q) v(xcol.xcell0_qb) v(xcol.xcell15_q) v(xcol.xcell15_qb) v(xcol.xcell9_q) v(xcol.xcell9_qb)
 tran 10p 62.6n 0 50p
 
 let lat = v(xctrl.lat)
@@ -61,12 +63,12 @@ let blb = v(xcol.blb)
 let wl_row0 = v(wl0f)
 let wl_row9 = v(wl9f)
 let wl_row15 = v(wl15f)
-let q_row0 = v(xcol.xcell0.q)
-let qb_row0 = v(xcol.xcell0.qb)
-let q_row9 = v(xcol.xcell9.q)
-let qb_row9 = v(xcol.xcell9.qb)
-let q_row15 = v(xcol.xcell15.q)
-let qb_row15 = v(xcol.xcell15.qb)
+let q_row0 = v(xcol.xcell0_q)
+let qb_row0 = v(xcol.xcell0_qb)
+let q_row9 = v(xcol.xcell9_q)
+let qb_row9 = v(xcol.xcell9_qb)
+let q_row15 = v(xcol.xcell15_q)
+let qb_row15 = v(xcol.xcell15_qb)
 * far-column read timing of the first reads of a 0 and a 1, compared with the macro's column 15
 let half = 0.5 * v(vdd)[0]
 let split1 = v(xcol.bl) - v(xcol.blb)

@@ -1,4 +1,6 @@
 * read static noise margin of the bitcell
+
+.include spice/sram_bitcell.spice
 .param vdd=1.2
 
 vdd vdd 0 {vdd}

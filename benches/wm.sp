@@ -1,4 +1,6 @@
 * write margin of the bitcell
+
+.include spice/sram_bitcell.spice
 .param vdd=1.2
 .param qstart={vdd}
 

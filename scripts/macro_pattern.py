@@ -199,15 +199,18 @@ def initial_state(memory):
     for row, word in enumerate(memory):
         for column in range(BITS):
             bit = (word >> column) & 1
-            cell = f"xcol{column}.xcell{row}"
-            lines.append(f".ic {node(cell, 'q')}={'{vdd}' if bit else 0} {node(cell, 'qb')}={0 if bit else '{vdd}'}")
+            # the extracted column is flat: cell 3's Q is xcell3_q
+            column_path, cell = f"xcol{column}", f"xcell{row}"
+            lines.append(f".ic {node(column_path, cell + '_q')}={'{vdd}' if bit else 0} "
+                         f"{node(column_path, cell + '_qb')}={0 if bit else '{vdd}'}")
     registers = [f"xrega{bit}" for bit in range(4)] + ["xregcs", "xregwe"] + [f"xregd{bit}" for bit in range(BITS)]
     for register in registers:
         lines.append(f".ic {node(register, 's1')}={{vdd}} {node(register, 's2')}=0")
     lines.append(f".ic {node('xctrl', 'latb')}={{vdd}} {node('xctrl', 'x')}=0 "
                  f"{node('xctrl', 'saelb')}={{vdd}} {node('xctrl', 'y')}=0")
-    for sense in [f"xcol{column}.xsense" for column in range(BITS)] + ["xreplica.xsense"]:
-        lines.append(f".ic {node(sense, 'o')}=0 {node(sense, 'ob')}={{vdd}}")
+    for column in range(BITS):
+        lines.append(f".ic {node(f'xcol{column}', 'xsense_o')}=0 {node(f'xcol{column}', 'xsense_ob')}={{vdd}}")
+    lines.append(f".ic {node('xreplica.xsense', 'o')}=0 {node('xreplica.xsense', 'ob')}={{vdd}}")
     return lines
 
 
@@ -215,8 +218,10 @@ def deck(title, name, control, options=DECK_OPTIONS, stimulus=None, initial=()):
     """A macro deck: the macro on VDD, kit drivers and output loads on the bench's own VIO."""
     lines = [title, BANNER,
              ".include spice/isasram16x16.spice",
-             ".include spice/sram_column.spice",
              ".include spice/sram_replica.spice",
+             ".include spice/sram_precharge.spice",
+             ".include spice/sram_wdrv.spice",
+             ".include spice/sram_sense.spice",
              f".include benches/{stimulus or name}_stimulus.inc",
              "",
              "VDD VDD 0 {vdd}",

@@ -143,3 +143,24 @@ check at ss (`signoff sim signoff/isasram16x16.toml step50 --corner ss`, 2026-12
 came out at 3.417 ns against 3.419 ns with the default Sparse solver, and CLK to SAE at 2.395 ns
 against 2.393 ns, in 452 s of wall time against 639 s. The power bench at tt, whose stored words
 are now set by initial conditions, gave 201.7 uW as before.
+
+## Column layout
+
+The first drawn column failed the kit's rules, LVS or its own matching in these places:
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Gat.d at the cell's shared contact | the 0.3 um pass gate's poly end cap came 0.04 um from the wider pull-down diffusion (0.07 um needed) | pass gate and pull-down on separate diffusions |
+| Gat.a at the inverter gate | a 0.03 um jog from the pull-down gate to the pull-up gate left a 0.117 um neck | the join drawn as one 0.16 um block |
+| M1.d on the shared bitline contact | its Metal1 pad was under 0.09 um² and squeezed by the wordline | a side tab on the pad, and the cell pitch grew by 0.01 um to 2.56 um |
+| pSD.b between tiled columns | the PCells' pSD left gaps of 0.02 to 0.30 um to the neighbour's (0.31 um needed) | pSD drawn to the pitch edge |
+| BL and BLB 2.2% apart | single PCH_B contacts on the left and WEN contacts on the right loaded one bitline more | contacts on both sides, 0.5% apart |
+| wide-line spacing on Metal3 | lines 0.4 um wide at 0.23 um, under the 0.24 um beside a line wider than 0.39 um, which the kit's deck does not flag | lines 0.38 um wide |
+| column bench figures void | in a control block `>` was read as output redirection | comparisons written with `gt` and `lt` |
+
+## Column schematic without its blocks
+
+With the bitcell, precharge, write driver and sense amplifier off the macro's list of cells, the
+extraction of the column stopped with "the schematic of sram_column has no .subckt sram_bitcell".
+The column's file now includes the four block files, so it holds its whole schematic, and the
+decks that use a block alone (the cell benches, the replica) include that block's file.
