@@ -20,7 +20,7 @@ text_layer = {name: ly.layer(*number) for name, number in TEXTS.items()}
 # column pitch and bitcell height
 PITCH = 2.56
 HALF = PITCH / 2
-CELL_H = 3.095
+CELL_H = 3.065
 ROWS = 16
 
 # The periphery's M3 lines are kept 0.38 um wide, under the 0.39 um from which the wide-line
@@ -94,45 +94,46 @@ def bitcell():
 
     # pass gates, turned so the wordline gate is horizontal and the bitline contact sits on the boundary
     for side in (-1, 1):
-        mos(cell, "nmos", 0.3, 0.3, -1.175 if side < 0 else 0.875, -0.15, turn=1, flip=side > 0)
+        mos(cell, "nmos", 0.3, 0.14, -1.175 if side < 0 else 0.875, -0.15, turn=1, flip=side > 0)
 
     # pull-downs share the VSS contact on the centre line, pull-ups the VDD contact
-    mos(cell, "nmos", 0.9, 0.13, -0.66, 0.625)
-    mos(cell, "nmos", 0.9, 0.13, -0.15, 0.625, flip=True)
-    mos(cell, "pmos", 0.2, 0.5, -1.09, 2.365)
-    mos(cell, "pmos", 0.2, 0.5, -0.15, 2.365, flip=True)
-    box(cell, "nwell", -1.40, 1.945, 1.40, h + 0.39)
-    box(cell, "psd", -HALF, 2.115, HALF, 2.915)
+    mos(cell, "nmos", 0.84, 0.13, -0.66, 0.68)
+    mos(cell, "nmos", 0.84, 0.13, -0.15, 0.68, flip=True)
+    mos(cell, "pmos", 0.15, 0.25, -0.84, 2.36)
+    mos(cell, "pmos", 0.15, 0.25, -0.15, 2.36, flip=True)
+    box(cell, "nwell", -1.40, 1.94, 1.40, h + 0.39)
+    box(cell, "psd", -HALF, 2.135, HALF, 2.885)
 
     for side in (-1, 1):
         def x(value):
             return side * value
 
         # inverter gate
-        box(cell, "poly", x(0.19), 1.6, x(0.32), 2.235)
-        box(cell, "poly", x(0.19), 2.135, x(0.35), 2.295)
+        box(cell, "poly", x(0.19), 1.595, x(0.32), 2.29)
+        box(cell, "poly", x(0.19), 2.13, x(0.47), 2.29)
 
         # bitline
-        box(cell, "m1", x(0.875), -0.125, x(1.19), 0.125)
-        box(cell, "m1", x(0.735), -0.08, x(0.875), 0.08)
+        box(cell, "m1", x(0.875), -0.145, x(1.19), 0.145)
         via(cell, 1, x(1.025), 0, below=None, above=None)
         box(cell, "m2", x(0.925), -0.145, x(1.125), h)
 
-        # wordline contact on the pass gate's inner end cap
-        poly_contact(cell, x(0.65), 0.365)
+        # The wordline contact sits low on the pass gate's end cap and 0.18 um from its drain strip,
+        # so that its poly clears the pull-down gate.
+        poly_contact(cell, x(0.615), 0.24, metal=(0.08, 0.13))
 
         # storage node
-        box(cell, "m1", x(0.875), 0.6, x(1.035), 2.645)
-        box(cell, "m1", x(0.43), 0.9, x(1.02), 1.06)
+        box(cell, "m1", x(0.875), 0.44, x(1.035), 2.64)
+        box(cell, "m1", x(0.43), 0.955, x(1.02), 1.115)
+        box(cell, "m1", x(0.61), 2.38, x(1.035), 2.64)
 
     # wordline
-    box(cell, "m1", -0.78, 0.285, 0.78, 0.445)
+    box(cell, "m1", -0.695, 0.285, 0.695, 0.445)
 
     # cross-coupling
-    poly_contact(cell, 0.14, 1.785)
-    box(cell, "m1", -1.02, 1.705, 0.27, 1.865)
-    poly_contact(cell, -0.34, 2.125)
-    box(cell, "m1", -0.47, 2.045, 1.02, 2.205)
+    poly_contact(cell, 0.14, 1.78)
+    box(cell, "m1", -1.02, 1.70, 0.27, 1.86)
+    poly_contact(cell, -0.34, 2.12)
+    box(cell, "m1", -0.47, 2.04, 1.02, 2.20)
 
     # substrate tie and VSS
     box(cell, "activ", -0.25, -0.15, 0.25, 0.15)
@@ -141,15 +142,15 @@ def bitcell():
     box(cell, "m1", -0.25, -0.105, 0.25, 0.105)
     via(cell, 1, 0, 0, below=None, above=None)
     via(cell, 2, 0, 0, below=None, above=None)
-    box(cell, "m2", -0.1, -0.145, 0.1, 1.22)
-    box(cell, "m1", -0.105, 0.93, 0.105, 1.22)
-    via(cell, 1, 0, 1.075, below=None, above=None)
+    box(cell, "m2", -0.1, -0.145, 0.1, 1.275)
+    box(cell, "m1", -0.105, 0.985, 0.105, 1.275)
+    via(cell, 1, 0, 1.13, below=None, above=None)
 
     # well tie and VDD
     box(cell, "activ", -0.25, h - 0.15, 0.25, h + 0.15)
     cont(cell, 0, h)
     box(cell, "m1", -0.25, h - 0.105, 0.25, h + 0.105)
-    box(cell, "m1", -0.08, 2.385, 0.08, h)
+    box(cell, "m1", -0.08, 2.38, 0.08, h)
     via(cell, 1, 0, h, below=None, above=None)
     box(cell, "m2", -0.19, h - 0.19, 0.19, h + 0.19)
     via(cell, 2, 0, h, below=None, above=None)

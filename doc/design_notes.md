@@ -146,7 +146,8 @@ are now set by initial conditions, gave 201.7 uW as before.
 
 ## Column layout
 
-The first drawn column failed the kit's rules, LVS or its own matching in these places:
+The first drawn column, and its redraw for the resized bitcell (pull-down 0.84/0.13, pass gate
+0.3/0.14, pull-up 0.15/0.25), failed the kit's rules, LVS or its own matching in these places:
 
 | Failure | Cause | Fix |
 |---|---|---|
@@ -157,6 +158,8 @@ The first drawn column failed the kit's rules, LVS or its own matching in these 
 | BL and BLB 2.2% apart | single PCH_B contacts on the left and WEN contacts on the right loaded one bitline more | contacts on both sides, 0.5% apart |
 | wide-line spacing on Metal3 | lines 0.4 um wide at 0.23 um, under the 0.24 um beside a line wider than 0.39 um, which the kit's deck does not flag | lines 0.38 um wide |
 | column bench figures void | in a control block `>` was read as output redirection | comparisons written with `gt` and `lt` |
+| M1.b at the wordline contact | the 0.14 um pass gate brought its drain strip 0.16 um lower, 0.095 um from the wordline's Metal1 pad | contact moved 0.035 um inwards and 0.125 um down on a tall narrow pad, the pull-downs raised 0.055 um so their gates clear its poly, and the bitline pad's side tab replaced by a taller pad |
+| M1.b, M1.d and LVS at the pull-up drain | the shorter pull-up, still sharing the VDD contact, left its drain strip as a small island 0.105 um from the storage-node line | a Metal1 bridge from the drain strip to the storage-node line |
 
 ## Column schematic without its blocks
 
