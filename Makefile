@@ -1,10 +1,14 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 CORNER ?= tt
 CONFIG := signoff/isasram16x16.toml
+CROSSINGS := crossings/isasram16x16.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := macro address power leak readpath snm wm hold rowdec dff step50 step10
 PYTHON ?= python3
 
-.PHONY: all setup netlists sim test check signoff $(BENCHES)
+.PHONY: all setup netlists sim test check signoff sizing crossings $(BENCHES)
 
 all: netlists
 
@@ -22,6 +26,19 @@ sim: macro
 
 $(BENCHES): setup netlists
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+# the sizing search at its own corner, then the write margin fast and cold under mismatch
+sizing: setup netlists
+	signoff sim $(CONFIG) sizing --corner ss
+	signoff sim $(CONFIG) wm --corner ff,sf -j 2
+
+# each block's shortest bench once at the crossings of the ranges, figures in build/crossings
+crossings: setup netlists
+	mkdir -p build/crossings
+	signoff sim $(CROSSINGS) snm wm hold dff rowdec --corner ss_cold,ff_hot -j 2 --out build/crossings/blocks \
+		| tee build/crossings/blocks.txt
+	signoff sim $(CROSSINGS) readpath --corner ss_cold,ff_hot --samples 0 -j 2 --out build/crossings/readpath \
+		| tee build/crossings/readpath.txt
 
 check: setup
 	$(PYTHON) -m pytest -q tests

@@ -1,7 +1,7 @@
 * sram_rowdec bench: enable to wordline delay, replica skew and decode errors
 
 * pass-gate width of spice/sram_bitcell.spice, 32 gates a row
-.param wpg=0.2u
+.param wpg=0.25u
 
 Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}

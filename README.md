@@ -58,8 +58,13 @@ controller and its flow are not built yet.
 
 The bitline differential at SAE is close to the supply at every corner, so the falling bitline
 is near VSS when SAE fires. The replica timing leaves a wide margin over the 80 mV limit, paid in
-access time and bitline power; bringing it down belongs to the sizing search, which is not
-written yet.
+access time and bitline power.
+
+The bitcell sizes have changed since that run. They now come from the sizing search (the design
+notes give its targets and the cell's figures), and with them the worst of 30 samples is 135.1 mV
+for read_snm (fs), 288.6 mV for write_margin (sf) and 219.2 mV for retention (fs), from
+`signoff sim` of the cell benches at all five corners on 2026-12-25. The other rows have not been
+run again with the new cell, and every row must be run again before these figures stand together.
 
 ## Ports
 
@@ -114,7 +119,7 @@ scripts beside them and say so in their first line.
 
 | Block | Subcircuit | Source |
 |---|---|---|
-| Bitcell | `sram_bitcell BL BLB WL VDD VSS` | hand-written |
+| Bitcell | `sram_bitcell BL BLB WL VDD VSS` | hand-written, sizes from `scripts/sizing.py` |
 | Precharge | `sram_precharge BL BLB PCH_B VDD` | hand-written |
 | Write driver | `sram_wdrv BL BLB D WEN VDD VSS` | hand-written |
 | Sense amplifier | `sram_sense BL BLB SAE Q VDD VSS` | hand-written |
@@ -140,13 +145,16 @@ as the kit's `Rparasitic` and `cparasitic` devices. No layout is drawn yet.
 | `snm` | one bitcell, read butterfly | `read_snm` (mV) |
 | `wm` | one bitcell, DC sweep of the wordline from each stored state | `write_margin` (mV) |
 | `hold` | one bitcell, butterfly with WL at 0 | `hold_snm` (mV) |
+| `sizing` | operating-point search over kit device sizes of the bitcell at ss, with its own fs, sf and ff runs | the chosen sizes (um), `read_current` (uA), `cell_ratio`, the margins (mV), `size_changes` |
+| `replica_load` | replica column and control, RBL discharged by a 20 uA test current | `c_rbl` (fF), `rbl_trip` (mV) |
 | `rowdec`, `dff` | the decoder and the register alone | delays and decode errors |
 | `step50`, `step10` | whole macro, first 24 cycles of `macro` at the deck's 50 ps step cap and at a 9.9 ps cap with reltol 1e-4, with far-column read timing | `bit_errors`, `t_access`, CLK to SAE, DONE to SAE, SAE to precharge, bitline split |
 
 The macro decks and `readpath` run at reltol 2e-4 with a 50 ps step cap, which puts `t_access`
 1.5% above a run at a 9.9 ps cap and reltol 1e-4 (the design notes give the study). `step50`,
-`step10`, `rowdec` and `dff` have no row of the specification and are not run by `signoff run`;
-`make step50 CORNER=ss` runs one.
+`step10`, `rowdec`, `dff` and `replica_load` have no row of the specification and are not run by
+`signoff run`; `make step50 CORNER=ss` runs one. The own row `cell_sizes` holds the number of
+bitcell sizes that differ from the search's choice at 0, so a cell edited by hand fails.
 
 Every macro deck drives its inputs through kit `sg13g2_buf_2` cells on a supply of their own and
 loads each Q with a kit `sg13g2_buf_1` and 10 fF. The macro, address, power and leak decks and
@@ -162,12 +170,16 @@ The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT` and the sign-off
 and parts still open are listed in `signoff/pending`, which it prints.
 
 ```
-make sim     # macro bench at typical, prints bit_errors and t_access
-make test    # what CI runs: script tests, then signoff run on each configuration in signoff/
+make sim        # macro bench at typical, prints bit_errors and t_access
+make test       # what CI runs: script tests, then signoff run on each configuration in signoff/
+make sizing     # the sizing search at ss, then the write margin at ff and sf under mismatch
+make crossings  # each block's shortest bench at ss, -40 C and at ff, 125 C, both at 1.08 V
 ```
 
 `make BENCH CORNER=ss` runs one bench at one corner without mismatch, for each bench in the table
-above. `.ci/run` installs what it needs and calls `make test`.
+above. `.ci/run` installs what it needs and calls `make test`. The crossings are corners of
+`crossings/isasram16x16.toml`, outside `signoff/`, so CI does not run them. Their figures are in
+`doc/crossings.md`.
 
 ## Run times
 

@@ -1,15 +1,95 @@
 # Design notes
 
-Each failure met while the first cut was built, with its cause and the fix. Figures are from the
-bench named, at the corner named, on the schematic.
+These notes hold the basis of the bitcell sizes and each failure met while the design was built,
+with its cause and the fix. Figures are from the bench named, at the corner named, on the
+schematic.
+
+## Bitcell sizes
+
+The bitcell sizes are chosen by `scripts/sizing.py`, run as the `sizing` bench at ss (1.08 V,
+125 C). It types out each candidate from kit `sg13_lv_nmos` and `sg13_lv_pmos` devices with the
+instance form and junction rule of `spice/sram_bitcell.spice`, and simulates it through the
+corner's header. The grid holds 495 cells: the pass gate 0.15 to 0.35 um wide in 0.05 um steps
+and 0.13, 0.14 or 0.15 um long, the pull-down 0.13 um long with 2.5, 2.75 or 3 times the pass
+gate's W/L (its width rounded up to the 10 nm grid), and the pull-up 0.15 um wide and 0.13 to
+0.6 um long. The size of a cell is its active area, the gate and junction areas of its six
+devices. The cells are taken in order of rising area, and the first that meets every target is
+chosen. The margins are found only for cells that meet the read current and cell ratio, in
+batches of 60.
+
+| Target | Condition | Value | Reason |
+|---|---|---|---|
+| read current | ss, pass gate and pull-down in series, BL and WL at VDD, QB held at VDD (operating point) | at least 17 uA | two replica cells must pull RBL (18.9 fF) from VDD to 0.36 V, where DONE rises, within 0.4 ns, which leaves 0.1 ns of the 0.5 ns budget from far-end RWL to done for the wordline edge |
+| cell ratio | (W/L) of the pull-down over (W/L) of the pass gate, from the drawn sizes | at least 2.5 | read stability, the plan's lower bound |
+| read margin, nominal devices | fs, 1.08 V, 125 C, the butterfly of the `snm` bench | 120 mV + 5.6 sigma | the mean less 4.5 sigma meets the specification's 120 mV, and the mean lies 1.1 sigma below the nominal figure |
+| write margin, nominal devices | sf and ff, 1.08 V, -40 C, the wordline sweep of the `wm` bench | 250 mV + 5.2 sigma | the mean less 4.5 sigma meets the specification's 250 mV, and the mean lies 0.7 sigma below the nominal figure |
+
+RBL's load and the level at which DONE rises come from the `replica_load` bench at ss (20 uA
+into RBL with every replica cell off, `signoff sim signoff/isasram16x16.toml replica_load
+--corner ss`, 2026-12-25). The level includes the detector's delay at that slope. The margins at
+fs, sf and ff are simulated by the search itself, with the MOS model sections and temperature of
+those corners put into the header of its own corner.
+
+A margin's sigma falls as one over the square root of the active area A. Sigma times the square
+root of A is taken as 9.9 mV um for the read margin and 15.3 mV um for the write margin, the
+largest of the six cells below. Each was run with 30 mismatch samples of the `snm` bench at fs and
+the `wm` bench at sf (`signoff sim ... snm wm --corner fs,sf`, 2026-12-25, with the cell file set to
+the sizes shown). The nominal figures are the search's.
+
+| Pull-down W/L (um) | Pass gate W/L (um) | Pull-up W/L (um) | A (um2) | Read sigma at fs (mV) | Read mean below nominal (sigma) | Write sigma at sf (mV) | Write mean below nominal (sigma) |
+|---|---|---|---|---|---|---|---|
+| 0.33/0.13 | 0.15/0.15 | 0.15/0.30 | 0.745 | 11.5 | 1.10 | 15.6 | 0.56 |
+| 0.45/0.13 | 0.15/0.13 | 0.15/0.25 | 0.846 | 10.7 | 1.07 | 16.6 | 0.60 |
+| 0.52/0.13 | 0.20/0.14 | 0.15/0.30 | 0.987 | 9.6 | 1.04 | 13.8 | 0.62 |
+| 0.65/0.13 | 0.25/0.15 | 0.15/0.25 | 1.162 | 8.6 | 1.02 | 11.9 | 0.70 |
+| 0.75/0.13 | 0.25/0.13 | 0.15/0.35 | 1.284 | 8.6 | 0.99 | 12.9 | 0.56 |
+| 0.90/0.13 | 0.30/0.13 | 0.15/0.30 | 1.473 | 7.9 | 0.99 | 11.7 | 0.62 |
+
+The search chose the cell below (`make sizing`, 2026-12-25). Its active area is 1.284 um², against
+1.738 um² for the first cut (0.9/0.13, 0.3/0.3, 0.2/0.5).
+
+| Device | W (um) | L (um) |
+|---|---|---|
+| pull-down | 0.75 | 0.13 |
+| pass gate | 0.25 | 0.13 |
+| pull-up | 0.15 | 0.35 |
+
+| Figure at the search's corners | Value | Target |
+|---|---|---|
+| read current at ss | 42.0 uA | at least 17 uA |
+| cell ratio | 3.0 | at least 2.5 |
+| read margin at fs | 170.0 mV | at least 168.9 mV |
+| write margin at sf | 323.3 mV | at least 320.2 mV |
+| write margin at ff | 413.3 mV | at least 320.2 mV |
+
+The read current target does not bind on this grid, since its smallest cell draws 27.7 uA. The
+read margin at fs and the write margin at sf set the choice. A longer pull-up raises the write
+margin and lowers the read margin, and a pass gate at the minimum width mismatches too much for
+the read margin.
+
+With these sizes the cell rows gave the following, 30 samples a corner
+(`signoff sim signoff/isasram16x16.toml snm wm hold --corner CORNER -j 2`, 2026-12-25, schematic).
+Read and write margins are at 1.08 V, the hold margin at 0.7 V.
+
+| Corner | read_snm worst, mean, sigma (mV) | write_margin worst, mean, sigma (mV) | hold_snm worst (mV) |
+|---|---|---|---|
+| tt | 208.0, 231.0, 7.9 | 372.6, 400.0, 12.9 | 280.4 |
+| ss | 196.6, 221.1, 8.1 | 383.6, 411.5, 13.1 | 263.5 |
+| ff | 206.7, 229.6, 7.9 | 378.7, 406.3, 12.9 | 291.3 |
+| sf | 250.9, 271.7, 7.7 | 288.6, 316.1, 12.9 | 293.8 |
+| fs | 135.1, 161.5, 8.6 | 477.7, 505.0, 12.8 | 219.2 |
+
+At the worst corners the mean less 4.5 sigma is 122.9 mV for the read margin (fs) and 258.0 mV
+for the write margin (sf).
 
 ## Bitcell write margin at sf
 
 The first-cut cell gave a write margin of 177 mV in the `wm` bench at sf, 1.08 V, against a limit
 of 250 mV. A strong PMOS at sf fights the pass gate. The pull-up was made long and narrow (0.2/0.5),
 the pass gate 0.3/0.3 and the pull-down 0.9/0.13, which keeps the read margin through the beta
-ratio. The margin is now 434 mV at sf
-nominal and 413 mV worst of five mismatch samples.
+ratio. The margin became 434 mV at sf
+nominal and 413 mV worst of five mismatch samples. These sizes were later replaced by those of the
+sizing search.
 
 ## Write margin read off a slow ramp
 
@@ -121,3 +201,19 @@ place, CLK to SAE agrees within 6.3 ps at ss and 4.9 ps at fs; a readpath run ta
 The first `step50` run ended with "no such vector as v(xdut.xcol15.blb,xdut.xcol15.bl)": in a
 control-block `meas ... find`, ngspice did not take the two-node form on hierarchical names. The
 decks now form the split as a `let` vector (`split0`, `split1`) and measure that.
+
+## Cell ratio of 3 with a minimum pass gate
+
+The first targets of the sizing search held only the cell ratio for read stability. The cell it
+chose, with a 0.15/0.15 um pass gate, a 0.33/0.13 um pull-down and a 0.15/0.30 um pull-up (cell
+ratio 2.54), gave a read SNM of 92 mV at fs in the worst of 30 samples, and a cell ratio of 3 with
+a 0.15/0.13 um pass gate gave 117 mV. Narrow devices mismatch more, and the read margin is the
+smaller of two eyes, so its mean lies about one sigma below the nominal figure. The search now
+also holds the nominal read margin at fs to 120 mV plus 5.6 sigma.
+
+## Wordline sweeps of many cells in one deck
+
+The sizing search first swept the wordline of 60 candidate cells side by side in one deck. Every
+cell flipped at the same wordline voltage, because when one cell lost its state the solver's
+recovery moved every other cell to its written state too. The search now sweeps one cell at a
+time, with its sizes set by `alterparam`, which takes about 50 ms a sweep.
