@@ -64,18 +64,18 @@ xrep rwl pchf rbl vdd 0 sram_replica
 Xrwl0 wl0 wl0f Rparasitic r=40
 Xcwl0 wl0 0 cparasitic c=4f
 Xcwl0f wl0f 0 cparasitic c=4f
-Xgwl0 0 wl0 0 0 sg13_lv_nmos w=4u l=0.13u
-Xgwl0f 0 wl0f 0 0 sg13_lv_nmos w=3.5u l=0.13u
+Xgwl0 0 wl0 0 0 sg13_lv_nmos w=4.8u l=0.14u
+Xgwl0f 0 wl0f 0 0 sg13_lv_nmos w=4.2u l=0.14u
 Xrwl9 wl9 wl9f Rparasitic r=40
 Xcwl9 wl9 0 cparasitic c=4f
 Xcwl9f wl9f 0 cparasitic c=4f
-Xgwl9 0 wl9 0 0 sg13_lv_nmos w=4u l=0.13u
-Xgwl9f 0 wl9f 0 0 sg13_lv_nmos w=3.5u l=0.13u
+Xgwl9 0 wl9 0 0 sg13_lv_nmos w=4.8u l=0.14u
+Xgwl9f 0 wl9f 0 0 sg13_lv_nmos w=4.2u l=0.14u
 Xrwl15 wl15 wl15f Rparasitic r=40
 Xcwl15 wl15 0 cparasitic c=4f
 Xcwl15f wl15f 0 cparasitic c=4f
-Xgwl15 0 wl15 0 0 sg13_lv_nmos w=4u l=0.13u
-Xgwl15f 0 wl15f 0 0 sg13_lv_nmos w=3.5u l=0.13u
+Xgwl15 0 wl15 0 0 sg13_lv_nmos w=4.8u l=0.14u
+Xgwl15f 0 wl15f 0 0 sg13_lv_nmos w=4.2u l=0.14u
 
 * idle rows keep their wire only
 Xrwl1 wl1 wl1f Rparasitic r=40

@@ -1,7 +1,7 @@
 * sram_rowdec bench: enable to wordline delay, replica skew and decode errors
 
-* pass-gate width of spice/sram_bitcell.spice, 32 gates a row
-.param wpg=0.25u
+* pass-gate width of spice/sram_bitcell.spice, 32 gates a row at its length
+.param wpg=0.3u
 
 Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
@@ -25,16 +25,16 @@ xdut a0 a1 a2 a3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl1
 .subckt wordline_load near far vss
 Xr1 near n1 Rparasitic r=10
 Xc1 n1 vss cparasitic c=2f
-Xg1 vss n1 vss vss sg13_lv_nmos w={8*wpg} l=0.13u
+Xg1 vss n1 vss vss sg13_lv_nmos w={8*wpg} l=0.14u
 Xr2 n1 n2 Rparasitic r=10
 Xc2 n2 vss cparasitic c=2f
-Xg2 vss n2 vss vss sg13_lv_nmos w={8*wpg} l=0.13u
+Xg2 vss n2 vss vss sg13_lv_nmos w={8*wpg} l=0.14u
 Xr3 n2 n3 Rparasitic r=10
 Xc3 n3 vss cparasitic c=2f
-Xg3 vss n3 vss vss sg13_lv_nmos w={8*wpg} l=0.13u
+Xg3 vss n3 vss vss sg13_lv_nmos w={8*wpg} l=0.14u
 Xr4 n3 far Rparasitic r=10
 Xc4 far vss cparasitic c=2f
-Xg4 vss far vss vss sg13_lv_nmos w={8*wpg} l=0.13u
+Xg4 vss far vss vss sg13_lv_nmos w={8*wpg} l=0.14u
 .ends
 
 xl0 wl0 far0 0 wordline_load
@@ -56,7 +56,7 @@ xl15 wl15 far15 0 wordline_load
 
 * dummy row plus the replica column gates at its far end
 xlr rwl far16 0 wordline_load
-Xgr 0 far16 0 0 sg13_lv_nmos w={4*wpg} l=0.13u
+Xgr 0 far16 0 0 sg13_lv_nmos w={4*wpg} l=0.14u
 
 .control
 save v(vdd) v(wlen) v(far0) v(far1) v(far2) v(far3) v(far4) v(far5) v(far6) v(far7)

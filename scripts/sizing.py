@@ -29,7 +29,7 @@ SHORT_END = 0.19
 LONG_END = 0.34
 
 # targets, with their reasons in the design notes
-READ_CURRENT_MIN = 17e-6
+READ_CURRENT_MIN = 18e-6
 CELL_RATIO_MIN = 2.5
 MARGIN_SUPPLY = 1.08
 MARGIN_LIMITS = {"read": 0.120, "write": 0.250}
@@ -40,8 +40,10 @@ SIGMAS = 4.5
 SIGMA_AREA = {"read": 9.9e-3, "write": 15.3e-3}
 MEAN_SHIFT = {"read": 1.1, "write": 0.7}
 
-# margin checks in the order they are made, the one that rejects most first
-CHECKS = (("write", "sf", -40.0), ("read", "fs", 125.0), ("write", "ff", -40.0))
+# margin checks in the order they are made, the one that rejects most first: kind, name,
+# process and temperature; ff at 1.08 V and 125 C is the worst read point of the ranges
+CHECKS = (("write", "sf", "sf", -40.0), ("read", "fs", "fs", 125.0), ("read", "ff_hot", "ff", 125.0),
+          ("write", "ff", "ff", -40.0))
 
 BATCH = 60
 SWEEP_STEP = 0.002
@@ -386,11 +388,11 @@ def margin_floor(kind, sizes):
 
 def margins(folder, header, process, batch):
     """Each margin check in turn, in V, on the candidates that met the checks before it."""
-    for kind, corner, temperature in CHECKS:
+    for kind, corner, corner_process, temperature in CHECKS:
         if not batch:
             return
-        deck = margin_deck(corner_header(header, process, corner, temperature), batch, MARGIN_SUPPLY, kind)
-        run_ngspice(folder, f"{kind}_{corner}", deck)
+        header_there = corner_header(header, process, corner_process, temperature)
+        run_ngspice(folder, f"{kind}_{corner}", margin_deck(header_there, batch, MARGIN_SUPPLY, kind))
         for index, candidate in enumerate(batch):
             if kind == "write":
                 sweep, difference = read_sweep(folder / f"write{index}.dat", MARGIN_SUPPLY)
@@ -408,7 +410,7 @@ def margins(folder, header, process, batch):
 # choice
 
 def margin_names():
-    return [f"{kind}_margin_{corner}" for kind, corner, _ in CHECKS]
+    return [f"{kind}_margin_{corner}" for kind, corner, _, _ in CHECKS]
 
 
 def meets_read(candidate):
@@ -418,7 +420,7 @@ def meets_read(candidate):
 def meets_all(candidate):
     if not meets_read(candidate):
         return False
-    for kind, corner, _ in CHECKS:
+    for kind, corner, _, _ in CHECKS:
         margin = candidate.margins.get(f"{kind}_margin_{corner}")
         if margin is None or not margin >= margin_floor(kind, candidate.sizes):
             return False

@@ -123,9 +123,10 @@ def test_choice_does_not_follow_order():
     assert sizing.choose(load_table()[::-1]).sizes == Sizes(0.75, 0.13, 0.25, 0.13, 0.15, 0.35)
 
 
-def test_smaller_cell_missing_one_margin_is_passed_over():
+@pytest.mark.parametrize("name", sizing.margin_names())
+def test_smaller_cell_missing_one_margin_is_passed_over(name):
     table = load_table()
-    table[3].margins["write_margin_ff"] = 0.2
+    table[3].margins[name] = 0.1
     assert sizing.choose(table).sizes == Sizes(0.9, 0.13, 0.3, 0.13, 0.15, 0.3)
 
 
@@ -138,16 +139,16 @@ def test_low_read_current_is_refused():
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_smaller_of_two_passing_cells_in_both_orders(order):
     small = Candidate(Sizes(0.75, 0.13, 0.25, 0.13, 0.15, 0.35), 42e-6,
-                      {"read_margin_fs": 0.2, "write_margin_sf": 0.4, "write_margin_ff": 0.4})
+                      {"read_margin_fs": 0.2, "read_margin_ff_hot": 0.2, "write_margin_sf": 0.4, "write_margin_ff": 0.4})
     large = Candidate(Sizes(0.9, 0.13, 0.3, 0.13, 0.15, 0.35), 49e-6,
-                      {"read_margin_fs": 0.2, "write_margin_sf": 0.4, "write_margin_ff": 0.4})
+                      {"read_margin_fs": 0.2, "read_margin_ff_hot": 0.2, "write_margin_sf": 0.4, "write_margin_ff": 0.4})
     pair = [small, large]
     assert sizing.choose([pair[index] for index in order]) is small
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_equal_areas_take_the_larger_read_current(order):
-    margins = {"read_margin_fs": 0.2, "write_margin_sf": 0.4, "write_margin_ff": 0.4}
+    margins = {"read_margin_fs": 0.2, "read_margin_ff_hot": 0.2, "write_margin_sf": 0.4, "write_margin_ff": 0.4}
     sizes = Sizes(0.75, 0.13, 0.25, 0.13, 0.15, 0.35)
     weak = Candidate(sizes, 40e-6, dict(margins))
     strong = Candidate(sizes, 45e-6, dict(margins))

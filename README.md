@@ -61,10 +61,11 @@ is near VSS when SAE fires. The replica timing leaves a wide margin over the 80 
 access time and bitline power.
 
 The bitcell sizes have changed since that run. They now come from the sizing search (the design
-notes give its targets and the cell's figures), and with them the worst of 30 samples is 135.1 mV
-for read_snm (fs), 288.6 mV for write_margin (sf) and 219.2 mV for retention (fs), from
-`signoff sim` of the cell benches at all five corners on 2026-12-25. The other rows have not been
-run again with the new cell, and every row must be run again before these figures stand together.
+notes give its targets and the cell's figures), and with them the worst of 30 samples is 143.3 mV
+for read_snm (fs), 287.6 mV for write_margin (sf), 223.1 mV for retention (fs) and 134.5 mV for
+the own row read_snm_ff_hot (ff, 1.08 V, 125 C), from `signoff sim` of the cell benches at all
+five corners on 2026-12-25. The other rows have not been run again with the new cell, and every
+row must be run again before these figures stand together.
 
 ## Ports
 
@@ -154,7 +155,9 @@ The macro decks and `readpath` run at reltol 2e-4 with a 50 ps step cap, which p
 1.5% above a run at a 9.9 ps cap and reltol 1e-4 (the design notes give the study). `step50`,
 `step10`, `rowdec`, `dff` and `replica_load` have no row of the specification and are not run by
 `signoff run`; `make step50 CORNER=ss` runs one. The own row `cell_sizes` holds the number of
-bitcell sizes that differ from the search's choice at 0, so a cell edited by hand fails.
+bitcell sizes that differ from the search's choice at 0, so a cell edited by hand fails, and the
+own row `read_snm_ff_hot` holds the specification's read_snm limit at ff, 1.08 V and 125 C, the
+worst read point of the ranges.
 
 Every macro deck drives its inputs through kit `sg13g2_buf_2` cells on a supply of their own and
 loads each Q with a kit `sg13g2_buf_1` and 10 fF. The macro, address, power and leak decks and

@@ -19,20 +19,20 @@ batches of 60.
 
 | Target | Condition | Value | Reason |
 |---|---|---|---|
-| read current | ss, pass gate and pull-down in series, BL and WL at VDD, QB held at VDD (operating point) | at least 17 uA | two replica cells must pull RBL (18.9 fF) from VDD to 0.36 V, where DONE rises, within 0.4 ns, which leaves 0.1 ns of the 0.5 ns budget from far-end RWL to done for the wordline edge |
+| read current | ss, pass gate and pull-down in series, BL and WL at VDD, QB held at VDD (operating point) | at least 18 uA | two replica cells must pull RBL (19.6 fF) from VDD to 0.36 V, where DONE rises, within 0.4 ns, which leaves 0.1 ns of the 0.5 ns budget from far-end RWL to done for the wordline edge |
 | cell ratio | (W/L) of the pull-down over (W/L) of the pass gate, from the drawn sizes | at least 2.5 | read stability, the plan's lower bound |
-| read margin, nominal devices | fs, 1.08 V, 125 C, the butterfly of the `snm` bench | 120 mV + 5.6 sigma | the mean less 4.5 sigma meets the specification's 120 mV, and the mean lies 1.1 sigma below the nominal figure |
-| write margin, nominal devices | sf and ff, 1.08 V, -40 C, the wordline sweep of the `wm` bench | 250 mV + 5.2 sigma | the mean less 4.5 sigma meets the specification's 250 mV, and the mean lies 0.7 sigma below the nominal figure |
+| read margin, nominal devices | fs at 1.08 V and 125 C, and ff at 1.08 V and 125 C, the butterfly of the `snm` bench | 120 mV + 5.6 sigma | the mean less 4.5 sigma meets the specification's 120 mV, and the mean lies 1.1 sigma below the nominal figure |
+| write margin, nominal devices | sf and ff at 1.08 V and -40 C, the wordline sweep of the `wm` bench | 250 mV + 5.2 sigma | the mean less 4.5 sigma meets the specification's 250 mV, and the mean lies 0.7 sigma below the nominal figure |
 
 RBL's load and the level at which DONE rises come from the `replica_load` bench at ss (20 uA
-into RBL with every replica cell off, `signoff sim signoff/isasram16x16.toml replica_load
+into RBL with every replica cell off, `signoff sim signoff/isasram16x16.toml sizing replica_load
 --corner ss`, 2026-12-25). The level includes the detector's delay at that slope. The margins at
 fs, sf and ff are simulated by the search itself, with the MOS model sections and temperature of
 those corners put into the header of its own corner.
 
 A margin's sigma falls as one over the square root of the active area A. Sigma times the square
 root of A is taken as 9.9 mV um for the read margin and 15.3 mV um for the write margin, the
-largest of the six cells below. Each was run with 30 mismatch samples of the `snm` bench at fs and
+largest of the seven cells below. Each was run with 30 mismatch samples of the `snm` bench at fs and
 the `wm` bench at sf (`signoff sim ... snm wm --corner fs,sf`, 2026-12-25, with the cell file set to
 the sizes shown). The nominal figures are the search's.
 
@@ -43,44 +43,48 @@ the sizes shown). The nominal figures are the search's.
 | 0.52/0.13 | 0.20/0.14 | 0.15/0.30 | 0.987 | 9.6 | 1.04 | 13.8 | 0.62 |
 | 0.65/0.13 | 0.25/0.15 | 0.15/0.25 | 1.162 | 8.6 | 1.02 | 11.9 | 0.70 |
 | 0.75/0.13 | 0.25/0.13 | 0.15/0.35 | 1.284 | 8.6 | 0.99 | 12.9 | 0.56 |
+| 0.84/0.13 | 0.30/0.14 | 0.15/0.25 | 1.403 | 7.9 | 0.99 | 11.2 | 0.62 |
 | 0.90/0.13 | 0.30/0.13 | 0.15/0.30 | 1.473 | 7.9 | 0.99 | 11.7 | 0.62 |
 
-The search chose the cell below (`make sizing`, 2026-12-25). Its active area is 1.284 um², against
-1.738 um² for the first cut (0.9/0.13, 0.3/0.3, 0.2/0.5).
+The search chose the cell below (`make sizing`, 2026-12-25). Its active area is 1.403 um²,
+against 1.738 um² for the first cut (0.9/0.13, 0.3/0.3, 0.2/0.5).
 
 | Device | W (um) | L (um) |
 |---|---|---|
-| pull-down | 0.75 | 0.13 |
-| pass gate | 0.25 | 0.13 |
-| pull-up | 0.15 | 0.35 |
+| pull-down | 0.84 | 0.13 |
+| pass gate | 0.30 | 0.14 |
+| pull-up | 0.15 | 0.25 |
 
 | Figure at the search's corners | Value | Target |
 |---|---|---|
-| read current at ss | 42.0 uA | at least 17 uA |
-| cell ratio | 3.0 | at least 2.5 |
-| read margin at fs | 170.0 mV | at least 168.9 mV |
-| write margin at sf | 323.3 mV | at least 320.2 mV |
-| write margin at ff | 413.3 mV | at least 320.2 mV |
+| read current at ss | 48.4 uA | at least 18 uA |
+| cell ratio | 3.02 | at least 2.5 |
+| read margin at fs | 175.2 mV | at least 166.8 mV |
+| read margin at ff, 1.08 V, 125 C | 167.5 mV | at least 166.8 mV |
+| write margin at sf | 319.2 mV | at least 317.2 mV |
+| write margin at ff, 1.08 V, -40 C | 407.3 mV | at least 317.2 mV |
 
 The read current target does not bind on this grid, since its smallest cell draws 27.7 uA. The
-read margin at fs and the write margin at sf set the choice. A longer pull-up raises the write
-margin and lowers the read margin, and a pass gate at the minimum width mismatches too much for
-the read margin.
+read margin at ff and 125 C and the write margin at sf set the choice. A longer pull-up raises
+the write margin and lowers the read margin, and a narrow pass gate mismatches too much for the
+read margin.
 
 With these sizes the cell rows gave the following, 30 samples a corner
-(`signoff sim signoff/isasram16x16.toml snm wm hold --corner CORNER -j 2`, 2026-12-25, schematic).
-Read and write margins are at 1.08 V, the hold margin at 0.7 V.
+(`signoff sim signoff/isasram16x16.toml snm wm hold --corner tt,ss,ff,sf,fs -j 2`, 2026-12-25,
+schematic). Read and write margins are at 1.08 V, the hold margin at 0.7 V. The last line is the
+own row `read_snm_ff_hot`.
 
 | Corner | read_snm worst, mean, sigma (mV) | write_margin worst, mean, sigma (mV) | hold_snm worst (mV) |
 |---|---|---|---|
-| tt | 208.0, 231.0, 7.9 | 372.6, 400.0, 12.9 | 280.4 |
-| ss | 196.6, 221.1, 8.1 | 383.6, 411.5, 13.1 | 263.5 |
-| ff | 206.7, 229.6, 7.9 | 378.7, 406.3, 12.9 | 291.3 |
-| sf | 250.9, 271.7, 7.7 | 288.6, 316.1, 12.9 | 293.8 |
-| fs | 135.1, 161.5, 8.6 | 477.7, 505.0, 12.8 | 219.2 |
+| tt | 212.1, 232.7, 7.2 | 369.6, 394.0, 11.2 | 280.4 |
+| ss | 201.7, 223.7, 7.4 | 382.6, 406.9, 11.4 | 265.1 |
+| ff | 211.3, 231.8, 7.2 | 375.6, 399.5, 11.2 | 291.2 |
+| sf | 252.9, 271.2, 7.0 | 287.6, 312.2, 11.2 | 294.2 |
+| fs | 143.3, 167.3, 7.9 | 471.7, 496.0, 11.2 | 223.1 |
+| ff, 125 C | 134.5, 159.5, 8.1 | not run | not run |
 
-At the worst corners the mean less 4.5 sigma is 122.9 mV for the read margin (fs) and 258.0 mV
-for the write margin (sf).
+At the worst points the mean less 4.5 sigma is 123.0 mV for the read margin (ff, 125 C) and
+261.7 mV for the write margin (sf).
 
 ## Bitcell write margin at sf
 
@@ -201,6 +205,15 @@ place, CLK to SAE agrees within 6.3 ps at ss and 4.9 ps at fs; a readpath run ta
 The first `step50` run ended with "no such vector as v(xdut.xcol15.blb,xdut.xcol15.bl)": in a
 control-block `meas ... find`, ngspice did not take the two-node form on hierarchical names. The
 decks now form the split as a `let` vector (`split0`, `split1`) and measure that.
+
+## Read stability worst at ff, low supply and high temperature
+
+The first cell of the sizing search (0.75/0.13, 0.25/0.13, 0.15/0.35) was checked for read margin
+at fs only. At the crossing of ff with 1.08 V and 125 C (`make crossings`, 2026-12-25) its read
+SNM was 123.9 mV in the worst of 30 samples, against 135.1 mV at fs, and the mean less 4.5 sigma
+was 111.6 mV. The ff corner of the rows is cold, so no row covered this point. The search now
+also holds the read margin at ff, 1.08 V and 125 C, which chose a larger cell, and the own row
+`read_snm_ff_hot` holds the specification's 120 mV there in CI.
 
 ## Cell ratio of 3 with a minimum pass gate
 
