@@ -1,15 +1,99 @@
 # Design notes
 
-Each failure met while the first cut was built, with its cause and the fix. Figures are from the
-bench named, at the corner named, on the schematic.
+These notes hold the basis of the bitcell sizes and each failure met while the design was built,
+with its cause and the fix. Figures are from the bench named, at the corner named, on the
+schematic.
+
+## Bitcell sizes
+
+The bitcell sizes are chosen by `scripts/sizing.py`, run as the `sizing` bench at ss (1.08 V,
+125 C). It types out each candidate from kit `sg13_lv_nmos` and `sg13_lv_pmos` devices with the
+instance form and junction rule of `spice/sram_bitcell.spice`, and simulates it through the
+corner's header. The grid holds 495 cells: the pass gate 0.15 to 0.35 um wide in 0.05 um steps
+and 0.13, 0.14 or 0.15 um long, the pull-down 0.13 um long with 2.5, 2.75 or 3 times the pass
+gate's W/L (its width rounded up to the 10 nm grid), and the pull-up 0.15 um wide and 0.13 to
+0.6 um long. The size of a cell is its active area, the gate and junction areas of its six
+devices. The cells are taken in order of rising area, and the first that meets every target is
+chosen. The margins are found only for cells that meet the read current and cell ratio, in
+batches of 60.
+
+| Target | Condition | Value | Reason |
+|---|---|---|---|
+| read current | ss, pass gate and pull-down in series, BL and WL at VDD, QB held at VDD (operating point) | at least 18 uA | two replica cells must pull RBL (19.6 fF) from VDD to 0.36 V, where DONE rises, within 0.4 ns, which leaves 0.1 ns of the 0.5 ns budget from far-end RWL to done for the wordline edge |
+| cell ratio | (W/L) of the pull-down over (W/L) of the pass gate, from the drawn sizes | at least 2.5 | read stability, the plan's lower bound |
+| read margin, nominal devices | fs at 1.08 V and 125 C, and ff at 1.08 V and 125 C, the butterfly of the `snm` bench | 120 mV + 5.6 sigma | the mean less 4.5 sigma meets the specification's 120 mV, and the mean lies 1.1 sigma below the nominal figure |
+| write margin, nominal devices | sf and ff at 1.08 V and -40 C, the wordline sweep of the `wm` bench | 250 mV + 5.2 sigma | the mean less 4.5 sigma meets the specification's 250 mV, and the mean lies 0.7 sigma below the nominal figure |
+
+RBL's load and the level at which DONE rises come from the `replica_load` bench at ss (20 uA
+into RBL with every replica cell off, `signoff sim signoff/isasram16x16.toml sizing replica_load
+--corner ss`, 2026-12-25). The level includes the detector's delay at that slope. The margins at
+fs, sf and ff are simulated by the search itself, with the MOS model sections and temperature of
+those corners put into the header of its own corner.
+
+A margin's sigma falls as one over the square root of the active area A. Sigma times the square
+root of A is taken as 9.9 mV um for the read margin and 15.3 mV um for the write margin, the
+largest of the seven cells below. Each was run with 30 mismatch samples of the `snm` bench at fs and
+the `wm` bench at sf (`signoff sim ... snm wm --corner fs,sf`, 2026-12-25, with the cell file set to
+the sizes shown). The nominal figures are the search's.
+
+| Pull-down W/L (um) | Pass gate W/L (um) | Pull-up W/L (um) | A (um2) | Read sigma at fs (mV) | Read mean below nominal (sigma) | Write sigma at sf (mV) | Write mean below nominal (sigma) |
+|---|---|---|---|---|---|---|---|
+| 0.33/0.13 | 0.15/0.15 | 0.15/0.30 | 0.745 | 11.5 | 1.10 | 15.6 | 0.56 |
+| 0.45/0.13 | 0.15/0.13 | 0.15/0.25 | 0.846 | 10.7 | 1.07 | 16.6 | 0.60 |
+| 0.52/0.13 | 0.20/0.14 | 0.15/0.30 | 0.987 | 9.6 | 1.04 | 13.8 | 0.62 |
+| 0.65/0.13 | 0.25/0.15 | 0.15/0.25 | 1.162 | 8.6 | 1.02 | 11.9 | 0.70 |
+| 0.75/0.13 | 0.25/0.13 | 0.15/0.35 | 1.284 | 8.6 | 0.99 | 12.9 | 0.56 |
+| 0.84/0.13 | 0.30/0.14 | 0.15/0.25 | 1.403 | 7.9 | 0.99 | 11.2 | 0.62 |
+| 0.90/0.13 | 0.30/0.13 | 0.15/0.30 | 1.473 | 7.9 | 0.99 | 11.7 | 0.62 |
+
+The search chose the cell below (`make sizing`, 2026-12-25). Its active area is 1.403 um²,
+against 1.738 um² for the first cut (0.9/0.13, 0.3/0.3, 0.2/0.5).
+
+| Device | W (um) | L (um) |
+|---|---|---|
+| pull-down | 0.84 | 0.13 |
+| pass gate | 0.30 | 0.14 |
+| pull-up | 0.15 | 0.25 |
+
+| Figure at the search's corners | Value | Target |
+|---|---|---|
+| read current at ss | 48.4 uA | at least 18 uA |
+| cell ratio | 3.02 | at least 2.5 |
+| read margin at fs | 175.2 mV | at least 166.8 mV |
+| read margin at ff, 1.08 V, 125 C | 167.5 mV | at least 166.8 mV |
+| write margin at sf | 319.2 mV | at least 317.2 mV |
+| write margin at ff, 1.08 V, -40 C | 407.3 mV | at least 317.2 mV |
+
+The read current target does not bind on this grid, since its smallest cell draws 27.7 uA. The
+read margin at ff and 125 C and the write margin at sf set the choice. A longer pull-up raises
+the write margin and lowers the read margin, and a narrow pass gate mismatches too much for the
+read margin.
+
+With these sizes the cell rows gave the following, 30 samples a corner
+(`signoff sim signoff/isasram16x16.toml snm wm hold --corner tt,ss,ff,sf,fs -j 2`, 2026-12-25,
+schematic). Read and write margins are at 1.08 V, the hold margin at 0.7 V. The last line is the
+own row `read_snm_ff_hot`.
+
+| Corner | read_snm worst, mean, sigma (mV) | write_margin worst, mean, sigma (mV) | hold_snm worst (mV) |
+|---|---|---|---|
+| tt | 212.1, 232.7, 7.2 | 369.6, 394.0, 11.2 | 280.4 |
+| ss | 201.7, 223.7, 7.4 | 382.6, 406.9, 11.4 | 265.1 |
+| ff | 211.3, 231.8, 7.2 | 375.6, 399.5, 11.2 | 291.2 |
+| sf | 252.9, 271.2, 7.0 | 287.6, 312.2, 11.2 | 294.2 |
+| fs | 143.3, 167.3, 7.9 | 471.7, 496.0, 11.2 | 223.1 |
+| ff, 125 C | 134.5, 159.5, 8.1 | not run | not run |
+
+At the worst points the mean less 4.5 sigma is 123.0 mV for the read margin (ff, 125 C) and
+261.7 mV for the write margin (sf).
 
 ## Bitcell write margin at sf
 
 The first-cut cell gave a write margin of 177 mV in the `wm` bench at sf, 1.08 V, against a limit
 of 250 mV. A strong PMOS at sf fights the pass gate. The pull-up was made long and narrow (0.2/0.5),
 the pass gate 0.3/0.3 and the pull-down 0.9/0.13, which keeps the read margin through the beta
-ratio. The margin is now 434 mV at sf
-nominal and 413 mV worst of five mismatch samples.
+ratio. The margin became 434 mV at sf
+nominal and 413 mV worst of five mismatch samples. These sizes were later replaced by those of the
+sizing search.
 
 ## Write margin read off a slow ramp
 
@@ -167,3 +251,28 @@ With the bitcell, precharge, write driver and sense amplifier off the macro's li
 extraction of the column stopped with "the schematic of sram_column has no .subckt sram_bitcell".
 The column's file now includes the four block files, so it holds its whole schematic, and the
 decks that use a block alone (the cell benches, the replica) include that block's file.
+
+## Read stability worst at ff, low supply and high temperature
+
+The first cell of the sizing search (0.75/0.13, 0.25/0.13, 0.15/0.35) was checked for read margin
+at fs only. At the crossing of ff with 1.08 V and 125 C (`make crossings`, 2026-12-25) its read
+SNM was 123.9 mV in the worst of 30 samples, against 135.1 mV at fs, and the mean less 4.5 sigma
+was 111.6 mV. The ff corner of the rows is cold, so no row covered this point. The search now
+also holds the read margin at ff, 1.08 V and 125 C, which chose a larger cell, and the own row
+`read_snm_ff_hot` holds the specification's 120 mV there in CI.
+
+## Cell ratio of 3 with a minimum pass gate
+
+The first targets of the sizing search held only the cell ratio for read stability. The cell it
+chose, with a 0.15/0.15 um pass gate, a 0.33/0.13 um pull-down and a 0.15/0.30 um pull-up (cell
+ratio 2.54), gave a read SNM of 92 mV at fs in the worst of 30 samples, and a cell ratio of 3 with
+a 0.15/0.13 um pass gate gave 117 mV. Narrow devices mismatch more, and the read margin is the
+smaller of two eyes, so its mean lies about one sigma below the nominal figure. The search now
+also holds the nominal read margin at fs to 120 mV plus 5.6 sigma.
+
+## Wordline sweeps of many cells in one deck
+
+The sizing search first swept the wordline of 60 candidate cells side by side in one deck. Every
+cell flipped at the same wordline voltage, because when one cell lost its state the solver's
+recovery moved every other cell to its written state too. The search now sweeps one cell at a
+time, with its sizes set by `alterparam`, which takes about 50 ms a sweep.
