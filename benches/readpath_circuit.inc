@@ -60,65 +60,83 @@ xctrl clk csr wer rbl rwl wlen pch_b wen sae vdd 0 sram_ctrl
 xrowdec ar0 ar1 ar2 ar3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd 0 sram_rowdec
 xrep rwl pchf rbl vdd 0 sram_replica
 
-* wordlines, the rows in use carry the pass gates of 8 columns at the near end and 7 at the far end
+* the other 15 columns, 8 at the near end of each line and 7 at the far end: their gates as kit
+* devices and their wire as the drawn column's extracted wiring capacitance times 8 and 7 (WL
+* 0.650 fF, PCH_B 1.567 fF, WEN 1.776 fF and SAE 8.181 fF a column, from signoff extract
+* signoff/column.toml sram_column, 2026-12-25); this column's own segment is in its extraction
+
+* wordlines, the rows in use with the pass gates
 Xrwl0 wl0 wl0f Rparasitic r=40
-Xcwl0 wl0 0 cparasitic c=4f
-Xcwl0f wl0f 0 cparasitic c=4f
+Xcwl0 wl0 0 cparasitic c=5.2f
+Xcwl0f wl0f 0 cparasitic c=4.55f
 Xgwl0 0 wl0 0 0 sg13_lv_nmos w=4.8u l=0.14u
 Xgwl0f 0 wl0f 0 0 sg13_lv_nmos w=4.2u l=0.14u
 Xrwl9 wl9 wl9f Rparasitic r=40
-Xcwl9 wl9 0 cparasitic c=4f
-Xcwl9f wl9f 0 cparasitic c=4f
+Xcwl9 wl9 0 cparasitic c=5.2f
+Xcwl9f wl9f 0 cparasitic c=4.55f
 Xgwl9 0 wl9 0 0 sg13_lv_nmos w=4.8u l=0.14u
 Xgwl9f 0 wl9f 0 0 sg13_lv_nmos w=4.2u l=0.14u
 Xrwl15 wl15 wl15f Rparasitic r=40
-Xcwl15 wl15 0 cparasitic c=4f
-Xcwl15f wl15f 0 cparasitic c=4f
+Xcwl15 wl15 0 cparasitic c=5.2f
+Xcwl15f wl15f 0 cparasitic c=4.55f
 Xgwl15 0 wl15 0 0 sg13_lv_nmos w=4.8u l=0.14u
 Xgwl15f 0 wl15f 0 0 sg13_lv_nmos w=4.2u l=0.14u
 
-* idle rows keep their wire only
+* idle rows with their wire only
 Xrwl1 wl1 wl1f Rparasitic r=40
-Xcwl1f wl1f 0 cparasitic c=4f
+Xcwl1 wl1 0 cparasitic c=5.2f
+Xcwl1f wl1f 0 cparasitic c=4.55f
 Xrwl2 wl2 wl2f Rparasitic r=40
-Xcwl2f wl2f 0 cparasitic c=4f
+Xcwl2 wl2 0 cparasitic c=5.2f
+Xcwl2f wl2f 0 cparasitic c=4.55f
 Xrwl3 wl3 wl3f Rparasitic r=40
-Xcwl3f wl3f 0 cparasitic c=4f
+Xcwl3 wl3 0 cparasitic c=5.2f
+Xcwl3f wl3f 0 cparasitic c=4.55f
 Xrwl4 wl4 wl4f Rparasitic r=40
-Xcwl4f wl4f 0 cparasitic c=4f
+Xcwl4 wl4 0 cparasitic c=5.2f
+Xcwl4f wl4f 0 cparasitic c=4.55f
 Xrwl5 wl5 wl5f Rparasitic r=40
-Xcwl5f wl5f 0 cparasitic c=4f
+Xcwl5 wl5 0 cparasitic c=5.2f
+Xcwl5f wl5f 0 cparasitic c=4.55f
 Xrwl6 wl6 wl6f Rparasitic r=40
-Xcwl6f wl6f 0 cparasitic c=4f
+Xcwl6 wl6 0 cparasitic c=5.2f
+Xcwl6f wl6f 0 cparasitic c=4.55f
 Xrwl7 wl7 wl7f Rparasitic r=40
-Xcwl7f wl7f 0 cparasitic c=4f
+Xcwl7 wl7 0 cparasitic c=5.2f
+Xcwl7f wl7f 0 cparasitic c=4.55f
 Xrwl8 wl8 wl8f Rparasitic r=40
-Xcwl8f wl8f 0 cparasitic c=4f
+Xcwl8 wl8 0 cparasitic c=5.2f
+Xcwl8f wl8f 0 cparasitic c=4.55f
 Xrwl10 wl10 wl10f Rparasitic r=40
-Xcwl10f wl10f 0 cparasitic c=4f
+Xcwl10 wl10 0 cparasitic c=5.2f
+Xcwl10f wl10f 0 cparasitic c=4.55f
 Xrwl11 wl11 wl11f Rparasitic r=40
-Xcwl11f wl11f 0 cparasitic c=4f
+Xcwl11 wl11 0 cparasitic c=5.2f
+Xcwl11f wl11f 0 cparasitic c=4.55f
 Xrwl12 wl12 wl12f Rparasitic r=40
-Xcwl12f wl12f 0 cparasitic c=4f
+Xcwl12 wl12 0 cparasitic c=5.2f
+Xcwl12f wl12f 0 cparasitic c=4.55f
 Xrwl13 wl13 wl13f Rparasitic r=40
-Xcwl13f wl13f 0 cparasitic c=4f
+Xcwl13 wl13 0 cparasitic c=5.2f
+Xcwl13f wl13f 0 cparasitic c=4.55f
 Xrwl14 wl14 wl14f Rparasitic r=40
-Xcwl14f wl14f 0 cparasitic c=4f
+Xcwl14 wl14 0 cparasitic c=5.2f
+Xcwl14f wl14f 0 cparasitic c=4.55f
 
-* column lines, 8 columns' gates at the near end and 7 at the far end
+* column lines
 Xrpch pch_b pchf Rparasitic r=50
-Xcpch pch_b 0 cparasitic c=5f
-Xcpchf pchf 0 cparasitic c=5f
+Xcpch pch_b 0 cparasitic c=12.5f
+Xcpchf pchf 0 cparasitic c=11f
 Xgpch vdd pch_b vdd vdd sg13_lv_pmos w=12u l=0.13u
 Xgpchf vdd pchf vdd vdd sg13_lv_pmos w=10.5u l=0.13u
 Xrwen wen wenf Rparasitic r=50
-Xcwen wen 0 cparasitic c=5f
-Xcwenf wenf 0 cparasitic c=5f
+Xcwen wen 0 cparasitic c=14.2f
+Xcwenf wenf 0 cparasitic c=12.4f
 Xgwen 0 wen 0 0 sg13_lv_nmos w=16u l=0.13u
 Xgwenf 0 wenf 0 0 sg13_lv_nmos w=14u l=0.13u
 Xrsae sae saef Rparasitic r=50
-Xcsae sae 0 cparasitic c=5f
-Xcsaef saef 0 cparasitic c=5f
+Xcsae sae 0 cparasitic c=65.4f
+Xcsaef saef 0 cparasitic c=57.3f
 Xgsaen 0 sae 0 0 sg13_lv_nmos w=25.6u l=0.13u
 Xgsaep vdd sae vdd vdd sg13_lv_pmos w=9.6u l=0.13u
 Xgsaefn 0 saef 0 0 sg13_lv_nmos w=22.4u l=0.13u
