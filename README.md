@@ -64,8 +64,11 @@ The bitcell sizes have changed since that run. They now come from the sizing sea
 notes give its targets and the cell's figures), and with them the worst of 30 samples is 143.3 mV
 for read_snm (fs), 287.6 mV for write_margin (sf), 223.1 mV for retention (fs) and 134.5 mV for
 the own row read_snm_ff_hot (ff, 1.08 V, 125 C), from `signoff sim` of the cell benches at all
-five corners on 2026-12-25. The other rows have not been run again with the new cell, and every
-row must be run again before these figures stand together.
+five corners on 2026-12-25. With the new cell the `macro` bench gave no bit error at ss and sf,
+with t_access of 3.37 ns and 2.47 ns, and `readpath` with nominal devices gave no sense error and
+a dv_sae of at least 1074.9 mV (fs) at the five corners (`signoff sim`, 2026-12-25). The macro at
+tt, ff and fs, readpath under mismatch, power, leak, address and power-up have not been run again
+with the new cell, and every row must be run again before these figures stand together.
 
 ## Ports
 
