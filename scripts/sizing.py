@@ -232,6 +232,57 @@ def parse_cell(path):
     return devices
 
 
+STORAGE_NODE = re.compile(r"xcell\d+_qb?", re.I)
+DRAWN_CELLS = 16
+
+
+def parse_drawn(path):
+    """Width and length of the drawn bitcell devices in the column's extracted netlist, by role.
+    The extraction renumbers devices, so a device belongs to a cell when a storage node
+    (xcellN_q or xcellN_qb) is on its drain, gate or source, and its role follows from its model
+    and whether a bitline is on its drain or source."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SizingError(f"cannot read {path}: {error.strerror}") from None
+
+    drawn = {"pd": [], "pg": [], "pu": []}
+    for number, line in logical_lines(text):
+        words = line.split()
+        if len(words) < 6 or words[0][0] not in "XxMm":
+            continue
+        drain, gate, source, model = words[1], words[2], words[3], words[5].lower()
+        if not any(STORAGE_NODE.fullmatch(node) for node in (drain, gate, source)):
+            continue
+        where = f"{path}:{number}"
+        if model == MODELS["pu"]:
+            role = "pu"
+        elif model == MODELS["pd"]:
+            role = "pg" if {drain.lower(), source.lower()} & {"bl", "blb"} else "pd"
+        else:
+            raise SizingError(f"{where}: a {words[5]} on a storage node")
+        params = dict(word.lower().partition("=")[::2] for word in words[6:] if "=" in word)
+        if "w" not in params or "l" not in params:
+            raise SizingError(f"{where}: a cell device with no w or no l")
+        drawn[role].append((parse_length(params["w"], where), parse_length(params["l"], where)))
+
+    for role, devices in drawn.items():
+        if len(devices) != 2 * DRAWN_CELLS:
+            raise SizingError(f"{path}: {len(devices)} {role} devices on the storage nodes, "
+                              f"not {2 * DRAWN_CELLS}")
+    return drawn
+
+
+def drawn_changes(drawn, sizes):
+    """Number of the six sizes (w and l of each role) that some drawn device does not have."""
+    changes = 0
+    for role, devices in drawn.items():
+        chosen_width, chosen_length = sizes.of(role)
+        changes += any(abs(width - chosen_width) > 1e-6 for width, _ in devices)
+        changes += any(abs(length - chosen_length) > 1e-6 for _, length in devices)
+    return changes
+
+
 def size_changes(devices, sizes):
     """Number of w and l values of the parsed cell that differ from the chosen sizes."""
     changes = 0
@@ -476,11 +527,13 @@ def environment(name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--cell", help="netlist holding sram_bitcell, default $SIGNOFF_NETLIST")
+    parser.add_argument("--cell", default="spice/sram_bitcell.spice", help="netlist holding sram_bitcell")
+    parser.add_argument("--drawn", help="extracted netlist of the drawn column, default $SIGNOFF_NETLIST")
     arguments = parser.parse_args(argv)
 
     try:
-        devices = parse_cell(arguments.cell or environment("SIGNOFF_NETLIST"))
+        devices = parse_cell(arguments.cell)
+        drawn = parse_drawn(arguments.drawn or environment("SIGNOFF_NETLIST"))
         folder = Path(environment("SIGNOFF_DIR"))
         header_path = Path(environment("SIGNOFF_HEADER"))
         try:
@@ -509,6 +562,7 @@ def main(argv=None):
     for kind in MARGIN_LIMITS:
         print(f"{kind}_margin_needed = {margin_floor(kind, sizes) * 1e3:.1f}")
     print(f"size_changes = {size_changes(devices, sizes)}")
+    print(f"drawn_size_changes = {drawn_changes(drawn, sizes)}")
     return 0
 
 

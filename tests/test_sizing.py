@@ -48,6 +48,59 @@ def test_size_changes_counts_each_value():
     assert sizing.size_changes(sizing.parse_cell(CASES / "sizing_cell.spice"), FIRST_CUT) == 0
 
 
+# drawn cells, in the form of the column's extraction: renumbered devices, drains and sources in
+# either order, the cells among other devices and capacitors
+CHOSEN = Sizes(0.84, 0.13, 0.3, 0.14, 0.15, 0.25)
+
+
+def drawn_text(sizes=CHOSEN, cells=16, odd=None):
+    lines = [".subckt sram_column WL0 PCH_B VDD VSS", "X900 VDD PCH_B bl VDD sg13_lv_pmos w=0.6u l=0.13u"]
+    for cell in range(cells):
+        q, qb = f"xcell{cell}_q", f"xcell{cell}_qb"
+        devices = [("pd", qb, q, "VSS"), ("pd", "VSS", qb, q), ("pg", "bl", f"WL{cell}", q),
+                   ("pg", qb, f"WL{cell}", "blb"), ("pu", q, qb, "VDD"), ("pu", "VDD", q, qb)]
+        for index, (role, drain, gate, source) in enumerate(devices):
+            width, length = sizes.of(role)
+            if odd and odd[0] == cell and odd[1] == role:
+                width, length = odd[2], odd[3]
+            model = "sg13_lv_pmos" if role == "pu" else "sg13_lv_nmos"
+            bulk = "VDD" if role == "pu" else "VSS"
+            lines.append(f"X{6 * cell + index} {drain} {gate} {source} {bulk} {model} ad=57f pd=0.68u "
+                         f"w={width:g}u l={length:g}u pre_layout=0")
+    lines += ["C0 bl VSS 9.7e-15", "C1 xcell0_q VSS 1e-16", ".ends sram_column"]
+    return "\n".join(lines) + "\n"
+
+
+def test_parse_drawn_cells(tmp_path):
+    path = tmp_path / "column.spice"
+    path.write_text(drawn_text())
+    drawn = sizing.parse_drawn(path)
+    assert {role: len(devices) for role, devices in drawn.items()} == {"pd": 32, "pg": 32, "pu": 32}
+    assert set(drawn["pg"]) == {(0.3, 0.14)}
+    assert set(drawn["pu"]) == {(0.15, 0.25)}
+    assert sizing.drawn_changes(drawn, CHOSEN) == 0
+    assert sizing.drawn_changes(drawn, Sizes(0.84, 0.13, 0.3, 0.13, 0.15, 0.3)) == 2
+
+
+@pytest.mark.parametrize("odd, changes", [((9, "pg", 0.3, 0.3), 1), ((0, "pd", 0.9, 0.14), 2),
+                                          ((15, "pu", 0.2, 0.25), 1)])
+def test_one_drawn_cell_differs(tmp_path, odd, changes):
+    path = tmp_path / "column.spice"
+    path.write_text(drawn_text(odd=odd))
+    assert sizing.drawn_changes(sizing.parse_drawn(path), CHOSEN) == changes
+
+
+@pytest.mark.parametrize("text", [drawn_text(cells=15), drawn_text().replace("w=0.15u l=0.25u", "l=0.25u"),
+                                  drawn_text().replace("X5 VDD", "X5 VDD xcell0_q xcell0_qb VDD nfet ", 1), ""])
+def test_bad_drawn_netlist_fails(tmp_path, text):
+    path = tmp_path / "column.spice"
+    path.write_text(text)
+    with pytest.raises(SizingError):
+        sizing.parse_drawn(path)
+    with pytest.raises(SizingError):
+        sizing.parse_drawn(tmp_path / "absent.spice")
+
+
 def test_written_cell_follows_the_junction_rule():
     written = sizing.cell_text(FIRST_CUT).splitlines()
     known = [line for line in (CASES / "sizing_cell.spice").read_text().splitlines() if line.startswith("XP")]
@@ -219,7 +272,10 @@ def test_corner_header():
 
 
 # the command
-def run_command(tmp_path, ngspice_body, netlist=CASES / "sizing_netlist.spice", drop=None):
+def run_command(tmp_path, ngspice_body, netlist=None, drop=None):
+    if netlist is None:
+        netlist = tmp_path / "column.spice"
+        netlist.write_text(drawn_text())
     tools = tmp_path / "bin"
     tools.mkdir()
     fake = tools / "ngspice"
