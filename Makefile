@@ -33,16 +33,16 @@ rules: layout
 
 sim: macro
 
-$(BENCHES): setup netlists
+$(BENCHES): setup netlists layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # the sizing search at its own corner, then the write margin fast and cold under mismatch
-sizing: setup netlists
+sizing: setup netlists layout
 	signoff sim $(CONFIG) sizing --corner ss
 	signoff sim $(CONFIG) wm --corner ff,sf -j 2
 
 # each block's shortest bench once at the crossings of the ranges, figures in build/crossings
-crossings: setup netlists
+crossings: setup netlists layout
 	mkdir -p build/crossings
 	signoff sim $(CROSSINGS) snm wm hold dff rowdec --corner ss_cold,ff_hot -j 2 --out build/crossings/blocks \
 		| tee build/crossings/blocks.txt
