@@ -43,6 +43,21 @@ Va3 a3src 0 pwl(0 0 3n 0 {3n+tr} {vdd} 13n {vdd} {13n+tr} 0 23n 0 {23n+tr} {vdd}
 .ic v(xregd.s1)={vdd} v(xregd.s2)=0
 .ic v(xctrl.latb)={vdd} v(xctrl.x)=0 v(xctrl.saelb)={vdd} v(xctrl.y)=0
 .ic v(xcol.xsense_o)=0 v(xcol.xsense_ob)={vdd} v(xrep.xsense.o)=0 v(xrep.xsense.ob)={vdd}
+.ic v(xsa1.o)=0 v(xsa1.ob)={vdd}
+.ic v(xsa2.o)=0 v(xsa2.ob)={vdd}
+.ic v(xsa3.o)=0 v(xsa3.ob)={vdd}
+.ic v(xsa4.o)=0 v(xsa4.ob)={vdd}
+.ic v(xsa5.o)=0 v(xsa5.ob)={vdd}
+.ic v(xsa6.o)=0 v(xsa6.ob)={vdd}
+.ic v(xsa7.o)=0 v(xsa7.ob)={vdd}
+.ic v(xsa8.o)=0 v(xsa8.ob)={vdd}
+.ic v(xsa9.o)=0 v(xsa9.ob)={vdd}
+.ic v(xsa10.o)=0 v(xsa10.ob)={vdd}
+.ic v(xsa11.o)=0 v(xsa11.ob)={vdd}
+.ic v(xsa12.o)=0 v(xsa12.ob)={vdd}
+.ic v(xsa13.o)=0 v(xsa13.ob)={vdd}
+.ic v(xsa14.o)=0 v(xsa14.ob)={vdd}
+.ic v(xsa15.o)=0 v(xsa15.ob)={vdd}
 
 * reltol 2e-4 and a 50 ps step cap, as in the macro deck: at ff under mismatch the set pulse came
 * within 10 ps of a 10 ps-step run at 1e-4 with the 50 ps cap at 3e-4 and at 1e-4; at 1e-3 the

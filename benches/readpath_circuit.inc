@@ -137,10 +137,24 @@ Xgwenf 0 wenf 0 0 sg13_lv_nmos w=14u l=0.13u
 Xrsae sae saef Rparasitic r=50
 Xcsae sae 0 cparasitic c=65.4f
 Xcsaef saef 0 cparasitic c=57.3f
-Xgsaen 0 sae 0 0 sg13_lv_nmos w=25.6u l=0.13u
-Xgsaep vdd sae vdd vdd sg13_lv_pmos w=9.6u l=0.13u
-Xgsaefn 0 saef 0 0 sg13_lv_nmos w=22.4u l=0.13u
-Xgsaefp vdd saef vdd vdd sg13_lv_pmos w=8.4u l=0.13u
+* SAE drives the other columns' sense amplifiers whole, with their bitlines at the rails as near
+* the end of a read: gate loads alone, in triode with every isolation device on, fired SAE 23 to
+* 34 ps late against the macro
+xsa1 vdd 0 sae sq1 vdd 0 sram_sense
+xsa2 vdd 0 sae sq2 vdd 0 sram_sense
+xsa3 vdd 0 sae sq3 vdd 0 sram_sense
+xsa4 vdd 0 sae sq4 vdd 0 sram_sense
+xsa5 vdd 0 sae sq5 vdd 0 sram_sense
+xsa6 vdd 0 sae sq6 vdd 0 sram_sense
+xsa7 vdd 0 sae sq7 vdd 0 sram_sense
+xsa8 vdd 0 sae sq8 vdd 0 sram_sense
+xsa9 vdd 0 saef sq9 vdd 0 sram_sense
+xsa10 vdd 0 saef sq10 vdd 0 sram_sense
+xsa11 vdd 0 saef sq11 vdd 0 sram_sense
+xsa12 vdd 0 saef sq12 vdd 0 sram_sense
+xsa13 vdd 0 saef sq13 vdd 0 sram_sense
+xsa14 vdd 0 saef sq14 vdd 0 sram_sense
+xsa15 vdd 0 saef sq15 vdd 0 sram_sense
 
 xcol wl0f wl1f wl2f wl3f wl4f wl5f wl6f wl7f wl8f wl9f wl10f wl11f wl12f wl13f wl14f wl15f pchf wenf saef dr q vdd 0 sram_column
 xbq qo q vdrv 0 sg13g2_buf_1

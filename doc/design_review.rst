@@ -71,7 +71,9 @@ Serious findings
      - serious
      - Circuit faults aim at the snm, wm and model rows, the logic fault at bist, the layout fault
        at the column's own DRC or LVS.
-     - Pending: no fault is planted yet.
+     - The cell fault (the pull-up typed as wide as the pull-down, aimed at ``write_margin``) and
+       the layout fault (a bitline via moved onto the other bitline, caught by the column's LVS)
+       in the whole CI run. The model and logic faults are pending.
    * - R7
      - The model's access sum left out stages and read 19% short.
      - serious
@@ -120,3 +122,61 @@ Cases from the second reading
      - readpath starts each written cell from the opposite value by initial conditions and counts
        a failed write in ``sense_errors``.
      - readpath at every corner with 30 samples.
+
+Second review: layout, model, logic, faults and run time
+--------------------------------------------------------
+
+Held after the first cut had landed, on the plan for the drawn column, the model, the controller
+and the planted faults, by reading the specification, the plan and the landed netlists. Nothing
+was simulated in the review itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - A pulse-generator length typed ten times too long moves the model's access at ss from about
+       3.4 to 4.4 ns, under the 5 ns limit, so a planted model fault of that kind is never caught.
+     - serious
+     - The model bench prints each of its six stage delays, and own rows hold each stage to its
+       budget at ss with a stated margin, besides the access time.
+     - Pending: the model is not built yet.
+   * - S2
+     - Once the column is drawn, each extracted column carries its own segment of WL, PCH_B, WEN
+       and SAE, so the macro's across-array capacitance estimates count that wire twice, and
+       readpath's gate-only stand-ins no longer match the macro.
+     - serious
+     - The across-array capacitance estimates of WL, PCH_B, WEN and SAE left the macro and
+       readpath (their resistances stay), readpath's stand-ins for the other 15 columns carry the
+       extracted column's wiring capacitance, and the replica's RWL and RBL wire comes from it.
+     - ``step50`` against readpath at ss and fs without mismatch on the extracted column, with the
+       SAE driver sized for the drawn columns' wire: CLK to SAE within 3.4 ps, SAE to the
+       precharge's return within 3.9 ps and the bitline split within 0.4 mV at both, DONE to SAE
+       8.9 ps at fs and 15.6 ps at ss, which stays listed in ``signoff/pending``. The design notes
+       give the three attempts.
+   * - S3
+     - Dropping one tie row leaves every N+ area within about 8 um of a tie, so LU.b holds and LVS
+       still matches, and a planted fault of that kind is never caught.
+     - serious
+     - The layout fault moves a bitline via so that BL and BLB short, which LVS sees. The logic
+       fault and the eight coupling faults of the controller's testbench come with the controller.
+     - The layout fault in the column's configuration: LVS finds 73 nets in the layout against 69
+       in the schematic. The logic part is pending.
+   * - S4
+     - The ``bist`` bench cannot reach a parameter file written by the model bench, since benches
+       share no results.
+     - serious
+     - The ``bist`` bench runs the characterisation at tt itself and writes its own parameter file.
+     - Pending: the model and the controller are not built yet.
+   * - S5
+     - Power and leak started after the 150 readpath runs, the column's configuration runs after
+       the main one, and the first cut took 62 minutes.
+     - serious
+     - The long single runs start first, and power and leak set their stored words by initial
+       conditions and measure over few cycles. Every transient deck runs with KLU.
+     - CI_TIME

@@ -92,11 +92,11 @@ XNA4 Y SSETB NA4 VSS sg13_lv_nmos w=0.6u l=0.13u
 XNA5 NA4 SAELB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XPA6 SAELB Y VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XPA7 SAELB RSTB VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-XNA6 SAELB Y NA6 VSS sg13_lv_nmos w=1.2u l=0.13u
-XNA7 NA6 RSTB VSS VSS sg13_lv_nmos w=1.2u l=0.13u
-* SAE driver for about 80 fF of gates and wire
-XPSAE SAE SAELB VDD VDD sg13_lv_pmos w=6u l=0.13u
-XNSAE SAE SAELB VSS VSS sg13_lv_nmos w=3u l=0.13u
+XNA6 SAELB Y NA6 VSS sg13_lv_nmos w=2.4u l=0.13u
+XNA7 NA6 RSTB VSS VSS sg13_lv_nmos w=2.4u l=0.13u
+* SAE driver for about 80 fF of gates and 130 fF of wire of the drawn columns
+XPSAE SAE SAELB VDD VDD sg13_lv_pmos w=12u l=0.13u
+XNSAE SAE SAELB VSS VSS sg13_lv_nmos w=5u l=0.13u
 
 * SAE sensed with a high threshold, so the precharge waits for SAE near its rail
 XPSS SAES SAE VDD VDD sg13_lv_pmos w=1.0u l=0.13u

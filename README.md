@@ -134,12 +134,21 @@ scripts beside them and say so in their first line.
 | Replica column | `sram_replica RWL PCH_B RBL VDD VSS` | `scripts/gen_arrays.py` |
 | Macro | `isasram16x16` | `scripts/gen_arrays.py` |
 
-Wire loads on the long nets (wordlines, PCH_B, WEN, SAE and CLK) are estimates, written as the
-kit's `Rparasitic` and `cparasitic` devices. The column is drawn by `layout/column.py` from the
-kit's transistor cells, so its schematic carries no wire estimates. `make layout` writes
-`build/gds/sram_column.gds` and the picture `doc/column_layout.png`, and `signoff/column.toml`
-holds the column's DRC, LVS, area and a write and read of its extracted netlist at tt, ss and ff
-(bench `column`).
+The column is drawn by `layout/column.py` from the kit's transistor cells, 2.56 um wide and
+73.6 um tall, with a 2.56 um by 3.065 um bitcell (7.85 um²). `make layout` writes
+`build/gds/sram_column.gds` and the picture `doc/column_layout.png`. Every bench of the macro
+simulates the column's extraction (wiring capacitance only), so the column's schematic carries no
+wire estimates. The wordlines, PCH_B, WEN and SAE keep an estimated resistance across the array,
+and their capacitance is that of the drawn columns. The clock wire and the replica column are
+estimates, written as the kit's `Rparasitic` and `cparasitic` devices, and the replica's RWL and
+bitline capacitance is taken from the extracted column.
+
+`signoff/column.toml` (kind analog) holds the column's DRC, LVS, area, the match of its extracted
+bitline and sense-node capacitance, and a write and read of its extracted netlist at tt, ss and ff
+(bench `column`). `make rules` measures LU.b and the wide-line spacing rule on its GDS with
+`layout/rules.py`, and fails where either is broken.
+
+![column layout](doc/column_layout.png)
 
 ## Benches
 
@@ -149,12 +158,15 @@ holds the column's DRC, LVS, area and a write and read of its extracted netlist 
 | `address` | whole macro, word i written with bit i alone and all words read, at tt | `bit_errors` |
 | `power` | whole macro, 16 writes and a read, then 8 writes and 8 reads alternating | `p_avg` (uW) |
 | `leak` | whole macro, every word written and one read, then CLK stopped | `i_standby` (uA) |
-| `readpath` | far column with replica, control, decoder and registers, the other columns' gate loads and wire on WL, SAE, PCH_B and WEN, the other data registers on the clock; W0, W1, R0, R1, R0 and a write to a third row, under mismatch | `dv_sae` (mV), `sense_errors`, `sae_to_pch` (ps), `bl_dip` (mV), `write_window` (ps) |
+| `readpath` | far column with replica, control, decoder and registers, the other columns' pass-gate and precharge gates, write-driver gates and whole sense amplifiers with their extracted wire on WL, PCH_B, WEN and SAE, the other data registers on the clock; W0, W1, R0, R1, R0 and a write to a third row, under mismatch | `dv_sae` (mV), `sense_errors`, `sae_to_pch` (ps), `bl_dip` (mV), `write_window` (ps) |
+| `powerup` | the read-path circuit with VDD ramped from 0, CLK low and no reset, then a write and read of one word | `bit_errors`, `wordline_high_ns`, `dv_sae` (mV) |
 | `snm` | one bitcell, read butterfly | `read_snm` (mV) |
 | `wm` | one bitcell, DC sweep of the wordline from each stored state | `write_margin` (mV) |
 | `hold` | one bitcell, butterfly with WL at 0 | `hold_snm` (mV) |
-| `sizing` | operating-point search over kit device sizes of the bitcell at ss, with its own fs, sf and ff runs | the chosen sizes (um), `read_current` (uA), `cell_ratio`, the margins (mV), `size_changes` |
+| `sizing` | operating-point search over kit device sizes of the bitcell at ss, with its own fs, sf and ff runs | the chosen sizes (um), `read_current` (uA), `cell_ratio`, the margins (mV), `size_changes`, `drawn_size_changes` |
 | `replica_load` | replica column and control, RBL discharged by a 20 uA test current | `c_rbl` (fF), `rbl_trip` (mV) |
+| `column` | the extracted column alone, a 0 and a 1 written and read with its lines driven by kit buffers (column configuration) | `dv_sae` (mV), `wrong_decisions` |
+| `match` | the column's extracted netlist (column configuration) | `bl_mismatch_pct`, `sn_mismatch_pct` (%) |
 | `rowdec`, `dff` | the decoder and the register alone | delays and decode errors |
 | `step50`, `step10` | whole macro, first 24 cycles of `macro` at the deck's 50 ps step cap and at a 9.9 ps cap with reltol 1e-4, with far-column read timing | `bit_errors`, `t_access`, CLK to SAE, DONE to SAE, SAE to precharge, bitline split |
 
@@ -162,7 +174,8 @@ The macro decks and `readpath` run at reltol 2e-4 with a 50 ps step cap, which p
 1.5% above a run at a 9.9 ps cap and reltol 1e-4 (the design notes give the study). `step50`,
 `step10`, `rowdec`, `dff` and `replica_load` have no row of the specification and are not run by
 `signoff run`; `make step50 CORNER=ss` runs one. The own row `cell_sizes` holds the number of
-bitcell sizes that differ from the search's choice at 0, so a cell edited by hand fails, and the
+bitcell sizes that differ from the search's choice at 0, so a cell edited by hand fails, as does
+`drawn_cell_sizes` for the drawn cells of the extracted column, and the
 own row `read_snm_ff_hot` holds the specification's read_snm limit at ff, 1.08 V and 125 C, the
 worst read point of the ranges.
 

@@ -276,3 +276,46 @@ The sizing search first swept the wordline of 60 candidate cells side by side in
 cell flipped at the same wordline voltage, because when one cell lost its state the solver's
 recovery moved every other cell to its written state too. The search now sweeps one cell at a
 time, with its sizes set by `alterparam`, which takes about 50 ms a sweep.
+
+## Bitline dip after a read on the drawn column
+
+On the extracted column, `bl_dip` rose from about 20 mV to 92 mV at ss, 1.08 V, -40 C (readpath
+of the crossings configuration, 2026-12-25), and only in reads that follow a read. As SAE clears
+at the next clock edge, the isolation devices turn on and the sense node that was pulled to VSS
+shares its charge, now with 2.26 fF of extracted wire, with its bitline. The precharge is still
+on and restores the line, and `bl_dip` counts from the latch set, 0.1 ns into that recovery. The
+waveform shows the line back at 1.083 V when PCH_B passes half the supply and before the
+wordline rises, so the read starts from a full precharge and nothing was changed.
+
+## Read-path bench against the macro on the drawn column
+
+With the extracted column in both benches, the comparison of the read-path bench with the macro
+deck's first cycles (first reads of a 0 and a 1 in the far column, no mismatch, 2026-12-25) came
+out as below, in ps, readpath minus macro, the larger of the two reads.
+
+| Case | Corner | CLK to SAE | DONE to SAE | SAE to precharge | split at SAE |
+|---|---|---|---|---|---|
+| gate stand-ins with the extracted wire, 50 ps cap | ss | 23.3 | 36.9 | -17.4 | 1.1 mV |
+| gate stand-ins with the extracted wire, 50 ps cap | fs | 9.6 | 17.6 | -6.8 | 0.2 mV |
+| whole sense amplifiers on SAE, 50 ps cap | ss | 15.8 | 26.8 | -6.7 | 0.5 mV |
+| whole sense amplifiers on SAE, 50 ps cap | fs | 10.0 | 15.4 | -5.1 | 0.6 mV |
+| gate stand-ins, 9.9 ps cap, reltol 1e-4 | ss | 37.3 | 37.5 | -14.4 | 1.2 mV |
+| whole sense amplifiers, 9.9 ps cap, reltol 1e-4 | ss | 27.4 | 27.7 | -5.1 | 0.5 mV |
+| whole sense amplifiers, 9.9 ps cap, reltol 1e-4 | fs | 15.3 | 16.2 | 3.2 | 0.5 mV |
+
+| SAE driver doubled, whole sense amplifiers, 50 ps cap | ss | 3.4 | 15.6 | 3.9 | 0.4 mV |
+| SAE driver doubled, whole sense amplifiers, 50 ps cap | fs | 3.4 | 8.9 | 2.5 | -0.4 mV |
+
+The macro figures are from `step50` and `step10`, the 9.9 ps fs case from the `step50` deck at
+the `step10` settings, and readpath's at a finer step from its own deck at the same settings.
+Gate-only stand-ins for the other columns' sense amplifiers hold every isolation device on and
+the tail in triode, and they loaded SAE about 8 ps more than whole sense amplifiers, so readpath
+now carries 15 whole sense amplifiers with their bitlines at the rails. The rest of the gap was in
+DONE to SAE (CLK to DONE agreed within 1 ps) and did not close at the finer step. The SAE driver
+then carried about 130 fF of extracted wire besides the gates of 16 sense amplifiers, against the
+80 fF it was sized for, and its slow edge made DONE to SAE 530 to 560 ps at ss. Its output stage
+is now 12 um and 5 um wide and the pull-down of the SAE latch twice as wide, which brought DONE to
+SAE at ss from 542 to 447 ps and `t_access` at ss in the step check from 3.724 to 3.602 ns. CLK to
+SAE then agrees within 3.4 ps at ss, but readpath's DONE leads by about 12 ps and its DONE to SAE
+lags by up to 15.6 ps, so the gap stays listed in `signoff/pending`. The bitline is at its rail by
+SAE in both benches, so the split and the sense decisions agree within 1.2 mV.
