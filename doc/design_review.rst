@@ -179,4 +179,6 @@ was simulated in the review itself.
      - serious
      - The long single runs start first, and power and leak set their stored words by initial
        conditions and measure over few cycles. Every transient deck runs with KLU.
-     - CI_TIME
+     - The whole ``.ci/run`` on a clean clone of c6ce4ff took 55.1 minutes on 8 cores, with the
+       extracted column and the column's configuration in, against the 60-minute cap. It is
+       recorded in the README.

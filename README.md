@@ -33,42 +33,43 @@ no bias point to start up.
 
 ## Results
 
-Figures from the schematic netlists (no layout is drawn yet), from one `signoff run` of commit
-8d5a52a on 2026-12-25, with 30 mismatch samples at each corner where the row has samples. The
+Figures from one `.ci/run` on a clean clone of commit c6ce4ff on 2026-12-26 (`signoff run` of
+both configurations), with 30 mismatch samples at each corner where the row has samples. The
 corners are tt (1.2 V, 27 C), ss (1.08 V, 125 C), ff (1.32 V, -40 C), sf (1.08 V, -40 C) and
-fs (1.08 V, 125 C). The verdict was SIGNOFF OPEN: every row built is met, and the model, the
-controller and its flow are not built yet.
+fs (1.08 V, 125 C). Every bench of the macro runs on the extracted column: the 16 data columns of
+the macro, address, power and leak benches, and the far column of readpath and powerup. The
+cell benches run the bitcell's schematic alone. The verdict was SIGNOFF OPEN: every row built is
+met, and the model, the controller and its flow are not built yet.
 
 | Row | Limit | Value | Worst corner | From | Run |
 |---|---|---|---|---|---|
-| function_tt, bit errors of checkerboard and inverse at 100 MHz | 0 | 0 | tt | schematic | signoff run, 8d5a52a |
-| function, the same at every corner | 0 | 0 at all five corners | - | schematic | signoff run, 8d5a52a |
-| access, CLK to valid Q | at most 5 ns | 3.43 ns (tt 2.07, ff 1.36, sf 2.48, fs 2.76) | ss | schematic | signoff run, 8d5a52a |
-| read_snm at 1.08 V | at least 120 mV | 157.2 mV | fs, sample 26 | schematic | signoff run, 8d5a52a |
-| write_margin at 1.08 V | at least 250 mV | 412.6 mV | sf, sample 2 | schematic | signoff run, 8d5a52a |
-| bitline_swing, differential at SAE | at least 80 mV | 1043.5 mV | fs, sample 4 | schematic | signoff run, 8d5a52a |
-| sense, wrong decisions | 0 | 0 in all 150 samples | - | schematic | signoff run, 8d5a52a |
-| leakage, standby current | at most 20 uA | 9.76 uA | ff, 125 C | schematic | signoff run, 8d5a52a |
-| power at 100 MHz | at most 300 uW | 201.7 uW | tt | schematic | signoff run, 8d5a52a |
-| retention, hold SNM at 0.7 V (stretch) | at least 1 mV | 216.1 mV | fs, sample 26 | schematic | signoff run, 8d5a52a |
-| address_tt (own row), one bit a word to every address | 0 | 0 | tt | schematic | signoff run, 8d5a52a |
+| function_tt, bit errors of checkerboard and inverse at 100 MHz | 0 | 0 | tt | extracted column | CI, c6ce4ff |
+| function, the same at every corner | 0 | 0 at all five corners | - | extracted column | CI, c6ce4ff |
+| access, CLK to valid Q | at most 5 ns | 3.60 ns (tt 2.15, ff 1.40, sf 2.60, fs 2.88) | ss | extracted column | CI, c6ce4ff |
+| read_snm at 1.08 V | at least 120 mV | 143.3 mV | fs, sample 26 | schematic cell | CI, c6ce4ff |
+| read_snm_ff_hot (own row), at ff, 1.08 V, 125 C | at least 120 mV | 134.5 mV | ff, sample 26 | schematic cell | CI, c6ce4ff |
+| write_margin at 1.08 V | at least 250 mV | 287.6 mV | sf, sample 2 | schematic cell | CI, c6ce4ff |
+| bitline_swing, differential at SAE | at least 80 mV | 1032.1 mV | fs, sample 20 | extracted column | CI, c6ce4ff |
+| sense, wrong decisions | 0 | 0 in all 150 samples | - | extracted column | CI, c6ce4ff |
+| leakage, standby current | at most 20 uA | 6.73 uA | ff, 125 C | extracted column | CI, c6ce4ff |
+| power at 100 MHz | at most 300 uW | 218.1 uW | tt | extracted column | CI, c6ce4ff |
+| retention, hold SNM at 0.7 V (stretch) | at least 1 mV | 223.1 mV | fs, sample 26 | schematic cell | CI, c6ce4ff |
+| address_tt (own row), one bit a word to every address | 0 | 0 | tt | extracted column | CI, c6ce4ff |
+| powerup (own row), bit errors of the first write and read | 0 | 0 at tt, ss and ff | - | extracted column | CI, c6ce4ff |
+| cell_sizes, drawn_cell_sizes (own rows) | 0 | 0 | ss | cell file, extracted column | CI, c6ce4ff |
+| column: area | at most 240 um² | 217.9 um² | - | layout | CI, c6ce4ff |
+| column: dv_sae, wrong decisions (own rows) | at least 80 mV, 0 | 606.7 mV, 0 | ss | extracted column | CI, c6ce4ff |
+| column: bitline match, sense-node match (own rows) | at most 2% | 0.54%, 0.27% | - | extracted column | CI, c6ce4ff |
+| LU.b tie distance, wide-line spacing (`make rules`) | at most 20 um, 0 | 3.52 um, 0 | - | layout | CI, c6ce4ff |
 | model_access | at most 15% | not measured | - | model not built | pending |
 | bist_bench, bist_reset | 0 | not measured | - | controller not built | pending |
 | flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | not measured | - | flow not built | pending |
 
 The bitline differential at SAE is close to the supply at every corner, so the falling bitline
 is near VSS when SAE fires. The replica timing leaves a wide margin over the 80 mV limit, paid in
-access time and bitline power.
-
-The bitcell sizes have changed since that run. They now come from the sizing search (the design
-notes give its targets and the cell's figures), and with them the worst of 30 samples is 143.3 mV
-for read_snm (fs), 287.6 mV for write_margin (sf), 223.1 mV for retention (fs) and 134.5 mV for
-the own row read_snm_ff_hot (ff, 1.08 V, 125 C), from `signoff sim` of the cell benches at all
-five corners on 2026-12-25. With the new cell the `macro` bench gave no bit error at ss and sf,
-with t_access of 3.37 ns and 2.47 ns, and `readpath` with nominal devices gave no sense error and
-a dv_sae of at least 1074.9 mV (fs) at the five corners (`signoff sim`, 2026-12-25). The macro at
-tt, ff and fs, readpath under mismatch, power, leak, address and power-up have not been run again
-with the new cell, and every row must be run again before these figures stand together.
+access time and bitline power. The sizing search chose the bitcell (pull-down 0.84/0.13 um, pass
+gate 0.30/0.14 um, pull-up 0.15/0.25 um) for its read and write margins with room for mismatch;
+the design notes give its targets, and `doc/crossings.md` the crossings of the ranges.
 
 ## Ports
 
@@ -211,10 +212,11 @@ Measured on this machine's 8 cores, with one ngspice thread a run:
 
 | Run | Wall time |
 |---|---|
-| one `macro` run at ss, 72 cycles, inside the whole `signoff run` of 8d5a52a with all cores busy | 32.9 min (tt 38.3, ff 38.4, sf 38.1, fs 31.8) |
-| the whole `signoff run` of 8d5a52a | 60.7 min (387 core-minutes) |
-| the whole `.ci/run` on a clean clone of f82d4d8 (script tests, then `signoff run`), SIGNOFF OPEN with the same figures | 62.2 min |
+| the whole `.ci/run` on a clean clone of c6ce4ff (script tests, layout, rule measure, `signoff run` of the column's and the macro's configurations with their faults), SIGNOFF OPEN with the figures above | 55.1 min |
+| the column's configuration inside it (DRC, LVS, extraction, its benches and fault) | under 1 min |
+| the five `macro` runs inside it, 72 cycles each, with all cores busy | ended 28 to 34 min into the run |
+| the `address` run at tt, which starts after the 150 readpath runs | the last 13 min of the run |
 
-The plan aims at 30 minutes for the whole run and caps it at 60. The five macro runs, near 38
-minutes each against their 45-minute bound, and the 150 readpath runs, about a minute each, take
-most of it.
+The plan aims at 30 minutes for the whole run and caps it at 60. Power and leak start first and
+set their stored words by initial conditions. Every transient deck runs with KLU, which did not
+move `t_access` in the step check (3.417 ns against 3.419 ns at ss).

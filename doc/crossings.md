@@ -13,15 +13,19 @@ is taken with the passives at the opposite extreme. They are the two corners of
 ## Results
 
 Each block's shortest bench was run once at both corners by `make crossings` on 2026-12-25, on
-the schematic. The cell benches ran with 30 mismatch samples and `readpath` with nominal devices
-(`--samples 0`). Worst of 30 samples is given for the cell benches.
+the schematic. `readpath` was run again on the extracted column with the SAE driver sized for
+its wire (`signoff sim crossings/isasram16x16.toml readpath --corner ss_cold,ff_hot --samples 0`,
+2026-12-26), and its rows below are from that run. The design notes explain the larger bitline
+dip, which the precharge restores before the wordline rises. The cell benches ran with 30
+mismatch samples and `readpath` with nominal devices (`--samples 0`). Worst of 30 samples is
+given for the cell benches.
 
 | Bench | Figure | Specification's row | ss_cold | ff_hot | Met |
 |---|---|---|---|---|---|
 | `snm` | read_snm, worst (mV) | read_snm, at least 120 mV | 257.0 | 134.5 | yes |
 | `wm` | write_margin, worst (mV) | write_margin, at least 250 mV | 286.6 | 468.7 | yes |
 | `hold` | hold_snm at 0.7 V, worst (mV) | retention (stretch), at least 1 mV | 299.5 | 228.0 | yes |
-| `readpath` | dv_sae (mV) | bitline_swing, at least 80 mV | 1091.7 | 1055.0 | yes |
+| `readpath` | dv_sae (mV) | bitline_swing, at least 80 mV | 1070.5 | 1033.6 | yes |
 | `readpath` | sense_errors | sense, 0 | 0 | 0 | yes |
 | `rowdec` | decode_errors | none | 0 | 0 | works |
 | `dff` | capture_errors | none | 0 | 0 | works |
@@ -36,10 +40,10 @@ The timing figures of the same runs, against the plan's budgets and the pin timi
 
 | Bench | Figure | ss_cold | ff_hot | Bound |
 |---|---|---|---|---|
-| `readpath` | SAE at 90% to PCH_B falling (ps) | 688.6 | 407.1 | at least 50 |
-| `readpath` | SAE cleared to PCH_B rising (ps) | 687.3 | 502.5 | at least 200 |
-| `readpath` | write window, wordline high with its bitline low (ps) | 999.8 | 625.6 | at least 300 |
-| `readpath` | bitline dip before the wordline rises (mV) | 24.7 | 19.1 | none |
+| `readpath` | SAE at 90% to PCH_B falling (ps) | 723.5 | 432.5 | at least 50 |
+| `readpath` | SAE cleared to PCH_B rising (ps) | 542.5 | 402.7 | at least 200 |
+| `readpath` | write window, wordline high with its bitline low (ps) | 1037.7 | 638.8 | at least 300 |
+| `readpath` | bitline dip before the wordline rises (mV) | 107.0 | 109.5 | none |
 | `rowdec` | WLEN to far-end wordline (ps) | 392.4 | 250.7 | 450 at ss |
 | `rowdec` | WLEN to far-end RWL (ps) | 397.1 | 254.3 | none |
 | `dff` | clock to Q (ps) | 218.0 | 141.2 | none |

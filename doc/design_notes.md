@@ -2,7 +2,7 @@
 
 These notes hold the basis of the bitcell sizes and each failure met while the design was built,
 with its cause and the fix. Figures are from the bench named, at the corner named, on the
-schematic.
+schematic unless a note names the extracted column.
 
 ## Bitcell sizes
 
@@ -280,7 +280,8 @@ time, with its sizes set by `alterparam`, which takes about 50 ms a sweep.
 ## Bitline dip after a read on the drawn column
 
 On the extracted column, `bl_dip` rose from about 20 mV to 92 mV at ss, 1.08 V, -40 C (readpath
-of the crossings configuration, 2026-12-25), and only in reads that follow a read. As SAE clears
+of the crossings configuration, 2026-12-25), and to 107 mV once the SAE driver was sized up, and
+only in reads that follow a read. As SAE clears
 at the next clock edge, the isolation devices turn on and the sense node that was pulled to VSS
 shares its charge, now with 2.26 fF of extracted wire, with its bitline. The precharge is still
 on and restores the line, and `bl_dip` counts from the latch set, 0.1 ns into that recovery. The
