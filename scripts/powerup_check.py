@@ -2,12 +2,11 @@
 """Figures of benches/powerup.sp: bit errors of the first accesses after power-up, and the time
 that any wordline spends above half the supply before the first clock edge."""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from readpath_check import MeasureError, analyse, load  # noqa: E402
+from readpath_check import MeasureError, analyse, run  # noqa: E402
 
 WAVES = "powerup_waves.txt"
 WORDLINES = [f"wl_row{row}" for row in range(16)] + ["wl_replica"]
@@ -54,21 +53,7 @@ def figures(waves):
 
 
 def main(argv):
-    if len(argv) > 1:
-        path = Path(argv[1])
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / WAVES
-    else:
-        print("powerup_check: give the waveform file or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        values = figures(load(path))
-    except MeasureError as error:
-        print(f"powerup_check: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run(argv, "powerup_check", WAVES, figures)
 
 
 if __name__ == "__main__":

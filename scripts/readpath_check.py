@@ -225,22 +225,28 @@ def analyse(waves):
     }
 
 
-def main(argv):
+def run(argv, tool, waves, measure):
+    """Prints the figures that measure takes from the waveform file named in argv, or from the
+    file waves in $SIGNOFF_DIR; shared with the other benches that write this format."""
     if len(argv) > 1:
         path = Path(argv[1])
     elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / WAVES
+        path = Path(os.environ["SIGNOFF_DIR"]) / waves
     else:
-        print("readpath_check: give the waveform file or set SIGNOFF_DIR", file=sys.stderr)
+        print(f"{tool}: give the waveform file or set SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:
-        figures = analyse(load(path))
+        figures = measure(load(path))
     except MeasureError as error:
-        print(f"readpath_check: {error}", file=sys.stderr)
+        print(f"{tool}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv):
+    return run(argv, "readpath_check", WAVES, analyse)
 
 
 if __name__ == "__main__":
