@@ -138,8 +138,8 @@ Xrsae sae saef Rparasitic r=50
 Xcsae sae 0 cparasitic c=65.4f
 Xcsaef saef 0 cparasitic c=57.3f
 * SAE drives the other columns' sense amplifiers whole, with their bitlines at the rails as near
-* the end of a read: gate loads alone, in triode with every isolation device on, fired SAE 23 to
-* 34 ps late against the macro
+* the end of a read: gate loads alone, in triode with every isolation device on, loaded SAE
+* about 8 ps more at ss
 xsa1 vdd 0 sae sq1 vdd 0 sram_sense
 xsa2 vdd 0 sae sq2 vdd 0 sram_sense
 xsa3 vdd 0 sae sq3 vdd 0 sram_sense

@@ -320,3 +320,11 @@ SAE at ss from 542 to 447 ps and `t_access` at ss in the step check from 3.724 t
 SAE then agrees within 3.4 ps at ss, but readpath's DONE leads by about 12 ps and its DONE to SAE
 lags by up to 15.6 ps, so the gap stays listed in `signoff/pending`. The bitline is at its rail by
 SAE in both benches, so the split and the sense decisions agree within 1.2 mV.
+
+## Sizing bench without its cell
+
+Once the bitcell left the macro's list of cells, the `sizing` bench stopped with "sram_bitcell is
+not in library.cells and has no [[cell]] entry", since a command bench names a listed cell. The
+bench now names `sram_column` and reads its extraction: besides the sizes in the cell's file it
+counts the sizes that the drawn cells lack (`drawn_size_changes`), finding each cell's devices by
+the storage nodes on their terminals, since the extraction renumbers devices.
