@@ -51,9 +51,9 @@ def sample(time, wave, at):
     return float(np.interp(at, time, wave))
 
 
-def check(time, clock, outputs, cycles, vdd):
+def check(time, clock, outputs, cycles, vdd, initial=None):
     """Misses at the Q strobes, and the slowest clock-to-Q of a changing bit on a read."""
-    expected, _ = pattern.expected(cycles)
+    expected, _ = pattern.expected(cycles, initial)
     edges = crossings(time, clock, vdd / 2, rising=True)
     if len(edges) < len(cycles):
         raise MeasureError(f"{len(edges)} rising clock edges found, {len(cycles)} expected")

@@ -94,6 +94,12 @@ def leak_cycles():
     return [read(0)]
 
 
+def model_cycles():
+    """The model's reference on the transistors: a read that sets Q, a write of the inverse word
+    and its read, on which every bit of Q changes, 8 rising and 8 falling."""
+    return [read(0), write(0, checker(0, inverse=True)), read(0), idle(0, 0, 0)]
+
+
 def stored_checkerboard():
     return [checker(address) for address in range(WORDS)]
 
@@ -304,6 +310,15 @@ def main():
           f"meas tran rail avg v(vdd) from={start:g}n to={stop:g}n",
           "let p_avg = -supply * rail * 1e6",
           'echo "p_avg = $&p_avg"'], initial=initial)
+
+    # the model's transistor reference, from the stored checkerboard
+    cycles = model_cycles()
+    write_stimulus("model_ref", cycles, len(cycles))
+    stop = edge_ns(len(cycles)) + 0.5
+    deck("isasram16x16 model reference, a write and a read of the inverse word", "model_ref",
+         ["save v(clk) " + SAVED_OUTPUTS,
+          f"tran 10p {stop:g}n 0 50p",
+          f"wrdata model_ref.dat v(clk) {SAVED_OUTPUTS}"], initial=initial)
 
     # the clock stops low after the read
     cycles = leak_cycles()
