@@ -35,7 +35,12 @@ module tb_model;
     cycle(1'b1, 1'b1, 16'haaaa);
     #(PERIOD / 2 - 0.1) q_first = q;
     cycle(1'b1, 1'b0, 16'h0000);
-    @(q) change_time = $realtime;
+    // Q must move within the cycle
+    fork
+      @(q) change_time = $realtime;
+      #(PERIOD) change_time = -1.0;
+    join_any
+    disable fork;
     cycle(1'b0, 1'b0, 16'h0000);
     $display("q_before = %h", q_first);
     $display("q_after = %h", q);

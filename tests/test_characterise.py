@@ -113,11 +113,11 @@ def test_model_refuses_a_parameter_file_with_a_figure_missing_or_garbled(tmp_pat
     text = (CASES / "model_known.params").read_text()
     missing = tmp_path / "missing.params"
     missing.write_text("\n".join(line for line in text.splitlines() if not line.startswith("t_sae_q_ns")))
-    with pytest.raises(ch.CharacteriseError, match="FATAL"):
+    with pytest.raises(ch.CharacteriseError, match="lacks figures"):
         ch.run_model(tmp_path, missing)
     garbled = tmp_path / "garbled.params"
     garbled.write_text(text.replace("t_sae_q_ns 0.5", "t_sae_q_ns half"))
-    with pytest.raises(ch.CharacteriseError, match="FATAL"):
+    with pytest.raises(ch.CharacteriseError, match="lacks figures"):
         ch.run_model(tmp_path, garbled)
     with pytest.raises(ch.CharacteriseError):
         ch.write_params(tmp_path / "short.params", "tt", {"vdd_v": 1.2})
