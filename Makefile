@@ -9,7 +9,7 @@ BENCHES := macro address power leak readpath snm wm hold rowdec dff step50 step1
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup netlists layout rules sim test check signoff sizing crossings $(BENCHES)
+.PHONY: all setup netlists layout rules sim test check signoff sizing crossings model-params $(BENCHES)
 
 all: netlists
 
@@ -48,6 +48,14 @@ crossings: setup netlists layout
 		| tee build/crossings/blocks.txt
 	signoff sim $(CROSSINGS) readpath --corner ss_cold,ff_hot --samples 0 -j 2 --out build/crossings/readpath \
 		| tee build/crossings/readpath.txt
+
+# the model's parameter files of the five corners, from the model bench, into build/model
+model-params: setup netlists layout
+	rm -rf build/model && mkdir -p build/model
+	signoff sim $(CONFIG) model --corner tt,ss,ff,sf,fs --samples 0 -j 5 --out build/model/runs \
+		| tee build/model/model.txt
+	cp build/model/runs/spec/model/*/isasram16x16_*.params build/model/
+	ls build/model/*.params
 
 check: setup
 	$(PYTHON) -m pytest -q tests
