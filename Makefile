@@ -5,17 +5,21 @@ CORNER ?= tt
 CONFIG := signoff/isasram16x16.toml
 CROSSINGS := crossings/isasram16x16.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := macro address power leak readpath snm wm hold rowdec dff step50 step10
+BENCHES := macro address power leak readpath snm wm hold rowdec dff step50 step10 pins energy
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
+DATASHEET := build/datasheet
+VALUES ?= build/signoff/isasram16x16/spec/values.csv
+VALUES_RUN ?= signoff run $(CONFIG) that wrote $(VALUES)
+RUN_STAMP = commit $(shell git rev-parse --short HEAD), $(shell date -u +%Y-%m-%d)
 
-.PHONY: all setup netlists layout rules sim test check signoff sizing crossings $(BENCHES)
+.PHONY: all setup netlists layout rules sim test check signoff sizing crossings datasheet $(BENCHES)
 
 all: netlists
 
 # the Python packages that the measurement scripts and their tests import
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy klayout
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy klayout matplotlib
 
 # regular netlists and decks, typed out by their scripts
 netlists:
@@ -48,6 +52,20 @@ crossings: setup netlists layout
 		| tee build/crossings/blocks.txt
 	signoff sim $(CROSSINGS) readpath --corner ss_cold,ff_hot --samples 0 -j 2 --out build/crossings/readpath \
 		| tee build/crossings/readpath.txt
+
+# the datasheet's plots, margin statistics and area; the access plot and the margins read the
+# values.csv of an earlier signoff run, VALUES, named in the plot by VALUES_RUN
+datasheet: setup netlists layout
+	mkdir -p $(DATASHEET)
+	signoff sim $(CONFIG) snm --corner ff --at vdd=1.08 --at temp=125 --samples 0 --out $(DATASHEET)/snm
+	signoff sim $(CONFIG) readpath --corner ss --samples 0 --out $(DATASHEET)/readpath
+	$(PYTHON) scripts/plots.py butterfly $(DATASHEET)/snm --out doc/read_butterfly.png \
+		--caption "signoff sim snm --corner ff --at vdd=1.08 --at temp=125 --samples 0, $(RUN_STAMP)"
+	$(PYTHON) scripts/plots.py read $(DATASHEET)/readpath --out doc/read_ss.png \
+		--caption "signoff sim readpath --corner ss --samples 0, extracted column, $(RUN_STAMP)"
+	$(PYTHON) scripts/plots.py access $(VALUES) --out doc/access_corners.png --caption "$(VALUES_RUN)"
+	$(PYTHON) scripts/margins.py $(VALUES) | tee $(DATASHEET)/margins.md
+	$(PYTHON) scripts/area.py | tee $(DATASHEET)/area.md
 
 check: setup
 	$(PYTHON) -m pytest -q tests

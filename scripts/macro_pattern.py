@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Cycle tables of the macro benches and the PWL stimulus written from them.
 
-Run as a script it types out the macro, power and leak decks and the stimulus they include.
+Run as a script it types out the macro, address, step, power, energy, pins and leak decks and the
+stimulus they include.
 """
 from dataclasses import dataclass
 from pathlib import Path
@@ -86,6 +87,18 @@ def power_cycles():
         address = (5 * step + 3) % WORDS
         cycles.append(write(address, (0x9A5C * (step + 1)) & MASK))
         cycles.append(read((address + 7) % WORDS))
+    return cycles
+
+
+def energy_cycles():
+    """One read of the stored checkerboard, 4 reads, 4 writes and 2 deselected cycles.
+
+    Each read returns the complement of the word before it, so every Q toggles, and each write
+    stores the complement of the word that it replaces, so every cell of the row flips.
+    """
+    cycles = [read(0)] + [read(address) for address in range(1, 5)]
+    cycles += [write(address, checker(address, inverse=True)) for address in range(5, 9)]
+    cycles += [idle(1, 8, checker(8, inverse=True))] * 2
     return cycles
 
 
@@ -266,6 +279,77 @@ def comparison(cycles):
     return lines
 
 
+# pins whose input charge the pins deck takes, one of each kind, and the figure of each
+MEASURED_PINS = (("CLK", "clk"), ("CS", "cs"), ("WE", "we"), ("A0", "a"), ("D0", "d"))
+PIN_START_NS = 4.0
+PIN_SWING_NS = 3.0
+
+
+def pin_stimulus():
+    """Every pin through a kit buf_2; the measured ones through a 0 V source that counts charge.
+
+    The measured pins rise and fall one after another with CLK low and CS low, so no access
+    starts and each register's master latch is open.
+    """
+    lines = [BANNER, "* each measured pin rises and falls once, the others stay low"]
+    measured = dict(MEASURED_PINS)
+    pins_in_order = ["CLK"] + list(pins(read(0)))
+    for name in pins_in_order:
+        if name in measured:
+            index = [pin for pin, _ in MEASURED_PINS].index(name)
+            rise = PIN_START_NS + 2 * index * PIN_SWING_NS
+            fall = rise + PIN_SWING_NS
+            points = [(0, "0"), (rise, "0"), (rise + EDGE_NS, "{vdd}"), (fall, "{vdd}"), (fall + EDGE_NS, "0")]
+            lines.append(f"VS{name} S{name} 0 PWL({pwl(points)})")
+            lines.append(f"XB{name} B{name} S{name} VIO 0 sg13g2_buf_2")
+            lines.append(f"VM{name} B{name} {name} 0")
+        else:
+            lines.append(f"VS{name} S{name} 0 0")
+            lines.append(f"XB{name} {name} S{name} VIO 0 sg13g2_buf_2")
+    (ROOT / "benches" / "pins_stimulus.inc").write_text("\n".join(lines) + "\n")
+
+
+def pin_measures():
+    """Charge into each measured pin over its rising and its falling swing, over the swing."""
+    lines = []
+    for index, (name, figure) in enumerate(MEASURED_PINS):
+        rise = PIN_START_NS + 2 * index * PIN_SWING_NS
+        fall = rise + PIN_SWING_NS
+        before, high, after = rise - 0.1, fall - 0.1, fall + PIN_SWING_NS - 0.1
+        pin = name.lower()
+        lines += [
+            f"meas tran q_{figure}_rise integ i(vm{pin}) from={before:g}n to={high:g}n",
+            f"meas tran q_{figure}_fall integ i(vm{pin}) from={high:g}n to={after:g}n",
+            f"meas tran v_{figure}_low find v({pin}) at={before:g}n",
+            f"meas tran v_{figure}_high find v({pin}) at={high:g}n",
+            f"let cin_{figure}_rise = 1e15 * q_{figure}_rise / (v_{figure}_high - v_{figure}_low)",
+            f"let cin_{figure}_fall = -1e15 * q_{figure}_fall / (v_{figure}_high - v_{figure}_low)",
+            f"let cin_{figure} = cin_{figure}_rise",
+            f"if cin_{figure}_fall gt cin_{figure}_rise",
+            f"  let cin_{figure} = cin_{figure}_fall",
+            "end",
+            f'echo "cin_{figure}_rise = $&cin_{figure}_rise"',
+            f'echo "cin_{figure}_fall = $&cin_{figure}_fall"',
+            f'echo "cin_{figure} = $&cin_{figure}"']
+    return lines
+
+
+def energy_measures(cycles):
+    """Energy drawn from VDD in each cycle, edge to edge, averaged over each kind of cycle."""
+    lines = ["let power = -v(vdd) * i(vdd)"]
+    kinds = {"read": [], "write": [], "idle": []}
+    for index in range(1, len(cycles)):
+        cycle = cycles[index]
+        kind = "idle" if not cycle.cs else "write" if cycle.we else "read"
+        name = f"e_cycle{index}"
+        kinds[kind].append(name)
+        lines.append(f"meas tran {name} integ power from={edge_ns(index):g}n to={edge_ns(index + 1):g}n")
+    for kind, names in kinds.items():
+        lines.append(f"let e_{kind} = 1e12 * ({' + '.join(names)}) / {len(names)}")
+        lines.append(f'echo "e_{kind} = $&e_{kind}"')
+    return lines
+
+
 def main():
     for name, cycles, title in (
             ("macro", macro_cycles(), "isasram16x16 macro bench, checkerboard and inverse at 100 MHz"),
@@ -304,6 +388,22 @@ def main():
           f"meas tran rail avg v(vdd) from={start:g}n to={stop:g}n",
           "let p_avg = -supply * rail * 1e6",
           'echo "p_avg = $&p_avg"'], initial=initial)
+
+    cycles = energy_cycles()
+    write_stimulus("energy", cycles, len(cycles))
+    stop = edge_ns(len(cycles))
+    deck("isasram16x16 energy of read, write and deselected cycles at 100 MHz", "energy",
+         ["* energy from VDD in each cycle from its rising edge to the next",
+          "save v(vdd) i(vdd)",
+          f"tran 10p {stop + 0.5:g}n 0 50p"] + energy_measures(cycles), initial=initial)
+
+    # input charge of one pin of each kind, at the configuration's reltol and a 10 ps cap
+    pin_stimulus()
+    stop = PIN_START_NS + 2 * len(MEASURED_PINS) * PIN_SWING_NS
+    deck("isasram16x16 input capacitance of the pins", "pins",
+         ["save v(vdd) " + " ".join(f"v({name.lower()}) i(vm{name.lower()})" for name, _ in MEASURED_PINS),
+          f"tran 1p {stop:g}n 0 10p"] + pin_measures(),
+         "* the configuration's reltol 1e-4 and method gear", "pins", initial)
 
     # the clock stops low after the read
     cycles = leak_cycles()

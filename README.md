@@ -169,11 +169,13 @@ bitline and sense-node capacitance, and a write and read of its extracted netlis
 | `column` | the extracted column alone, a 0 and a 1 written and read with its lines driven by kit buffers (column configuration) | `dv_sae` (mV), `wrong_decisions` |
 | `match` | the column's extracted netlist (column configuration) | `bl_mismatch_pct`, `sn_mismatch_pct` (%) |
 | `rowdec`, `dff` | the decoder and the register alone | delays and decode errors |
+| `pins` | whole macro, one pin of each kind (CLK, CS, WE, A0, D0) raised and lowered by a kit buffer with CLK and CS low | `cin_clk`, `cin_cs`, `cin_we`, `cin_a`, `cin_d` (fF), the larger charge of a rising and a falling swing, divided by the swing |
+| `energy` | whole macro, stored words set by initial conditions, one read, then 4 reads that toggle every Q, 4 writes that flip every cell of their row and 2 deselected cycles | `e_read`, `e_write`, `e_idle` (pJ) from VDD, each cycle from its rising edge to the next |
 | `step50`, `step10` | whole macro, first 24 cycles of `macro` at the deck's 50 ps step cap and at a 9.9 ps cap with reltol 1e-4, with far-column read timing | `bit_errors`, `t_access`, CLK to SAE, DONE to SAE, SAE to precharge, bitline split |
 
 The macro decks and `readpath` run at reltol 2e-4 with a 50 ps step cap, which puts `t_access`
 1.5% above a run at a 9.9 ps cap and reltol 1e-4 (the design notes give the study). `step50`,
-`step10`, `rowdec`, `dff` and `replica_load` have no row of the specification and are not run by
+`step10`, `rowdec`, `dff`, `replica_load`, `pins` and `energy` have no row of the specification and are not run by
 `signoff run`; `make step50 CORNER=ss` runs one. The own row `cell_sizes` holds the number of
 bitcell sizes that differ from the search's choice at 0, so a cell edited by hand fails, as does
 `drawn_cell_sizes` for the drawn cells of the extracted column, and the
@@ -199,10 +201,14 @@ make layout     # column GDS and its picture
 make test       # what CI runs: script tests, then signoff run on each configuration in signoff/
 make sizing     # the sizing search at ss, then the write margin at ff and sf under mismatch
 make crossings  # each block's shortest bench at ss, -40 C and at ff, 125 C, both at 1.08 V
+make datasheet  # the datasheet's plots, margin statistics and area estimate
 ```
 
 `make BENCH CORNER=ss` runs one bench at one corner without mismatch, for each bench in the table
-above. `.ci/run` installs what it needs and calls `make test`. The crossings are corners of
+above. `.ci/run` installs what it needs and calls `make test`. `make datasheet` runs the `snm` and
+`readpath` benches into `build/datasheet` and writes the plots of `doc/datasheet.md` with
+`scripts/plots.py`. Its access plot and margin statistics read the `spec/values.csv` of an earlier
+`signoff run`, given as `VALUES` and named in the plot by `VALUES_RUN`. The crossings are corners of
 `crossings/isasram16x16.toml`, outside `signoff/`, so CI does not run them. Their figures are in
 `doc/crossings.md`.
 
