@@ -310,8 +310,15 @@ def pin_stimulus():
 
 
 def pin_measures():
-    """Charge into each measured pin over its rising and its falling swing, over the swing."""
-    lines = []
+    """Charge into each measured pin over its rising and its falling swing, over the swing, and
+    the edges of CLK at the pin, 10% to 90%."""
+    lines = ["let edge_low = 0.1 * v(vdd)[0]", "let edge_high = 0.9 * v(vdd)[0]",
+             "meas tran clk_rise_time trig v(clk) val=$&edge_low rise=1 targ v(clk) val=$&edge_high rise=1",
+             "meas tran clk_fall_time trig v(clk) val=$&edge_high fall=1 targ v(clk) val=$&edge_low fall=1",
+             "let clk_rise_ps = clk_rise_time * 1e12",
+             "let clk_fall_ps = clk_fall_time * 1e12",
+             'echo "clk_rise_ps = $&clk_rise_ps"',
+             'echo "clk_fall_ps = $&clk_fall_ps"']
     for index, (name, figure) in enumerate(MEASURED_PINS):
         rise = PIN_START_NS + 2 * index * PIN_SWING_NS
         fall = rise + PIN_SWING_NS

@@ -169,7 +169,7 @@ bitline and sense-node capacitance, and a write and read of its extracted netlis
 | `column` | the extracted column alone, a 0 and a 1 written and read with its lines driven by kit buffers (column configuration) | `dv_sae` (mV), `wrong_decisions` |
 | `match` | the column's extracted netlist (column configuration) | `bl_mismatch_pct`, `sn_mismatch_pct` (%) |
 | `rowdec`, `dff` | the decoder and the register alone | delays and decode errors |
-| `pins` | whole macro, one pin of each kind (CLK, CS, WE, A0, D0) raised and lowered by a kit buffer with CLK and CS low | `cin_clk`, `cin_cs`, `cin_we`, `cin_a`, `cin_d` (fF), the larger charge of a rising and a falling swing, divided by the swing |
+| `pins` | whole macro, one pin of each kind (CLK, CS, WE, A0, D0) raised and lowered by a kit buffer with CLK and CS low | `cin_clk`, `cin_cs`, `cin_we`, `cin_a`, `cin_d` (fF), the larger charge of a rising and a falling swing, divided by the swing; `clk_rise_ps`, `clk_fall_ps`, the CLK edges at the pin, 10% to 90% |
 | `energy` | whole macro, stored words set by initial conditions, one read, then 4 reads that toggle every Q, 4 writes that flip every cell of their row and 2 deselected cycles | `e_read`, `e_write`, `e_idle` (pJ) from VDD, each cycle from its rising edge to the next |
 | `step50`, `step10` | whole macro, first 24 cycles of `macro` at the deck's 50 ps step cap and at a 9.9 ps cap with reltol 1e-4, with far-column read timing | `bit_errors`, `t_access`, CLK to SAE, DONE to SAE, SAE to precharge, bitline split |
 
