@@ -17,11 +17,14 @@ CORNER_LABELS = {"tt": "tt\n1.2 V, 27 C", "ss": "ss\n1.08 V, 125 C", "ff": "ff\n
                  "sf": "sf\n1.08 V, -40 C", "fs": "fs\n1.08 V, 125 C"}
 ACCESS_ROW = "access"
 ACCESS_LIMIT_NS = 5.0
-# the readpath bench reads row 15, which holds a 1, at its edge of 32 ns, and Q rises
-READ_EDGE_S = 32e-9
-READ_WINDOW_S = (31.5e-9, 37.5e-9)
-READ_PANELS = ((("clk", "CLK"),), (("wl_row15", "WL15"),), (("bl", "BL"), ("blb", "BLB")), (("sae", "SAE"),),
-               (("q", "Q"),))
+# the readpath bench reads row 15, which holds a 1, at its edge of 32 ns, and row 0, which holds
+# a 0, at 42 ns, so Q rises and then falls
+READS = ((32e-9, "rising"), (42e-9, "falling"))
+READ_WINDOW_S = (31.5e-9, 47.5e-9)
+PERIOD_S = 10e-9
+STROBE_BEFORE_S = 0.5e-9
+READ_PANELS = ((("clk", "CLK"),), (("wl_row15", "WL15"), ("wl_row0", "WL0")), (("bl", "BL"), ("blb", "BLB")),
+               (("sae", "SAE"),), (("q", "Q"),))
 SIZE = (6.4, 4.0)
 DPI = 100
 
@@ -139,12 +142,16 @@ def plot_butterfly(folder, caption, output):
 
 def plot_read(folder, caption, output):
     waves = readpath_check.load(find_one(folder, readpath_check.WAVES))
-    delay = clock_to_q(waves, READ_EDGE_S, READ_WINDOW_S[1])
-    clock = waves.need_cross("clk", 0.5 * waves.at("vdd", READ_EDGE_S), True, READ_EDGE_S - 1e-9,
-                             READ_WINDOW_S[1], "CLK")
+    markers, delays = [], []
+    for edge, direction in READS:
+        stop = edge + PERIOD_S - STROBE_BEFORE_S
+        delay = clock_to_q(waves, edge, stop)
+        clock = waves.need_cross("clk", 0.5 * waves.at("vdd", edge), True, edge - 1e-9, stop, "CLK")
+        markers += [clock, clock + delay]
+        delays.append(f"{delay * 1e9:.2f} ns with Q {direction}")
     inside = [index for index, time in enumerate(waves.time) if READ_WINDOW_S[0] <= time <= READ_WINDOW_S[1]]
     if len(inside) < 10:
-        raise PlotError("the waveforms hold too few points in the read's window")
+        raise PlotError("the waveforms hold too few points in the reads' window")
     time = np.array([waves.time[index] for index in inside]) * 1e9
 
     import matplotlib
@@ -161,12 +168,13 @@ def plot_read(folder, caption, output):
         axes.set_ylabel(" ".join(label for _, label in traces) + " (V)")
         axes.set_ylim(-0.1, 1.3)
         axes.set_yticks([0, 0.5, 1.0])
-        for when in (clock, clock + delay):
+        for when in markers:
             axes.axvline(when * 1e9, color="0.6", linestyle=":", linewidth=0.8)
         if len(traces) > 1:
-            axes.legend(loc="lower left", fontsize=7)
+            axes.legend(loc="center right", fontsize=7)
     panels[-1].set(xlabel="time (ns)", xlim=(time[0], time[-1]))
-    panels[0].set_title(f"Read of a 1 at the far column, CLK to Q {delay * 1e9:.2f} ns\n{caption}", fontsize=8)
+    panels[0].set_title(f"Reads of a 1 and a 0 at the far column, CLK to Q {' and '.join(delays)}\n{caption}",
+                        fontsize=8)
     save(plt, figure, output)
 
 

@@ -63,13 +63,13 @@ def ramp(time, start, rising, vdd=1.2, width=1e-10):
     return vdd * (fraction if rising else 1 - fraction)
 
 
-def waves(q, clock_edge=32e-9, end=40e-9):
-    """Read-path waveforms with the clock's 50% at clock_edge and Q given as a function of time."""
+def waves(q, clock_edges=(32e-9,), end=40e-9):
+    """Read-path waveforms with the clock's 50% at each clock edge and Q given as a function of time."""
     time = np.arange(0, end + STEP / 2, STEP)
     flat = np.zeros_like(time)
+    clock = sum(ramp(time, edge - 5e-11, True) - ramp(time, edge + 5e-9, True) for edge in clock_edges)
     vectors = {name: flat for name in readpath_check.COMMON}
-    vectors.update({"vdd": flat + 1.2, "clk": ramp(time, clock_edge - 5e-11, True), "q": q(time),
-                    "wl_row15": flat})
+    vectors.update({"vdd": flat + 1.2, "clk": clock, "q": q(time), "wl_row15": flat, "wl_row0": flat})
     names = ["time"] + list(vectors)
     return readpath_check.Waves(names, [list(time)] + [list(vector) for vector in vectors.values()])
 
@@ -112,7 +112,9 @@ def test_each_plot_is_written_small(plot, tmp_path):
     elif plot == "read":
         source = tmp_path / "readpath"
         source.mkdir()
-        write_waves(source / "readpath_waves.txt", waves(lambda time: ramp(time, 34e-9, True)))
+        def q(time):
+            return ramp(time, 34e-9, True) - ramp(time, 45e-9, True)
+        write_waves(source / "readpath_waves.txt", waves(q, (32e-9, 42e-9), 50e-9))
     else:
         source = CASES / "access_known.csv"
     output = tmp_path / f"{plot}.png"
