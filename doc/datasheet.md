@@ -1,0 +1,239 @@
+# isasram16x16 datasheet
+
+isasram16x16 is a single-port synchronous SRAM of 16 words by 16 bits (256 bits) on IHP SG13G2.
+It is built from 6T cells and sg13_lv devices only, and runs from one supply of 1.2 V nominal,
+over 1.08 V to 1.32 V and -40 C to 125 C. Every access starts at the rising edge of CLK. The
+wordline pulse is timed by a replica bitline. Two replica cells that hold a 0 discharge the dummy
+bitline RBL while the selected row discharges the data bitlines, and a detector on RBL ends the
+wordline and fires sense enable (SAE). There is no column multiplexer, so each of the 16 columns
+holds one bit of every word and has its own precharge, write driver and latch-type sense
+amplifier. The macro has no trim, and every figure below is untrimmed.
+
+Every figure comes from ngspice on the kit's models. The whole-macro figures are taken with the
+extracted layout of the data column (wiring capacitance only) in all 16 columns and the other
+blocks as schematics with estimated wire loads. The cell margins are taken on the bitcell's
+schematic alone. The runs that made the figures are listed under [Runs](#runs), and each table
+names its run.
+
+## Ports
+
+| Port | Direction | Capacitance at tt (fF) | Capacitance at ss (fF) | Description |
+|---|---|---|---|---|
+| CLK | input | 67.1 | 65.8 | every access starts at its rising edge |
+| CS | input | 0.91 | 0.86 | high selects the macro for the cycle |
+| WE | input | 0.91 | 0.86 | high writes D, low reads into Q |
+| A[3:0] | input | 0.91 each | 0.86 each | word address |
+| D[15:0] | input | 0.91 each | 0.86 each | write data |
+| Q[15:0] | output | | | read data, held until the next read |
+| VDD | supply | | | 1.2 V nominal, cells and periphery |
+| VSS | ground | | | substrate |
+
+The capacitance of a pin is the charge that it draws over a full swing from a kit
+`sg13g2_buf_2`, divided by the swing, taking the larger of the rising and the falling swing
+(`pins` run, with CS low so that no access starts). CLK drives the clock inverters of all 22
+input registers, the pulse generator of the control and about 16 fF of clock wire directly, with
+no buffer inside the macro, so its load is about 74 times that of a data pin. Driven by a
+`sg13g2_buf_2`, the rising CLK edge at the pin takes 239 ps at tt and 362 ps at ss from 10% to
+90% of the supply, and every access time below was taken with that driver. Each of the other
+inputs drives one minimum inverter in its register, so they are alike. Every characterisation
+loads each Q with a kit `sg13g2_buf_1` and 10 fF of wire.
+
+The SPICE subcircuit `isasram16x16` has its ports in the order
+`CLK CS WE A0 A1 A2 A3 D0 .. D15 Q0 .. Q15 VDD VSS`.
+
+## Operation
+
+A, D, CS and WE are captured by edge-triggered registers at the rising edge of CLK and held for
+the cycle. On a read (CS high, WE low) the control releases the precharge, raises the addressed
+wordline and the dummy wordline together, and fires SAE when RBL has fallen past the detector's
+threshold. The sense amplifiers resolve and set their output latches, which drive Q. Q then holds
+the word until the next read. On a write (CS and WE high) the write drivers pull one line of each
+bitline pair low for the length of the same replica-timed pulse. SAE stays low, so Q keeps the
+last word read. A cycle with CS low starts no pulse and changes neither the cells nor Q.
+
+With CLK stopped the macro is in standby, with every wordline low and every bitline precharged.
+No reset is needed, because a timing latch that powers up set is cleared by the replica within
+one pulse.
+
+| Parameter | Min | Max | Unit |
+|---|---|---|---|
+| clock period | 10 | | ns |
+| setup of A, D, CS and WE to CLK rising | 0.4 | | ns |
+| hold of A, D, CS and WE after CLK rising | 0.05 | | ns |
+| CLK rising to Q valid on a read | | 3.60 | ns |
+
+Setup and hold are taken at the pins against CLK at half supply, and the macro bench switches its
+inputs at these limits. The register itself needs 204.7 ps of setup at ss, 1.08 V, -40 C
+(`dff` bench in `make crossings`, 2026-12-25), and the rest of the 0.4 ns covers the skew of the
+clock net across the 22 registers. The hold lies below the clock-to-output delay of the kit's
+fastest standard-cell flip-flop, so a controller on the same clock needs no hold buffers against
+a zero-skew clock. The clock was run at 100 MHz with a 50% duty cycle.
+
+## Read access
+
+The access time is the largest delay from CLK at half supply to the last crossing of Q through
+half supply, over every read and every bit that changes in the `macro` bench (a checkerboard and
+its inverse written and read over 72 cycles at 100 MHz). Figures are from the CI run.
+
+| Corner | Process | VDD | Temperature | Access (ns) | Limit (ns) |
+|---|---|---|---|---|---|
+| tt | tt | 1.2 V | 27 C | 2.15 | 5 |
+| ss | ss | 1.08 V | 125 C | 3.60 | 5 |
+| ff | ff | 1.32 V | -40 C | 1.40 | 5 |
+| sf | sf | 1.08 V | -40 C | 2.60 | 5 |
+| fs | fs | 1.08 V | 125 C | 2.88 | 5 |
+
+![access time at each corner](access_corners.png)
+
+Reads that take Q from 1 to 0 set the access time. On a read of a 0 the output latch pulls its
+node O low through the SAE-gated stack, but its other node OB, which drives Q through the output
+inverter, rises only through the keeper PMOS (0.15/0.39 um). A read of a 1 pulls OB down through
+a stack instead. In the `readpath` bench of the `datasheet` run at ss, the far column's Q rose
+2.77 ns after CLK and fell 3.61 ns after it, the same split as the macro's reads at ss.
+
+![reads of a 1 and a 0 at ss](read_ss.png)
+
+The bitline differential at SAE is close to the supply at every corner (1032 mV in the worst
+sample of the CI run, against the specification's 80 mV). The 16-cell bitline reaches VSS well
+before the replica loop fires SAE, so the swing is set by the rail and not by the replica. The
+wide margin is paid for in access time and in bitline energy.
+
+## Power
+
+| Figure | Value | Corner | Run |
+|---|---|---|---|
+| energy of a read cycle, every Q toggling | 2.44 pJ | tt | `energy` |
+| energy of a write cycle, every cell of the row flipping | 2.12 pJ | tt | `energy` |
+| energy of a deselected cycle (CS low, CLK running) | 0.34 pJ | tt | `energy` |
+| power at 100 MHz, reads and writes alternating | 218.1 uW | tt | CI |
+| standby current, CLK stopped | 6.73 uA | ff, 1.32 V, 125 C | CI |
+
+Energies are those drawn from VDD over one cycle, from a rising edge of CLK to the next,
+averaged over four reads, four writes or two deselected cycles. The energy spent by the drivers
+on the input pins is not included. For CLK it is about C V² = 0.10 pJ a cycle at tt. The power
+figure comes from eight writes and eight reads with changing address and data, which flip fewer
+bits than the energy run, and its 218.1 uW is 2.18 pJ a cycle. The standby current is averaged
+over 10 ns from 20 ns after the clock stops, with every word stored and one read made first.
+
+## Noise margins and bitline differential
+
+Each margin was drawn 30 times at each corner with the kit's mismatch models and fixed seeds
+(CI run). The read static noise margin is the side of the smaller square in the butterfly with
+WL, BL and BLB at VDD, at 1.08 V. The write margin is the wordline voltage below VDD at which
+the cell flips against BL at 0, the smaller of the two sides, at 1.08 V. The hold margin is the
+butterfly with WL at 0 at 0.7 V. These three are taken on the bitcell's schematic. The bitline
+differential is taken on the extracted far column of the `readpath` bench when SAE passes half
+supply, signed towards the stored value. The worst of 30 samples says little about the weakest
+of the macro's 272 cells (256 data cells and 16 replica cells), so each margin is also given at
+the mean less 4.5 sigma.
+
+| Margin | Corner | Samples | Mean (mV) | Sigma (mV) | Worst (mV) | Worst sample | Mean less 4.5 sigma (mV) |
+|---|---|---|---|---|---|---|---|
+| read_snm | tt, 1.08 V | 30 | 232.7 | 7.2 | 212.1 | 26 | 200.4 |
+| read_snm | ss, 1.08 V | 30 | 223.7 | 7.4 | 201.7 | 26 | 190.4 |
+| read_snm | ff, 1.08 V | 30 | 231.8 | 7.2 | 211.3 | 26 | 199.2 |
+| read_snm | sf, 1.08 V | 30 | 271.2 | 6.9 | 252.9 | 26 | 239.9 |
+| read_snm | fs, 1.08 V | 30 | 167.3 | 7.9 | 143.3 | 26 | 131.6 |
+| read_snm | ff, 1.08 V, 125 C | 30 | 159.5 | 8.1 | 134.5 | 26 | 123.0 |
+| write_margin | tt, 1.08 V | 30 | 394.0 | 11.2 | 369.6 | 2 | 343.6 |
+| write_margin | ss, 1.08 V | 30 | 406.9 | 11.4 | 382.6 | 2 | 355.8 |
+| write_margin | ff, 1.08 V | 30 | 399.5 | 11.2 | 375.6 | 2 | 349.3 |
+| write_margin | sf, 1.08 V | 30 | 312.2 | 11.2 | 287.6 | 2 | 261.7 |
+| write_margin | fs, 1.08 V | 30 | 496.0 | 11.2 | 471.7 | 2 | 445.5 |
+| hold_snm | tt, 0.7 V | 30 | 288.2 | 5.3 | 280.4 | 18 | 264.6 |
+| hold_snm | ss, 0.7 V | 30 | 274.6 | 5.8 | 265.1 | 26 | 248.5 |
+| hold_snm | ff, 0.7 V | 30 | 298.7 | 4.6 | 291.2 | 23 | 278.2 |
+| hold_snm | sf, 0.7 V | 30 | 302.7 | 4.1 | 294.2 | 23 | 284.4 |
+| hold_snm | fs, 0.7 V | 30 | 235.6 | 6.9 | 223.1 | 26 | 204.4 |
+| dv_sae | tt | 30 | 1173.7 | 3.9 | 1161.6 | 20 | 1156.0 |
+| dv_sae | ss | 30 | 1054.5 | 4.6 | 1041.7 | 20 | 1033.7 |
+| dv_sae | ff | 30 | 1280.8 | 4.6 | 1267.8 | 20 | 1260.2 |
+| dv_sae | sf | 30 | 1063.2 | 6.3 | 1044.4 | 20 | 1034.9 |
+| dv_sae | fs | 30 | 1043.4 | 4.1 | 1032.0 | 20 | 1025.2 |
+
+| Margin | Specification | Worst sample | Mean less 4.5 sigma |
+|---|---|---|---|
+| read SNM, 1.08 V | at least 120 mV | 134.5 mV (ff, 1.08 V, 125 C) | 123.0 mV |
+| write margin, 1.08 V | at least 250 mV | 287.6 mV (sf) | 261.7 mV |
+| hold SNM, 0.7 V (stretch) | above 0 | 223.1 mV (fs) | 204.4 mV |
+| bitline differential at SAE | at least 80 mV | 1032.0 mV (fs) | 1025.2 mV |
+
+The rows named ff at 1.08 V and 125 C come from the project's own row `read_snm_ff_hot`, the
+worst read point of the ranges. The read butterfly there, without mismatch, is shown below
+(`datasheet` run).
+
+![read butterfly at ff, 1.08 V, 125 C](read_butterfly.png)
+
+## Sizing for the supply and temperature range
+
+The low supply with high temperature and fast NMOS (ff or fs, 1.08 V, 125 C) is the worst point
+for read stability. The low supply when cold with weak NMOS and strong PMOS (sf, 1.08 V,
+-40 C) is the worst point for writing. The slow corner (ss, 1.08 V, 125 C) sets the read current
+and the access time, and the fast cold corner (ff, 1.32 V, -40 C) sets the races of the pulse
+generator.
+
+| Block | Sizes, W/L in um | Reason |
+|---|---|---|
+| bitcell | pull-down 0.84/0.13, pass gate 0.30/0.14, pull-up 0.15/0.25 | The smallest cell of a 495-cell search at ss (`make sizing`, the design notes give its grid) that keeps its nominal read margin at fs and at ff, 1.08 V, 125 C above 120 mV plus 5.6 sigma, and its write margin at sf and at ff, 1.08 V, -40 C above 250 mV plus 5.2 sigma. The read margin at ff and 125 C and the write margin at sf set the choice. The cell ratio is 3.02, the read current 48.4 uA at ss against 18 uA needed, and the active area 1.403 um². |
+| bitcell pull-up | 0.15/0.25 | Lengthened so that the pass gate writes the cell against a strong cold PMOS at sf under mismatch. A longer pull-up costs read margin. |
+| bitcell pass gate | 0.30/0.14 | Narrower pass gates mismatch too much for the read margin. |
+| replica | 2 of 16 replica cells on RWL | The two cells set the fall of RBL. The cell's read current target of 18 uA at ss is what two cells need to pull RBL (19.6 fF) from VDD to the detector's trip at 0.36 V within 0.4 ns, which leaves 0.1 ns of the 0.5 ns from far-end RWL to DONE for the wordline edge. The other 14 cells and a copy of the column's periphery give RBL a data bitline's junction load and leakage. RWL has its own row gate and driver and a full row of gate load, and ends beyond column 15, so the replica starts when the far end of a wordline does. |
+| replica detector | PMOS 1.2/0.13, NMOS 0.3/0.13 | PMOS-heavy, so that it trips early on the falling RBL and keeps DONE to SAE short. |
+| clock delay chain | 8 inverters, stages 2 to 7 at L = 0.25 um | CLK to timing latch set must exceed register and predecoder settling by 30% at every corner, so that no wrong row is selected. At L = 0.4 um it took 1.15 ns at tt, at 0.25 um about 0.67 ns. |
+| set pulse | 7 stages (CK9 to CK15) | Long enough to set the timing latch under mismatch at ff, 1.32 V, -40 C, where five stages gave an 80 ps pulse that failed. Shorter than the fastest replica loop, so the latch cannot be set twice in a cycle. |
+| timing latch | LATB pull-down 1.5, pull-ups 1.2 | LATB carries about 6 um of gates and must fall well inside the set pulse at ff. |
+| sense amplifier | cross-coupled NMOS 1.2/0.26 and PMOS 0.6/0.26, tail 2.0/0.13, isolation PMOS 0.6/0.13 | Long and wide pairs for an offset sigma under 12 mV. The sense-node buffers have a low threshold, so that the common-mode dip at SAE does not fire both. The output latch is written only through SAE-gated stacks, so Q holds through writes. |
+| sense output driver | PMOS 1.2/0.13, NMOS 0.6/0.13 | Drives a `sg13g2_buf_1` and 10 fF of wire. |
+| SAE driver | PMOS 12/0.13, NMOS 5/0.13 | About 80 fF of sense-amplifier gates and 130 fF of drawn-column wire. Doubled from the first size, it brought DONE to SAE at ss from 542 ps to 447 ps and the access time at ss from 3.72 ns to 3.60 ns. |
+| PCH_B and WEN drivers | PCH_B 3/1.5, WEN 4/2 (PMOS/NMOS widths) | 17 precharges and about 35 fF of wire on PCH_B, 32 um of write-driver gates and wire on WEN. |
+| wordline driver | row gate PMOS stack 1.0, driver PMOS 2.4, NMOS 1.2 | 16 cells and about 50 um of wire. WLEN to the far end of a wordline takes 392 ps at ss, 1.08 V, -40 C, against a budget of 450 ps (`rowdec` bench in `make crossings`). |
+| write driver | pull-down stacks 1.0/0.13, keepers 0.15/0.13 | Pulls BL or BLB below 0.1 VDD within 0.3 ns at ss against a cell pull-up. |
+| precharge | PMOS 0.6/0.13, equaliser 0.3/0.13 | Restores a full write swing on about 30 fF well inside 1 ns at ss. |
+| input register | clock inverter 0.4/0.7, data inverter 0.15/0.3 (NMOS/PMOS widths) | Small clock and data pins, since 22 registers share CLK. Q comes from the slave node through one inverter, 137 ps from CLK at tt and 224 ps at ss. |
+
+## Area
+
+The drawn data column measures 2.96 um by 73.63 um with its wells, 217.9 um² (area row of
+`signoff/column.toml` in the CI run). Its bitcell is 2.56 um by 3.065 um (7.85 um²), and the
+columns tile at the 2.56 um pitch. The decoder, control, registers and replica column are not
+drawn, so the macro's area is estimated from the device area of their netlists by
+`scripts/area.py` (`datasheet` run). The device area of a transistor is its gate area plus its
+source and drain areas, as given in the netlist or by the kit's rule. Logic blocks are scaled by
+the ratio of drawn area to device area of the column's drawn periphery (precharge, write driver
+and sense amplifier), which is 4.44. The replica column is scaled by that of the whole column,
+which is 5.65.
+
+| Block | Count | Device area each (um²) | Area (um²) | Basis |
+|---|---|---|---|---|
+| data column (`sram_column`) | 16 | 38.58 | 3487.1 | drawn |
+| replica column (`sram_replica`) | 1 | 43.57 | 246.1 | column density |
+| input register (`sram_dff`) | 22 | 8.57 | 836.8 | periphery density |
+| row decoder (`sram_rowdec`) | 1 | 131.32 | 583.0 | periphery density |
+| control (`sram_ctrl`) | 1 | 77.96 | 346.1 | periphery density |
+| macro | | | 5499 | sum |
+
+The estimate counts 16 whole columns with their wells, which overlap when the columns tile. It
+leaves out the wiring between blocks, the pins and the power straps.
+
+## Real-number model
+
+A real-number SystemVerilog model of the macro, which takes its access time, bitline swing and
+standby current from block simulations at each corner, is being built, and its figures will be
+added here.
+
+## Self-test controller
+
+A March C- self-test controller in SystemVerilog on the kit's standard cells is being built, and
+its test results and timing will be added here.
+
+## Runs
+
+The plots are generated by `scripts/plots.py` through `make datasheet`, which also prints the
+margin statistics of `scripts/margins.py` and the area estimate of `scripts/area.py`.
+
+| Run | Command and configuration | Corners | Commit | Date |
+|---|---|---|---|---|
+| CI | `.ci/run` on a clean clone: `signoff run signoff/isasram16x16.toml` and `signoff run signoff/column.toml`, 30 mismatch samples at each corner of the mismatch rows | tt, ss, ff, sf, fs | c6ce4ff | 2026-12-25 |
+| `pins` | `signoff sim signoff/isasram16x16.toml pins --corner tt,ss --samples 0 -j 1` | tt, ss | d6580bb | 2026-12-26 |
+| `energy` | `signoff sim signoff/isasram16x16.toml energy --corner tt --samples 0` | tt | fdfcf97 | 2026-12-26 |
+| `datasheet` | `make datasheet` with `VALUES` set to the CI run's `spec/values.csv`: `signoff sim signoff/isasram16x16.toml snm --corner ff --at vdd=1.08 --at temp=125 --samples 0` and `signoff sim signoff/isasram16x16.toml readpath --corner ss --samples 0` | ff at 1.08 V and 125 C, ss | 96ded21 | 2026-12-26 |
