@@ -5,7 +5,7 @@ CORNER ?= tt
 CONFIG := signoff/isasram16x16.toml
 CROSSINGS := crossings/isasram16x16.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := macro address power leak readpath snm wm hold rowdec dff step50 step10
+BENCHES := macro address power leak readpath snm wm hold rowdec dff step50 step10 bist
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 
