@@ -78,3 +78,24 @@ def test_missing_source_fails(tmp_path, monkeypatch):
 def test_missing_parameter_file_fails(tmp_path):
     with pytest.raises(bist_bench.BenchError):
         bist_bench.main(["--params", str(tmp_path / "none.params"), "--out", str(tmp_path)])
+
+
+def fake_characterise(root, text):
+    (root / "model").mkdir()
+    (root / "model" / "characterise.py").write_text(f"print({text!r})\n")
+
+
+def test_parameter_file_is_taken_from_characterise(tmp_path, monkeypatch):
+    params = tmp_path / "isasram16x16_tt.params"
+    params.write_text((CASES / "model_known.params").read_text())
+    fake_characterise(tmp_path, f"t_sae_q = 0.5\nparams = {params}\nswing_model = 900.0")
+    monkeypatch.setattr(bist_bench, "ROOT", tmp_path)
+    assert bist_bench.characterise(tmp_path) == params
+
+
+@pytest.mark.parametrize("text", ["swing_model = 900.0", "params = {folder}/none.params"])
+def test_characterise_without_parameter_file_fails(tmp_path, monkeypatch, text):
+    fake_characterise(tmp_path, text.format(folder=tmp_path))
+    monkeypatch.setattr(bist_bench, "ROOT", tmp_path)
+    with pytest.raises(bist_bench.BenchError):
+        bist_bench.characterise(tmp_path)
