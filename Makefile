@@ -9,7 +9,7 @@ BENCHES := macro address power leak readpath snm wm hold rowdec dff step50 step1
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup netlists layout rules sim test check signoff sizing crossings $(BENCHES)
+.PHONY: all setup netlists layout rules sim test check signoff sizing crossings flow $(BENCHES)
 
 all: netlists
 
@@ -48,6 +48,10 @@ crossings: setup netlists layout
 		| tee build/crossings/blocks.txt
 	signoff sim $(CROSSINGS) readpath --corner ss_cold,ff_hot --samples 0 -j 2 --out build/crossings/readpath \
 		| tee build/crossings/readpath.txt
+
+# the controller through the stock flow, timed at slow and fast by its own script
+flow:
+	signoff sim $(CONFIG) flow
 
 check: setup
 	$(PYTHON) -m pytest -q tests

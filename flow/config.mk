@@ -19,7 +19,7 @@ export SLOW_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
 export CORNERS = slow fast
 
-# floorplan
+# floorplan, die and core corners on the 0.48 by 0.42 um routing grid
 export DIE_AREA = 0 0 135.36 139.86
 export CORE_AREA = 17.76 18.9 117.6 120.96
 export PLACE_DENSITY = 0.6
@@ -30,7 +30,8 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# timing repair
+# timing repair. Hold is repaired with 0.1 ns to spare, because the flow times both corners in one
+# session and its slack differs from that of one corner timed alone.
 export HOLD_SLACK_MARGIN = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(CONTROLLER_FLOW)/post_cts.tcl

@@ -1,2 +1,3 @@
+# 30% of each layer held back in global routing, which leaves the detailed router less to repair
 set_global_routing_layer_adjustment Metal2-Metal5 0.3
 set_routing_layers -signal Metal2-Metal5

@@ -1,4 +1,5 @@
-# metal1 to metal5 on the cells' own grid, 0.48 um across and 0.42 um up
+# the platform's tracks miss the cells' pin grid, so Metal1 to Metal5 take the technology
+# LEF's pitches of 0.48 um across and 0.42 um up
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
   make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 }
