@@ -63,7 +63,10 @@ met, and the model, the controller and its flow are not built yet.
 | LU.b tie distance, wide-line spacing (`make rules`) | at most 20 um, 0 | 3.52 um, 0 | - | layout | CI, c6ce4ff |
 | model_access | at most 15% | not measured | - | model not built | pending |
 | bist_bench, bist_reset | 0 | not measured | - | controller not built | pending |
-| flow_route, flow_setup, flow_hold | 0, 0 ns, 0 ns | not measured | - | flow not built | pending |
+| flow_route, flow_setup, flow_hold, route violations and worst slack with 5% derate | 0, at least 0 ns, at least 0 ns | 0, 2.586 ns, 0.095 ns | slow (setup), fast (hold) | routed controller | `make flow`, 229a1f7 |
+
+The flow rows were not part of that CI run. Their figures come from `make flow` on commit 229a1f7
+on 2026-12-26, and the controller flow section below gives them by corner.
 
 The bitline differential at SAE is close to the supply at every corner, so the falling bitline
 is near VSS when SAE fires. The replica timing leaves a wide margin over the 80 mV limit, paid in
@@ -169,6 +172,7 @@ bitline and sense-node capacitance, and a write and read of its extracted netlis
 | `column` | the extracted column alone, a 0 and a 1 written and read with its lines driven by kit buffers (column configuration) | `dv_sae` (mV), `wrong_decisions` |
 | `match` | the column's extracted netlist (column configuration) | `bl_mismatch_pct`, `sn_mismatch_pct` (%) |
 | `rowdec`, `dff` | the decoder and the register alone | delays and decode errors |
+| `flow` | the March C- controller through the stock OpenROAD flow, then timed at slow and fast | `route_violations`, `setup_slack` (ns), `hold_slack` (ns) |
 | `step50`, `step10` | whole macro, first 24 cycles of `macro` at the deck's 50 ps step cap and at a 9.9 ps cap with reltol 1e-4, with far-column read timing | `bit_errors`, `t_access`, CLK to SAE, DONE to SAE, SAE to precharge, bitline split |
 
 The macro decks and `readpath` run at reltol 2e-4 with a 50 ps step cap, which puts `t_access`
@@ -186,6 +190,45 @@ their stimulus are typed out by `scripts/macro_pattern.py`. `scripts/macro_check
 `scripts/readpath_check.py` and `scripts/butterfly.py` take the figures from the waveforms, and
 their tests are in `tests/`.
 
+## Controller flow
+
+The March C- controller (`rtl/march_c_bist.sv`) is placed and routed on sg13g2_stdcell by the
+stock OpenROAD flow scripts, run by `flow/run.sh` with `flow/config.mk` and
+`flow/constraint.sdc`. The flow repairs timing against the kit's slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty together. The script then times the routed design once for each corner,
+with that corner's Liberty alone, on the flow's SPEF (OpenRCX with the platform's rules, one RC
+set for both corners) and with a 5% derate early and late on cells and nets. It prints the
+detailed router's violation count and the worst setup and hold slack of the two corners, taken
+by `scripts/flow_report.py`, and exits non-zero when the flow fails, a report is missing or a
+figure cannot be read.
+
+The clock clk runs at 100 MHz with 0.2 ns of setup and 0.05 ns of hold uncertainty. Once the
+tree is built, port delays count from the mean clock arrival at the registers, because the macro
+and the host are expected on the same balanced tree. Inputs are driven by `sg13g2_buf_4` and
+every output is loaded with 10 fF.
+
+| Ports | Input delay, min and max | Output delay, min and max | Reason |
+|---|---|---|---|
+| sram_cs, sram_we, sram_a, sram_d | - | -0.05 ns, 0.4 ns | the macro's hold and setup at its pins |
+| sram_q | 0, 5.0 ns | - | valid by the 5 ns access limit, and Q changes no earlier than the clock edge |
+| start, rst_n | 0, 3.0 ns | - | host registers, 30% of the period outside |
+| busy, done, fail, fail_addr, fail_bit | - | 0, 3.0 ns | host registers |
+
+The release of rst_n is timed like start (recovery and removal), since the host releases it
+through a reset synchroniser. Figures from `make flow` on commit 229a1f7 on 2026-12-26:
+
+| Figure | slow | fast | Worst |
+|---|---|---|---|
+| route violations | - | - | 0 |
+| setup slack | 2.586 ns | 3.876 ns | 2.586 ns |
+| hold slack | 0.322 ns | 0.095 ns | 0.095 ns |
+
+The worst setup path runs from sram_q, arriving at 5 ns, into the register of fail_addr. The
+worst hold is the macro's 0.05 ns hold at sram_cs. The routed block has 352 instances (4977 um²,
+49% of a 99.8 by 102.1 um core on a 135.4 by 139.9 um die) and 38 registers. Synthesis merges
+equal registers, so the even bits of sram_d come from one register and the odd bits from another,
+each through its own output buffer.
+
 ## Running
 
 The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT` and the sign-off command
@@ -199,6 +242,7 @@ make layout     # column GDS and its picture
 make test       # what CI runs: script tests, then signoff run on each configuration in signoff/
 make sizing     # the sizing search at ss, then the write margin at ff and sf under mismatch
 make crossings  # each block's shortest bench at ss, -40 C and at ff, 125 C, both at 1.08 V
+make flow       # the controller through the stock flow, prints route_violations, setup_slack and hold_slack
 ```
 
 `make BENCH CORNER=ss` runs one bench at one corner without mismatch, for each bench in the table
@@ -216,6 +260,7 @@ Measured on this machine's 8 cores, with one ngspice thread a run:
 | the column's configuration inside it (DRC, LVS, extraction, its benches and fault) | under 1 min |
 | the five `macro` runs inside it, 72 cycles each, with all cores busy | ended 28 to 34 min into the run |
 | the `address` run at tt, which starts after the 150 readpath runs | the last 13 min of the run |
+| `make flow` on 229a1f7 (the stock flow with two OpenROAD threads, then both timing runs), outside CI | 71 s |
 
 The plan aims at 30 minutes for the whole run and caps it at 60. Power and leak start first and
 set their stored words by initial conditions. Every transient deck runs with KLU, which did not
