@@ -5,7 +5,7 @@ CORNER ?= tt
 CONFIG := signoff/isasram16x16.toml
 CROSSINGS := crossings/isasram16x16.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := macro address power leak readpath snm wm hold rowdec dff step50 step10 pins energy
+BENCHES := macro address power leak readpath snm wm hold rowdec dff step50 step10 pins energy bist
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 DATASHEET := build/datasheet
@@ -13,7 +13,7 @@ VALUES ?= build/signoff/isasram16x16/spec/values.csv
 VALUES_RUN ?= signoff run $(CONFIG) that wrote $(VALUES)
 RUN_STAMP = commit $(shell git rev-parse --short HEAD), $(shell date -u +%Y-%m-%d)
 
-.PHONY: all setup netlists layout rules sim test check signoff sizing crossings model-params datasheet $(BENCHES)
+.PHONY: all setup netlists layout rules sim test check signoff sizing crossings model-params datasheet flow $(BENCHES)
 
 all: netlists
 
@@ -74,6 +74,10 @@ datasheet: setup netlists layout
 	$(PYTHON) scripts/plots.py access $(VALUES) --out doc/access_corners.png --caption "$(VALUES_RUN)"
 	$(PYTHON) scripts/margins.py $(VALUES) | tee $(DATASHEET)/margins.md
 	$(PYTHON) scripts/area.py | tee $(DATASHEET)/area.md
+
+# the controller through the stock flow, timed at slow and fast by its own script
+flow:
+	signoff sim $(CONFIG) flow
 
 check: setup
 	$(PYTHON) -m pytest -q tests
