@@ -74,6 +74,15 @@ def deck(title, header, netlist, text, control):
                       "quit", ".endc", ".end", ""])
 
 
+def failure_line(output):
+    """The first line of an ngspice log that tells of a failure, or None. A warning that ngspice
+    recovers from (a singular matrix left to gmin stepping) is none, since every figure must still
+    be measured."""
+    found = re.search(r"^(?!warning|note).*\b(error|aborted|no such vector|failed|singular|too small)\b.*$",
+                      output, re.M | re.I)
+    return found.group(0).strip() if found else None
+
+
 def run_ngspice(folder, name, text):
     path = Path(folder) / f"{name}.sp"
     path.write_text(text)
@@ -83,9 +92,9 @@ def run_ngspice(folder, name, text):
         raise CharacteriseError(f"cannot start ngspice: {error.strerror}") from None
     output = done.stdout + done.stderr
     (Path(folder) / f"{name}.log").write_text(output)
-    failure = re.search(r"^.*\b(error|aborted|no such vector|failed|singular|too small)\b.*$", output, re.M | re.I)
+    failure = failure_line(output)
     if done.returncode != 0 or failure:
-        line = failure.group(0).strip() if failure else f"exit {done.returncode}"
+        line = failure or f"exit {done.returncode}"
         raise CharacteriseError(f"ngspice run {name} failed: {line}")
     return output
 
@@ -153,9 +162,15 @@ xreg 0 0 qr vreg 0 sram_dff
 """
 
 
+def stored_rows():
+    """Cells hold alternate values by initial conditions: a cell left to resolve from its
+    metastable point during the run couples into the bitlines."""
+    return [f".ic v(xcol.xcell{row}_q)={'{vdd}' if row % 2 else 0} v(xcol.xcell{row}_qb)={0 if row % 2 else '{vdd}'}"
+            for row in range(pattern.WORDS)]
+
+
 def leak_deck(header, netlist):
-    cells = [f".ic v(xcol.xcell{row}_q)={'{vdd}' if row % 2 else 0} v(xcol.xcell{row}_qb)={0 if row % 2 else '{vdd}'}"
-             for row in range(pattern.WORDS)]
+    cells = stored_rows()
     text = rooted("\n".join([".include spice/sram_replica.spice", ".include spice/sram_precharge.spice",
                              ".include spice/sram_wdrv.spice", ".include spice/sram_sense.spice",
                              LEAK_CIRCUIT] + cells))
@@ -185,10 +200,11 @@ xload qload q vdd 0 sg13g2_buf_1
 
 
 def offset_deck(header, netlist, split_mv):
-    split = split_mv / 1000
+    # one line below VDD by the split, as a read leaves it
+    bl, blb = max(0.0, -split_mv) / 1000, max(0.0, split_mv) / 1000
     text = rooted(OFFSET_CIRCUIT) + (
-        f".ic v(xcol.bl)={{vdd}} v(xcol.blb)={{vdd - {split:.6f}}}\n"
-        ".ic v(xcol.xsense_o)=0 v(xcol.xsense_ob)={vdd}\n")
+        f".ic v(xcol.bl)={{vdd - {bl:.6f}}} v(xcol.blb)={{vdd - {blb:.6f}}}\n"
+        ".ic v(xcol.xsense_o)=0 v(xcol.xsense_ob)={vdd}\n" + "\n".join(stored_rows()) + "\n")
     return deck(f"isasram16x16 model, sense decision at a split of {split_mv:.3f} mV", header, netlist, text,
                 ["tran 10p 3n 0 20p", "meas tran q_end find v(q) at=2.9n", "let ratio = q_end / v(vdd)[0]",
                  'echo "q_share = $&ratio"'])
@@ -302,6 +318,7 @@ def main(arguments):
     print(f"systematic_offset = {figures['systematic_offset_mv']:.2f}")
     print(f"leak_model = {figures['leak_ua']:.4f}")
     if options.params_only:
+        print(f"params = {params}")
         return
 
     model = run_model(folder, params)

@@ -121,3 +121,10 @@ def test_model_refuses_a_parameter_file_with_a_figure_missing_or_garbled(tmp_pat
         ch.run_model(tmp_path, garbled)
     with pytest.raises(ch.CharacteriseError):
         ch.write_params(tmp_path / "short.params", "tt", {"vdd_v": 1.2})
+
+
+def test_ngspice_failures_are_told_from_recovered_warnings():
+    assert ch.failure_line("Warning: singular matrix:  check node x\nNote: Starting dynamic gmin stepping\n") is None
+    assert ch.failure_line("doAnalyses: TRAN:  Timestep too small; initial timepoint\n") is not None
+    assert ch.failure_line("Error: no such vector q\n") is not None
+    assert ch.failure_line("q_share = 1\nngspice-45 done\n") is None

@@ -328,3 +328,36 @@ not in library.cells and has no [[cell]] entry", since a command bench names a l
 bench now names `sram_column` and reads its extraction: besides the sizes in the cell's file it
 counts the sizes that the drawn cells lack (`drawn_size_changes`), finding each cell's devices by
 the storage nodes on their terminals, since the extraction renumbers devices.
+
+## Sense offset deck with cells left unset
+
+The model bench finds the extracted column's systematic sense offset by bisection, with the
+bitlines split by initial conditions and SAE raised at 1 ns. At ff it stopped with "the sense
+amplifier does not turn between -40 and 40 mV": a 40 mV split with BL low read 1. The cells had no
+initial conditions, so the operating point left all 16 at their metastable point, and as they
+resolved between 0.5 and 0.8 ns their coupling through the pass gates lifted BL by 45 mV and
+pulled BLB down by 25 mV before SAE. The cells now hold alternate values from the start, as in the
+leakage deck, and at ff the decision turns between 0 and 5 mV. The split also lowers one line
+below VDD, as a read does, in place of raising the other above it.
+
+## Model testbench waiting on an unchanged Q
+
+A parameter file with the swing below the sense offset makes the model read X twice in a row, so
+Q never changes on the second read and the testbench's wait on Q never ended. The wait is now
+bounded by one clock period, after which the read counts as wrong.
+
+## Recovered solver warnings taken as failures
+
+At sf the standby-current deck printed "Warning: singular matrix" on a noise node of the detector
+and then finished by gmin stepping with every figure measured, but the bench's log scan stopped at
+the word singular. Lines that ngspice marks as warnings or notes are no failure now, since a run
+that really fails still lacks its measured figures and stops the bench.
+
+## Planted model fault that moved no stage past its bound
+
+Two slips in the replica detector were tried on a copy at ss before the planted fault was chosen.
+The detector's PMOS typed 0.12 um wide in place of 1.2 um moved far-end RWL to done from 0.319 to
+0.527 ns, only 5% past its 0.5 ns budget, and its NMOS typed 3 um in place of 0.3 um moved it to
+0.393 ns, inside the budget. The planted slip types the lengths of the replica's two discharging
+pass gates as 1.4 um in place of 0.14 um, which moved far-end RWL to done to 0.852 ns while the
+model's access stayed at 4.16 ns, under the 5 ns limit.
