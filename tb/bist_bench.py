@@ -49,14 +49,16 @@ def run(command, folder, log_name):
 
 def characterise(folder):
     """The model's parameter file at the bench's corner, from the block decks."""
-    output = run([sys.executable, ROOT / "model" / "characterise.py", "--params-only", "--out", folder],
-                 folder, "characterise.log")
-    found = re.findall(r"^params = (.+)$", output, re.M)
-    if len(found) != 1:
-        raise BenchError(f"characterise printed {len(found)} parameter files, one expected")
-    params = Path(found[0].strip())
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise BenchError("no SIGNOFF_CORNER for the characterisation")
+    params = folder / f"isasram16x16_{corner}.params"
+    # a file left by an earlier run must not stand in for this one
+    params.unlink(missing_ok=True)
+    run([sys.executable, ROOT / "model" / "characterise.py", "--params-only", "--out", folder],
+        folder, "characterise.log")
     if not params.is_file():
-        raise BenchError(f"no parameter file at {params}")
+        raise BenchError(f"the characterisation wrote no {params.name}")
     return params
 
 

@@ -80,22 +80,54 @@ def test_missing_parameter_file_fails(tmp_path):
         bist_bench.main(["--params", str(tmp_path / "none.params"), "--out", str(tmp_path)])
 
 
-def fake_characterise(root, text):
+def fake_characterise(root, body):
     (root / "model").mkdir()
-    (root / "model" / "characterise.py").write_text(f"print({text!r})\n")
+    (root / "model" / "characterise.py").write_text(body)
 
 
-def test_parameter_file_is_taken_from_characterise(tmp_path, monkeypatch):
-    params = tmp_path / "isasram16x16_tt.params"
-    params.write_text((CASES / "model_known.params").read_text())
-    fake_characterise(tmp_path, f"t_sae_q = 0.5\nparams = {params}\nswing_model = 900.0")
+WRITES_TT = """import sys
+from pathlib import Path
+out = Path(sys.argv[sys.argv.index("--out") + 1])
+(out / "isasram16x16_tt.params").write_text("vdd_v 1.2\\n")
+print("swing_model = 900.0")
+"""
+
+
+def test_parameter_file_of_the_corner_is_taken(tmp_path, monkeypatch):
+    fake_characterise(tmp_path, WRITES_TT)
     monkeypatch.setattr(bist_bench, "ROOT", tmp_path)
-    assert bist_bench.characterise(tmp_path) == params
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    assert bist_bench.characterise(tmp_path) == tmp_path / "isasram16x16_tt.params"
 
 
-@pytest.mark.parametrize("text", ["swing_model = 900.0", "params = {folder}/none.params"])
-def test_characterise_without_parameter_file_fails(tmp_path, monkeypatch, text):
-    fake_characterise(tmp_path, text.format(folder=tmp_path))
+def test_parameter_file_of_another_corner_fails(tmp_path, monkeypatch):
+    fake_characterise(tmp_path, WRITES_TT)
     monkeypatch.setattr(bist_bench, "ROOT", tmp_path)
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    with pytest.raises(bist_bench.BenchError):
+        bist_bench.characterise(tmp_path)
+
+
+def test_stale_parameter_file_is_not_taken(tmp_path, monkeypatch):
+    (tmp_path / "isasram16x16_tt.params").write_text((CASES / "model_known.params").read_text())
+    fake_characterise(tmp_path, "print('swing_model = 900.0')\n")
+    monkeypatch.setattr(bist_bench, "ROOT", tmp_path)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    with pytest.raises(bist_bench.BenchError):
+        bist_bench.characterise(tmp_path)
+
+
+def test_failed_characterisation_fails(tmp_path, monkeypatch):
+    fake_characterise(tmp_path, WRITES_TT + "raise SystemExit(1)\n")
+    monkeypatch.setattr(bist_bench, "ROOT", tmp_path)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    with pytest.raises(bist_bench.BenchError):
+        bist_bench.characterise(tmp_path)
+
+
+def test_characterisation_without_corner_fails(tmp_path, monkeypatch):
+    fake_characterise(tmp_path, WRITES_TT)
+    monkeypatch.setattr(bist_bench, "ROOT", tmp_path)
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     with pytest.raises(bist_bench.BenchError):
         bist_bench.characterise(tmp_path)
