@@ -62,11 +62,13 @@ met, and the model, the controller and its flow are not built yet.
 | column: bitline match, sense-node match (own rows) | at most 2% | 0.54%, 0.27% | - | extracted column | CI, c6ce4ff |
 | LU.b tie distance, wide-line spacing (`make rules`) | at most 20 um, 0 | 3.52 um, 0 | - | layout | CI, c6ce4ff |
 | model_access | at most 15% | not measured | - | model not built | pending |
-| bist_bench, bist_reset | 0 | not measured | - | controller not built | pending |
+| bist_bench, bist_reset, wrong verdicts and unknown outputs after reset | 0, 0 | 0, 0 | tt | controller against the model at tt | `signoff sim ... bist --corner tt`, 31dcaff |
 | flow_route, flow_setup, flow_hold, route violations and worst slack with 5% derate | 0, at least 0 ns, at least 0 ns | 0, 2.586 ns, 0.095 ns | slow (setup), fast (hold) | routed controller | `make flow`, 229a1f7 |
 
 The flow rows were not part of that CI run. Their figures come from `make flow` on commit 229a1f7
-on 2026-12-26, and the controller flow section below gives them by corner.
+on 2026-12-26, and the controller flow section below gives them by corner. The bist rows were
+not part of it either. Their figures come from `signoff sim signoff/isasram16x16.toml bist
+--corner tt` on commit 31dcaff on 2026-12-26, with the model characterised at tt by the bench.
 
 The bitline differential at SAE is close to the supply at every corner, so the falling bitline
 is near VSS when SAE fires. The replica timing leaves a wide margin over the 80 mV limit, paid in

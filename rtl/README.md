@@ -82,3 +82,17 @@ are unknown or floating in the eight cycles after the release.
 parameter file, and prints `failures` and `reset_unknowns`. It exits non-zero when a compile or a
 run fails or a figure is missing. `--params FILE` runs the testbenches on an existing parameter
 file instead, with `--out DIR` in place of `$SIGNOFF_DIR`.
+
+## Results
+
+| Figure | Limit | Value | From |
+|---|---|---|---|
+| failures, wrong verdicts of the 15 tests | 0 | 0 | model at tt |
+| reset_unknowns, output bits unknown after reset | 0 | 0 | controller alone |
+| failures with `tests/faults/march_element_direction.patch` applied | above 0 | 2 | model, `tests/cases/model_known.params` |
+
+The first two figures are from `signoff sim signoff/isasram16x16.toml bist --corner tt` on commit
+31dcaff on 2026-12-26. The bench characterised the model at tt (access time 2.15 ns, bitline swing
+1179 mV against a sense offset of 60 mV), and every test reached done within its 400 cycles. The third
+is from `python3 tb/bist_bench.py --params tests/cases/model_known.params` on a patched copy of
+the same commit. The planted fault has not yet been run by `signoff run --only faults`.
