@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """bit_errors and t_access of a macro bench, from the waveforms that its deck writes.
 
-The argument names the bench (macro, address, step50 or step10), which sets the cycle table and the data file.
+The argument names the bench (macro, address_write, address_read, step50 or step10), which sets the cycle table and the data file.
 """
 import os
 import sys
@@ -88,20 +88,42 @@ def check(time, clock, outputs, cycles, vdd, initial=None):
     return errors, access
 
 
-BENCHES = {"macro": pattern.macro_cycles, "address": pattern.address_cycles,
-           "step50": pattern.step_cycles, "step10": pattern.step_cycles}
+def stored_errors(levels, memory, vdd):
+    """Cells whose Q is not within RAIL_SHARE of the rail that memory gives, from one level a cell,
+    word by word and bit by bit."""
+    if len(levels) != len(memory) * pattern.BITS:
+        raise MeasureError(f"{len(levels)} cell levels, {len(memory) * pattern.BITS} expected")
+    errors = 0
+    for index, level in enumerate(levels):
+        want = (memory[index // pattern.BITS] >> (index % pattern.BITS)) & 1
+        if (want and level < (1 - RAIL_SHARE) * vdd) or (not want and level > RAIL_SHARE * vdd):
+            errors += 1
+    return errors
+
+
+# bench: its cycles, and the words stored before them
+BENCHES = {"macro": (pattern.macro_cycles, None),
+           "address_read": (pattern.address_read_cycles, pattern.one_hot_words),
+           "step50": (pattern.step_cycles, None), "step10": (pattern.step_cycles, None)}
 
 
 def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in BENCHES:
-        raise MeasureError(f"one bench name expected, out of {', '.join(BENCHES)}")
+    names = [*BENCHES, "address_write"]
+    if len(arguments) != 1 or arguments[0] not in names:
+        raise MeasureError(f"one bench name expected, out of {', '.join(names)}")
     name = arguments[0]
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else None
     if vdd is None:
         raise MeasureError("SIGNOFF_VDD is not set")
+    if name == "address_write":
+        _, cells = load(run / "address_write.dat", pattern.WORDS * pattern.BITS)
+        memory = pattern.expected(pattern.address_write_cycles(), [0] * pattern.WORDS)[1]
+        print(f"bit_errors = {stored_errors(cells[:, -1], memory, vdd)}")
+        return
+    cycles, stored = BENCHES[name]
     time, waves = load(run / f"{name}.dat", 1 + pattern.BITS)
-    errors, access = check(time, waves[0], waves[1:], BENCHES[name](), vdd)
+    errors, access = check(time, waves[0], waves[1:], cycles(), vdd, stored() if stored else None)
     print(f"bit_errors = {errors}")
     print(f"t_access = {access:.4f}")
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Cycle tables of the macro benches and the PWL stimulus written from them.
 
-Run as a script it types out the macro, address, step, power, energy, pins and leak decks and the
+Run as a script it types out the macro, address_write, address_read, step, power, energy, pins and leak decks and the
 stimulus they include.
 """
 from dataclasses import dataclass
@@ -68,11 +68,20 @@ def macro_cycles():
     return cycles
 
 
-def address_cycles():
-    """One bit per word, so two addresses that select one row cannot both read back right."""
-    cycles = [write(address, 1 << address) for address in range(WORDS)]
-    cycles += [read(address, early=True) for address in range(WORDS)]
-    return cycles
+def one_hot_words():
+    """Word i holds bit i alone, so no two addresses can share a row unseen."""
+    return [1 << address for address in range(WORDS)]
+
+
+def address_write_cycles():
+    """Word i written with bit i alone into cleared words, then a deselected cycle; the stored
+    words are read from the cells at the end."""
+    return [write(address, word) for address, word in enumerate(one_hot_words())] + [idle(0, 0, 0)]
+
+
+def address_read_cycles():
+    """Every word read from cells that hold bit i alone in word i."""
+    return [read(address, early=True) for address in range(WORDS)]
 
 
 def step_cycles():
@@ -110,7 +119,7 @@ def leak_cycles():
 def model_cycles():
     """The model's reference on the transistors: a read that sets Q, a write of the inverse word
     and its read, on which every bit of Q changes, 8 rising and 8 falling."""
-    return [read(0), write(0, checker(0, inverse=True)), read(0), idle(0, 0, 0)]
+    return [read(0), write(0, checker(0, inverse=True)), read(0)]
 
 
 def stored_checkerboard():
@@ -209,6 +218,10 @@ DECK_OPTIONS = ".options method=gear reltol=2e-4"
 def node(instance, net):
     """A net inside the macro, by the instance path below XDUT."""
     return f"v(xdut.{instance}.{net})"
+
+
+# every cell's Q, word by word, bit by bit
+CELL_NODES = [node(f"xcol{column}", f"xcell{row}_q") for row in range(WORDS) for column in range(BITS)]
 
 
 def initial_state(memory):
@@ -364,15 +377,32 @@ def energy_measures(cycles):
 
 
 def main():
-    for name, cycles, title in (
-            ("macro", macro_cycles(), "isasram16x16 macro bench, checkerboard and inverse at 100 MHz"),
-            ("address", address_cycles(), "isasram16x16 address bench, one bit a word at 100 MHz")):
-        write_stimulus(name, cycles, len(cycles))
-        stop = edge_ns(len(cycles)) + 0.5
-        deck(title, name,
-             [f"save v(clk) {SAVED_OUTPUTS}",
-              f"tran 10p {stop:g}n 0 50p",
-              f"wrdata {name}.dat v(clk) {SAVED_OUTPUTS}"])
+    cycles = macro_cycles()
+    write_stimulus("macro", cycles, len(cycles))
+    stop = edge_ns(len(cycles)) + 0.5
+    deck("isasram16x16 macro bench, checkerboard and inverse at 100 MHz", "macro",
+         [f"save v(clk) {SAVED_OUTPUTS}",
+          f"tran 10p {stop:g}n 0 50p",
+          f"wrdata macro.dat v(clk) {SAVED_OUTPUTS}"])
+
+    # the address check in two runs side by side: the writes read back from the cells, the reads
+    # from stored words
+    cycles = address_write_cycles()
+    write_stimulus("address_write", cycles, len(cycles))
+    stop = edge_ns(len(cycles)) + 0.5
+    cells = " ".join(CELL_NODES)
+    deck("isasram16x16 address bench, one bit a word written at 100 MHz", "address_write",
+         ["* the cells are kept for the last nanosecond only",
+          f"save {cells}",
+          f"tran 10p {stop:g}n {stop - 1:g}n 50p",
+          f"wrdata address_write.dat {cells}"], initial=initial_state([0] * WORDS))
+    cycles = address_read_cycles()
+    write_stimulus("address_read", cycles, len(cycles))
+    stop = edge_ns(len(cycles)) + 0.5
+    deck("isasram16x16 address bench, one bit a word read at 100 MHz", "address_read",
+         [f"save v(clk) {SAVED_OUTPUTS}",
+          f"tran 10p {stop:g}n 0 50p",
+          f"wrdata address_read.dat v(clk) {SAVED_OUTPUTS}"], initial=initial_state(one_hot_words()))
 
     # the step check: the macro deck's 50 ps cap and reltol 2e-4 against a 9.9 ps cap at the
     # configuration's reltol 1e-4, on the first 24 cycles, which hold 5 reads that change Q

@@ -111,17 +111,52 @@ def test_files(tmp_path):
     assert values[1][-1] == pytest.approx(0.6)
 
 
-def merged_decoder_words(cycles):
-    """Q of a macro whose decoder takes A2 in place of A3, so that it has 8 rows, not 16."""
-    merged = [replace(cycle, address=(cycle.address & 0b0111) | ((cycle.address & 0b0100) << 1))
-              for cycle in cycles]
-    return pattern.expected(merged)[0]
+def merge(cycles):
+    """The cycles as a decoder that takes A2 in place of A3 sees them, with 8 rows, not 16."""
+    return [replace(cycle, address=(cycle.address & 0b0111) | ((cycle.address & 0b0100) << 1)) for cycle in cycles]
 
 
-def test_address_pattern_catches_a_merged_decoder():
-    cycles = pattern.address_cycles()
-    time, clock, outputs = waves(cycles, 2.0, words=merged_decoder_words(cycles))
-    assert macro_check.check(time, clock, outputs, cycles, VDD)[0] == 8 * 2
+def merged_decoder_words(cycles, initial=None):
+    """Q of a macro whose decoder takes A2 in place of A3."""
+    return pattern.expected(merge(cycles), initial)[0]
+
+
+def test_address_reads_catch_a_merged_decoder():
+    cycles, stored = pattern.address_read_cycles(), pattern.one_hot_words()
+    time, clock, outputs = waves(cycles, 2.0, words=pattern.expected(cycles, stored)[0])
+    assert macro_check.check(time, clock, outputs, cycles, VDD, stored) == (0, pytest.approx(2.0, abs=0.02))
+    time, clock, outputs = waves(cycles, 2.0, words=merged_decoder_words(cycles, stored))
+    # words 4 to 7 read words 12 to 15 and the reverse, two wrong bits each
+    assert macro_check.check(time, clock, outputs, cycles, VDD, stored)[0] == 8 * 2
+
+
+def cell_levels(memory):
+    return [VDD * ((word >> bit) & 1) for word in memory for bit in range(pattern.BITS)]
+
+
+def test_address_writes_catch_a_merged_decoder():
+    cycles, cleared = pattern.address_write_cycles(), [0] * pattern.WORDS
+    memory = pattern.expected(cycles, cleared)[1]
+    assert memory == pattern.one_hot_words()
+    assert macro_check.stored_errors(cell_levels(memory), memory, VDD) == 0
+    # words 4 to 7 and 12 to 15 land on one row each, which keeps the later word
+    merged = pattern.expected(merge(cycles), cleared)[1]
+    assert macro_check.stored_errors(cell_levels(merged), memory, VDD) == 8 * 2
+
+
+def test_stored_errors_by_word_and_bit():
+    memory = [0] * pattern.WORDS
+    memory[3] = 0x0010
+    levels = cell_levels(memory)
+    assert macro_check.stored_errors(levels, memory, VDD) == 0
+    # a cell at mid-rail and a swapped pair of words
+    levels[3 * pattern.BITS + 4] = VDD / 2
+    assert macro_check.stored_errors(levels, memory, VDD) == 1
+    swapped = memory[:]
+    swapped[3], swapped[4] = swapped[4], swapped[3]
+    assert macro_check.stored_errors(cell_levels(swapped), memory, VDD) == 2
+    with pytest.raises(macro_check.MeasureError):
+        macro_check.stored_errors(levels[:-1], memory, VDD)
 
 
 def test_checkerboard_alone_misses_a_merged_decoder():
@@ -130,7 +165,7 @@ def test_checkerboard_alone_misses_a_merged_decoder():
     assert macro_check.check(time, clock, outputs, cycles, VDD)[0] == 0
 
 
-@pytest.mark.parametrize("arguments", [[], ["wrongbench"], ["macro", "address"]])
+@pytest.mark.parametrize("arguments", [[], ["wrongbench"], ["address"], ["macro", "address_read"]])
 def test_bench_name_is_required(arguments):
     with pytest.raises(macro_check.MeasureError):
         macro_check.main(arguments)
@@ -141,3 +176,22 @@ def test_step_pattern_takes_an_access_time():
     assert sum(1 for cycle in cycles if cycle.cs and not cycle.we) == 6
     time, clock, outputs = waves(cycles, 3.0)
     assert macro_check.check(time, clock, outputs, cycles, VDD) == (0, pytest.approx(3.0, abs=0.02))
+
+
+def test_address_write_run_from_its_data_file(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    with pytest.raises(macro_check.MeasureError):
+        macro_check.main(["address_write"])
+    levels = cell_levels(pattern.one_hot_words())
+    rows = [[value for level in levels for value in (time, level)] for time in (174.5e-9, 175.5e-9)]
+    np.savetxt(tmp_path / "address_write.dat", rows)
+    macro_check.main(["address_write"])
+    assert capsys.readouterr().out == "bit_errors = 0\n"
+    rows[-1][2 * 17 + 1] = 0.0  # word 1 lost its bit 1
+    np.savetxt(tmp_path / "address_write.dat", rows)
+    macro_check.main(["address_write"])
+    assert capsys.readouterr().out == "bit_errors = 1\n"
+    (tmp_path / "address_write.dat").write_text("0 1.2 x\n")
+    with pytest.raises(macro_check.MeasureError):
+        macro_check.main(["address_write"])

@@ -217,14 +217,64 @@ leaves out the wiring between blocks, the pins and the power straps.
 
 ## Real-number model
 
-A real-number SystemVerilog model of the macro, which takes its access time, bitline swing and
-standby current from block simulations at each corner, is being built, and its figures will be
-added here.
+`model/isasram16x16.sv` is a real-number SystemVerilog model of the macro for logic simulation.
+It has the macro's ports, stores 16 words, and reads its corner's figures from a parameter file
+named by the plusarg `+params=FILE`. A write stores D at the rising edge. A read holds Q until the
+access time after the edge and then drives the word as it was at the edge, or X when the bitline
+swing at SAE is below the sense offset. A write or a deselected cycle leaves Q alone, and an
+unknown CS, WE or write address makes the words that it may have hit unknown. The access time is
+the sum of the six read stages, each measured on the read-path blocks with the load it has in the
+macro.
+
+| Parameter | Unit | Meaning |
+|---|---|---|
+| vdd_v, temp_c | V, C | the corner's supply and temperature |
+| t_clk_latch_ns | ns | CLK to timing latch set |
+| t_latch_wlen_ns | ns | latch to WLEN at the row gates |
+| t_wlen_wl_ns | ns | WLEN to the far end of the wordline |
+| t_rwl_done_ns | ns | far end of RWL to DONE, detector included |
+| t_done_sae_ns | ns | DONE to SAE at the far column |
+| t_sae_q_ns | ns | SAE to Q, loaded by a `sg13g2_buf_1` and 10 fF |
+| swing_mv | mV | bitline differential at SAE, the smaller of a read of 0 and of 1 |
+| offset_mv | mV | sense offset: the extracted column's systematic offset plus 4.5 times the plan's 12 mV bound on its sigma |
+| leak_ua | uA | standby current, 16 columns, 22 registers, decoder, control and replica each on its own supply |
+
+The `model` bench writes the file at each corner from its block decks, runs the model in Icarus on
+a write and a read of the inverse word, and runs the same write and read on the macro's
+transistors with the extracted column. `make model-params` writes the five corners' files into
+`build/model/`. Each stage is the slower of a read of a 1 from row 15 and a read of a 0 from
+row 0. The figures below are from the `model` bench (MODEL_RUN).
+
+MODEL_TABLE
+
+The model's access time agrees with the transistors within 15% at every corner, as the
+specification requires (`model_access`), and its own access stays under 5 ns (`model_t_access`).
+The plan budgets each stage at ss for a read of 2.65 ns, and own rows hold each stage to its
+budget there. STAGE_TEXT
 
 ## Self-test controller
 
-A March C- self-test controller in SystemVerilog on the kit's standard cells is being built, and
-its test results and timing will be added here.
+`rtl/march_c_bist.sv` runs March C- on the macro, {⇕(w0); ⇑(r0,w1); ⇑(r1,w0); ⇓(r0,w1);
+⇓(r1,w0); ⇕(r0)}, first with a solid background and then with a checkerboard (0x5555 on even
+addresses, 0xAAAA on odd ones). It drives CS, WE, A and D from registers, compares Q at the edge
+after each read, and reports done, fail and the first failing address and bit. Its reset is
+asynchronous and active low. `rtl/README.md` gives its port table.
+
+| Figure | Value | Run |
+|---|---|---|
+| wrong verdicts of the testbench, clean model and 14 forced faults | BIST_FAILURES | BIST_RUN |
+| outputs unknown after two cycles of reset from an all-X start | BIST_RESET | BIST_RUN |
+| cells after synthesis, registers | 352 instances routed, 38 registers | `make flow`, 229a1f7 |
+| routing violations | FLOW_ROUTE | FLOW_RUN |
+| worst setup slack, slow and fast with 5% derate | FLOW_SETUP | FLOW_RUN |
+| worst hold slack, slow and fast with 5% derate | FLOW_HOLD | FLOW_RUN |
+
+The forced faults are stuck-at 0 and 1, a bit that cannot rise and one that cannot fall, two
+address-decoder faults that map one address onto another word, and the eight idempotent coupling
+faults between two words. The testbench runs against the model characterised at tt by the `bist`
+bench itself. The controller is placed and routed by the kit's stock OpenROAD flow at 100 MHz
+(`flow/run.sh`). Its constraints hold the macro's pins: the outputs to the macro meet its 0.4 ns
+setup and 0.05 ns hold, and Q arrives 5 ns after the clock edge, the macro's access limit.
 
 ## Runs
 
