@@ -161,7 +161,8 @@ bitline and sense-node capacitance, and a write and read of its extracted netlis
 | Bench | Holds and runs | Figures |
 |---|---|---|
 | `macro` | whole macro, checkerboard and inverse written and read, deselected cycles between | `bit_errors`, `t_access` (ns) |
-| `address` | whole macro, word i written with bit i alone and all words read, at tt | `bit_errors` |
+| `address_write` | whole macro, cleared words, word i written with bit i alone, at tt; the cells are read at the end | `bit_errors` |
+| `address_read` | whole macro, word i holding bit i alone by initial conditions, every word read, at tt | `bit_errors`, `t_access` (ns) |
 | `power` | whole macro, 16 writes and a read, then 8 writes and 8 reads alternating | `p_avg` (uW) |
 | `leak` | whole macro, every word written and one read, then CLK stopped | `i_standby` (uA) |
 | `readpath` | far column with replica, control, decoder and registers, the other columns' pass-gate and precharge gates, write-driver gates and whole sense amplifiers with their extracted wire on WL, PCH_B, WEN and SAE, the other data registers on the clock; W0, W1, R0, R1, R0 and a write to a third row, under mismatch | `dv_sae` (mV), `sense_errors`, `sae_to_pch` (ps), `bl_dip` (mV), `write_window` (ps) |
@@ -170,6 +171,8 @@ bitline and sense-node capacitance, and a write and read of its extracted netlis
 | `wm` | one bitcell, DC sweep of the wordline from each stored state | `write_margin` (mV) |
 | `hold` | one bitcell, butterfly with WL at 0 | `hold_snm` (mV) |
 | `sizing` | operating-point search over kit device sizes of the bitcell at ss, with its own fs, sf and ff runs | the chosen sizes (um), `read_current` (uA), `cell_ratio`, the margins (mV), `size_changes`, `drawn_size_changes` |
+| `model` | read stages on the read-path blocks (the `readpath` circuit without mismatch, reads of a 1 from row 15 and a 0 from row 0), standby current of each block, the extracted column's sense offset by bisection, the real-number model in Icarus on a write and a read, and the same write and read on the macro | the six stage delays `t_clk_latch`, `t_latch_wlen`, `t_wlen_wl`, `t_rwl_done`, `t_done_sae`, `t_sae_q` (ns), `swing_model`, `offset_model` (mV), `leak_model` (uA), `t_access_model`, `t_access_reference` (ns), `access_error` (%) |
+| `bist` | the model characterised at the bench's corner, the March C- controller against it with 14 forced faults, and its reset test, in Icarus | `failures`, `reset_unknowns` |
 | `replica_load` | replica column and control, RBL discharged by a 20 uA test current | `c_rbl` (fF), `rbl_trip` (mV) |
 | `column` | the extracted column alone, a 0 and a 1 written and read with its lines driven by kit buffers (column configuration) | `dv_sae` (mV), `wrong_decisions` |
 | `match` | the column's extracted netlist (column configuration) | `bl_mismatch_pct`, `sn_mismatch_pct` (%) |
@@ -189,8 +192,8 @@ own row `read_snm_ff_hot` holds the specification's read_snm limit at ff, 1.08 V
 worst read point of the ranges.
 
 Every macro deck drives its inputs through kit `sg13g2_buf_2` cells on a supply of their own and
-loads each Q with a kit `sg13g2_buf_1` and 10 fF. The macro, address, power and leak decks and
-their stimulus are typed out by `scripts/macro_pattern.py`. `scripts/macro_check.py`,
+loads each Q with a kit `sg13g2_buf_1` and 10 fF. The macro, address, model reference, power, energy, pins and leak decks
+and their stimulus are typed out by `scripts/macro_pattern.py`. `scripts/macro_check.py`,
 `scripts/readpath_check.py` and `scripts/butterfly.py` take the figures from the waveforms, and
 their tests are in `tests/`.
 
