@@ -69,9 +69,10 @@ XNL4 NL3 DONEB VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 XPL5 LAT LATB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XNL5 LAT LATB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* wordline enable to 17 NOR inputs
-XPW1 WL1 LAT VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XNW1 WL1 LAT VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* wordline enable to 17 NOR inputs; the first stage drives the second at a fanout of two,
+* since at a fanout of four LAT to WLEN took 158 ps at ss
+XPW1 WL1 LAT VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XNW1 WL1 LAT VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XPW2 WLEN WL1 VDD VDD sg13_lv_pmos w=2.4u l=0.13u
 XNW2 WLEN WL1 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 
