@@ -189,7 +189,7 @@ SAVED_OUTPUTS = " ".join(f"v(q{bit})" for bit in range(BITS))
 
 # reltol 2e-4 in place of the configuration's 1e-4: on the first 24 cycles at ss, t_access came
 # 1.5% above a 9.9 ps-step run at 1e-4, against 2.1% at 3e-4 and 2.5% at 1e-3, in 79% of the
-# time taken at 1e-4; at 1e-3 the steps also jumped the CK8 to CK15 chain at ff under mismatch
+# time taken at 1e-4; at 1e-3 the steps also jumped the set-pulse chain at ff under mismatch
 DECK_OPTIONS = ".options method=gear reltol=2e-4"
 
 

@@ -2,7 +2,8 @@
 .subckt sram_ctrl CLK CS WE RBL RWL WLEN PCH_B WEN SAE VDD VSS
 
 * clock delay chain, long channels; its length sets CLK to latch set and must cover
-* register and predecoder settling with 30% to spare at every corner
+* register and predecoder settling with 30% to spare at every corner. Six long stages leave
+* WLEN at the row gates 1.45 times the settling at sf, where the margin is least
 XPC1 CK1 CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XNC1 CK1 CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC2 CK2 CK1 VDD VDD sg13_lv_pmos w=0.3u l=0.25u
@@ -13,14 +14,14 @@ XPC4 CK4 CK3 VDD VDD sg13_lv_pmos w=0.3u l=0.25u
 XNC4 CK4 CK3 VSS VSS sg13_lv_nmos w=0.15u l=0.25u
 XPC5 CK5 CK4 VDD VDD sg13_lv_pmos w=0.3u l=0.25u
 XNC5 CK5 CK4 VSS VSS sg13_lv_nmos w=0.15u l=0.25u
-XPC6 CK6 CK5 VDD VDD sg13_lv_pmos w=0.3u l=0.25u
-XNC6 CK6 CK5 VSS VSS sg13_lv_nmos w=0.15u l=0.25u
-XPC7 CK7 CK6 VDD VDD sg13_lv_pmos w=0.3u l=0.25u
-XNC7 CK7 CK6 VSS VSS sg13_lv_nmos w=0.15u l=0.25u
-XPC8 CK8 CK7 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XNC8 CK8 CK7 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPC6 CK6 CK5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNC6 CK6 CK5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * seven stages set the pulse width, long enough to set the latch under mismatch at ff and
 * still shorter than the replica loop, which cannot restore DONE before the pulse ends
+XPC7 CK7 CK6 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNC7 CK7 CK6 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPC8 CK8 CK7 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNC8 CK8 CK7 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC9 CK9 CK8 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XNC9 CK9 CK8 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC10 CK10 CK9 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
@@ -31,23 +32,19 @@ XPC12 CK12 CK11 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XNC12 CK12 CK11 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC13 CK13 CK12 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XNC13 CK13 CK12 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XPC14 CK14 CK13 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XNC14 CK14 CK13 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XPC15 CK15 CK14 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XNC15 CK15 CK14 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * SAE clear pulse, from the edge until the set pulse, while the precharge is still on
 XPR1 RSTB CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XPR2 RSTB CK7 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPR2 RSTB CK5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XNR1 RSTB CLK NR1 VSS sg13_lv_nmos w=0.6u l=0.13u
-XNR2 NR1 CK7 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XNR2 NR1 CK5 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
 * set pulse, only when CS was registered high
-XPS1 SETB CK8 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XPS2 SETB CK15 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPS1 SETB CK6 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPS2 SETB CK13 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XPS3 SETB CS VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XNS1 SETB CK8 NS1 VSS sg13_lv_nmos w=0.9u l=0.13u
-XNS2 NS1 CK15 NS2 VSS sg13_lv_nmos w=0.9u l=0.13u
+XNS1 SETB CK6 NS1 VSS sg13_lv_nmos w=0.9u l=0.13u
+XNS2 NS1 CK13 NS2 VSS sg13_lv_nmos w=0.9u l=0.13u
 XNS3 NS2 CS VSS VSS sg13_lv_nmos w=0.9u l=0.13u
 
 * replica detector, PMOS-heavy so it trips early on the falling RBL
