@@ -77,21 +77,30 @@ XNW2 WLEN WL1 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 XPWB WEB WE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XNWB WEB WE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
-* SAE latch, set by DONE on a read, reset-dominant through the clear pulse
-XPA1 SSETB DONE VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XPA2 SSETB CS VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XPA3 SSETB WEB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XNA1 SSETB DONE NA1 VSS sg13_lv_nmos w=0.9u l=0.13u
-XNA2 NA1 CS NA2 VSS sg13_lv_nmos w=0.9u l=0.13u
-XNA3 NA2 WEB VSS VSS sg13_lv_nmos w=0.9u l=0.13u
-XPA4 Y SSETB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XPA5 Y SAELB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XNA4 Y SSETB NA4 VSS sg13_lv_nmos w=0.6u l=0.13u
-XNA5 NA4 SAELB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XPA6 SAELB Y VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-XPA7 SAELB RSTB VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-XNA6 SAELB Y NA6 VSS sg13_lv_nmos w=2.4u l=0.13u
-XNA7 NA6 RSTB VSS VSS sg13_lv_nmos w=2.4u l=0.13u
+* read enable, low through the clear pulse so that the clear wins over DONE
+XPRD1 RDB CS VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XPRD2 RDB WEB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XPRD3 RDB RSTB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNRD1 RDB CS NRD1 VSS sg13_lv_nmos w=0.6u l=0.13u
+XNRD2 NRD1 WEB NRD2 VSS sg13_lv_nmos w=0.6u l=0.13u
+XNRD3 NRD2 RSTB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XPRE RDEN RDB VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XNRE RDEN RDB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+
+* SAE latch, one and-or-invert gate: set by DONE on a read, held through its own inverter
+* until the clear pulse. The clear pulls SAELB up through one wide device, because a slower
+* clear left the sense nodes low when the precharge let go and the next read failed
+XNA1 SAELB DONE NA1 VSS sg13_lv_nmos w=5u l=0.13u
+XNA2 NA1 RDEN VSS VSS sg13_lv_nmos w=5u l=0.13u
+XNA3 SAELB HOLD NA3 VSS sg13_lv_nmos w=0.6u l=0.13u
+XNA4 NA3 RSTB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XPA1 PA1 DONE VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XPA2 PA1 RDEN VDD VDD sg13_lv_pmos w=2.4u l=0.13u
+XPA3 SAELB HOLD PA1 VDD sg13_lv_pmos w=0.6u l=0.13u
+XPA4 SAELB RSTB VDD VDD sg13_lv_pmos w=4.8u l=0.13u
+XPH HOLD SAELB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNH HOLD SAELB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
 * SAE driver for about 80 fF of gates and 130 fF of wire of the drawn columns
 XPSAE SAE SAELB VDD VDD sg13_lv_pmos w=12u l=0.13u
 XNSAE SAE SAELB VSS VSS sg13_lv_nmos w=5u l=0.13u
