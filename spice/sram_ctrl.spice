@@ -6,14 +6,14 @@
 * WLEN at the row gates 1.45 times the settling at sf, where the margin is least
 XPC1 CK1 CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XNC1 CK1 CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XPC2 CK2 CK1 VDD VDD sg13_lv_pmos w=0.3u l=0.25u
-XNC2 CK2 CK1 VSS VSS sg13_lv_nmos w=0.15u l=0.25u
-XPC3 CK3 CK2 VDD VDD sg13_lv_pmos w=0.3u l=0.25u
-XNC3 CK3 CK2 VSS VSS sg13_lv_nmos w=0.15u l=0.25u
-XPC4 CK4 CK3 VDD VDD sg13_lv_pmos w=0.3u l=0.25u
-XNC4 CK4 CK3 VSS VSS sg13_lv_nmos w=0.15u l=0.25u
-XPC5 CK5 CK4 VDD VDD sg13_lv_pmos w=0.3u l=0.25u
-XNC5 CK5 CK4 VSS VSS sg13_lv_nmos w=0.15u l=0.25u
+XPC2 CK2 CK1 VDD VDD sg13_lv_pmos w=0.3u l=0.22u
+XNC2 CK2 CK1 VSS VSS sg13_lv_nmos w=0.15u l=0.22u
+XPC3 CK3 CK2 VDD VDD sg13_lv_pmos w=0.3u l=0.22u
+XNC3 CK3 CK2 VSS VSS sg13_lv_nmos w=0.15u l=0.22u
+XPC4 CK4 CK3 VDD VDD sg13_lv_pmos w=0.3u l=0.22u
+XNC4 CK4 CK3 VSS VSS sg13_lv_nmos w=0.15u l=0.22u
+XPC5 CK5 CK4 VDD VDD sg13_lv_pmos w=0.3u l=0.22u
+XNC5 CK5 CK4 VSS VSS sg13_lv_nmos w=0.15u l=0.22u
 XPC6 CK6 CK5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XNC6 CK6 CK5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * seven stages set the pulse width, long enough to set the latch under mismatch at ff and
