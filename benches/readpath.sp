@@ -41,7 +41,7 @@ Va3 a3src 0 pwl(0 0 3n 0 {3n+tr} {vdd} 13n {vdd} {13n+tr} 0 23n 0 {23n+tr} {vdd}
 .ic v(xrega2.s1)={vdd} v(xrega2.s2)=0 v(xrega3.s1)={vdd} v(xrega3.s2)=0
 .ic v(xregcs.s1)={vdd} v(xregcs.s2)=0 v(xregwe.s1)={vdd} v(xregwe.s2)=0
 .ic v(xregd.s1)={vdd} v(xregd.s2)=0
-.ic v(xctrl.latb)={vdd} v(xctrl.x)=0 v(xctrl.saelb)={vdd} v(xctrl.y)=0
+.ic v(xctrl.latb)={vdd} v(xctrl.x)=0 v(xctrl.saelb)={vdd} v(xctrl.hold)=0
 .ic v(xcol.xsense_o)=0 v(xcol.xsense_ob)={vdd} v(xrep.xsense.o)=0 v(xrep.xsense.ob)={vdd}
 .ic v(xsa1.o)=0 v(xsa1.ob)={vdd}
 .ic v(xsa2.o)=0 v(xsa2.ob)={vdd}

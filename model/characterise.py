@@ -83,7 +83,10 @@ def run_ngspice(folder, name, text):
         raise CharacteriseError(f"cannot start ngspice: {error.strerror}") from None
     output = done.stdout + done.stderr
     (Path(folder) / f"{name}.log").write_text(output)
-    failure = re.search(r"^.*\b(error|aborted|no such vector|failed|singular|too small)\b.*$", output, re.M | re.I)
+    # an initial condition on a node that a block no longer has is only a warning in ngspice,
+    # and the run then starts its latches from wherever the operating point puts them
+    failure = re.search(r"^.*\b(error|aborted|no such vector|failed|singular|too small|non-existent node)\b.*$",
+                        output, re.M | re.I)
     if done.returncode != 0 or failure:
         line = failure.group(0).strip() if failure else f"exit {done.returncode}"
         raise CharacteriseError(f"ngspice run {name} failed: {line}")
@@ -148,7 +151,7 @@ xrowdec 0 0 0 0 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13
 xrep rwl pch_b rbl vrep 0 sram_replica
 xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_b wen sae 0 q vcol 0 sram_column
 xreg 0 0 qr vreg 0 sram_dff
-.ic v(xctrl.latb)={vdd} v(xctrl.x)=0 v(xctrl.saelb)={vdd} v(xctrl.y)=0 v(xreg.s1)={vdd} v(xreg.s2)=0
+.ic v(xctrl.latb)={vdd} v(xctrl.x)=0 v(xctrl.saelb)={vdd} v(xctrl.hold)=0 v(xreg.s1)={vdd} v(xreg.s2)=0
 .ic v(xcol.xsense_o)=0 v(xcol.xsense_ob)={vdd} v(xrep.xsense.o)=0 v(xrep.xsense.ob)={vdd}
 """
 

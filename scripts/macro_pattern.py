@@ -213,7 +213,7 @@ def initial_state(memory):
     for register in registers:
         lines.append(f".ic {node(register, 's1')}={{vdd}} {node(register, 's2')}=0")
     lines.append(f".ic {node('xctrl', 'latb')}={{vdd}} {node('xctrl', 'x')}=0 "
-                 f"{node('xctrl', 'saelb')}={{vdd}} {node('xctrl', 'y')}=0")
+                 f"{node('xctrl', 'saelb')}={{vdd}} {node('xctrl', 'hold')}=0")
     for column in range(BITS):
         lines.append(f".ic {node(f'xcol{column}', 'xsense_o')}=0 {node(f'xcol{column}', 'xsense_ob')}={{vdd}}")
     lines.append(f".ic {node('xreplica.xsense', 'o')}=0 {node('xreplica.xsense', 'ob')}={{vdd}}")

@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -121,3 +122,17 @@ def test_model_refuses_a_parameter_file_with_a_figure_missing_or_garbled(tmp_pat
         ch.run_model(tmp_path, garbled)
     with pytest.raises(ch.CharacteriseError):
         ch.write_params(tmp_path / "short.params", "tt", {"vdd_v": 1.2})
+
+
+@pytest.mark.parametrize("message", ["", "Warning: IC on non-existent node - xctrl.y, ignored"])
+def test_a_run_with_an_ignored_initial_condition_fails(tmp_path, monkeypatch, message):
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text(f"#!/bin/sh\necho '{message}'\necho 't_done = 1.5e-10'\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
+    if message:
+        with pytest.raises(ch.CharacteriseError, match="non-existent node"):
+            ch.run_ngspice(tmp_path, "probe", "* probe\n.end\n")
+    else:
+        assert ch.measures(ch.run_ngspice(tmp_path, "probe", "* probe\n.end\n"), ["t_done"]) == {"t_done": 1.5e-10}
