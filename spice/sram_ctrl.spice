@@ -2,8 +2,9 @@
 .subckt sram_ctrl CLK CS WE RBL RWL WLEN PCH_B WEN SAE VDD VSS
 
 * clock delay chain, long channels; its length sets CLK to latch set and must cover
-* register and predecoder settling with 30% to spare at every corner. Six long stages leave
-* WLEN at the row gates 1.45 times the settling at sf, where the margin is least
+* register and predecoder settling with 30% to spare at every corner. Six stages at 0.22 um
+* bring WLEN to the row gates 1.39 times as late after CLK as the predecoder outputs come
+* within 10% of their rails, at sf, where the ratio is least
 XPC1 CK1 CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XNC1 CK1 CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC2 CK2 CK1 VDD VDD sg13_lv_pmos w=0.3u l=0.22u
@@ -33,11 +34,13 @@ XNC12 CK12 CK11 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC13 CK13 CK12 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XNC13 CK13 CK12 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
-* SAE clear pulse, from the edge until the set pulse, while the precharge is still on
+* SAE clear pulse, from the edge until the set pulse, while the precharge is still on. The
+* stack is wide, on the clock side most, so SAE is down 0.27 ns before the precharge lets
+* go at ff; CK5 is a slow long-channel node and gets only a little more load
 XPR1 RSTB CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XPR2 RSTB CK5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XNR1 RSTB CLK NR1 VSS sg13_lv_nmos w=0.6u l=0.13u
-XNR2 NR1 CK5 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XNR1 RSTB CLK NR1 VSS sg13_lv_nmos w=2.4u l=0.13u
+XNR2 NR1 CK5 VSS VSS sg13_lv_nmos w=0.9u l=0.13u
 
 * set pulse, only when CS was registered high
 XPS1 SETB CK6 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
@@ -88,8 +91,9 @@ XPRE RDEN RDB VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XNRE RDEN RDB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
 * SAE latch, one and-or-invert gate: set by DONE on a read, held through its own inverter
-* until the clear pulse. The clear pulls SAELB up through one wide device, because a slower
-* clear left the sense nodes low when the precharge let go and the next read failed
+* until the clear pulse. The set stack is wide because SAELB drives 17 um of driver and DONE
+* has time to spare. The clear pulls SAELB up through one wide device, because a slower clear
+* left the sense nodes low when the precharge let go, and the next read failed
 XNA1 SAELB DONE NA1 VSS sg13_lv_nmos w=5u l=0.13u
 XNA2 NA1 RDEN VSS VSS sg13_lv_nmos w=5u l=0.13u
 XNA3 SAELB HOLD NA3 VSS sg13_lv_nmos w=0.6u l=0.13u
