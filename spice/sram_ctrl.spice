@@ -2,25 +2,27 @@
 .subckt sram_ctrl CLK CS WE RBL RWL WLEN PCH_B WEN SAE VDD VSS
 
 * clock delay chain, long channels; its length sets CLK to latch set and must cover
-* register and predecoder settling with 30% to spare at every corner
+* register and predecoder settling with 30% to spare at every corner. Six stages at 0.22 um
+* bring WLEN to the row gates 1.39 times as late after CLK as the predecoder outputs come
+* within 10% of their rails, at sf, where the ratio is least
 XPC1 CK1 CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XNC1 CK1 CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XPC2 CK2 CK1 VDD VDD sg13_lv_pmos w=0.3u l=0.25u
-XNC2 CK2 CK1 VSS VSS sg13_lv_nmos w=0.15u l=0.25u
-XPC3 CK3 CK2 VDD VDD sg13_lv_pmos w=0.3u l=0.25u
-XNC3 CK3 CK2 VSS VSS sg13_lv_nmos w=0.15u l=0.25u
-XPC4 CK4 CK3 VDD VDD sg13_lv_pmos w=0.3u l=0.25u
-XNC4 CK4 CK3 VSS VSS sg13_lv_nmos w=0.15u l=0.25u
-XPC5 CK5 CK4 VDD VDD sg13_lv_pmos w=0.3u l=0.25u
-XNC5 CK5 CK4 VSS VSS sg13_lv_nmos w=0.15u l=0.25u
-XPC6 CK6 CK5 VDD VDD sg13_lv_pmos w=0.3u l=0.25u
-XNC6 CK6 CK5 VSS VSS sg13_lv_nmos w=0.15u l=0.25u
-XPC7 CK7 CK6 VDD VDD sg13_lv_pmos w=0.3u l=0.25u
-XNC7 CK7 CK6 VSS VSS sg13_lv_nmos w=0.15u l=0.25u
-XPC8 CK8 CK7 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XNC8 CK8 CK7 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPC2 CK2 CK1 VDD VDD sg13_lv_pmos w=0.3u l=0.22u
+XNC2 CK2 CK1 VSS VSS sg13_lv_nmos w=0.15u l=0.22u
+XPC3 CK3 CK2 VDD VDD sg13_lv_pmos w=0.3u l=0.22u
+XNC3 CK3 CK2 VSS VSS sg13_lv_nmos w=0.15u l=0.22u
+XPC4 CK4 CK3 VDD VDD sg13_lv_pmos w=0.3u l=0.22u
+XNC4 CK4 CK3 VSS VSS sg13_lv_nmos w=0.15u l=0.22u
+XPC5 CK5 CK4 VDD VDD sg13_lv_pmos w=0.3u l=0.22u
+XNC5 CK5 CK4 VSS VSS sg13_lv_nmos w=0.15u l=0.22u
+XPC6 CK6 CK5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNC6 CK6 CK5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * seven stages set the pulse width, long enough to set the latch under mismatch at ff and
 * still shorter than the replica loop, which cannot restore DONE before the pulse ends
+XPC7 CK7 CK6 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNC7 CK7 CK6 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPC8 CK8 CK7 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNC8 CK8 CK7 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC9 CK9 CK8 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XNC9 CK9 CK8 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC10 CK10 CK9 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
@@ -31,23 +33,21 @@ XPC12 CK12 CK11 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XNC12 CK12 CK11 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC13 CK13 CK12 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XNC13 CK13 CK12 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XPC14 CK14 CK13 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XNC14 CK14 CK13 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XPC15 CK15 CK14 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XNC15 CK15 CK14 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
-* SAE clear pulse, from the edge until the set pulse, while the precharge is still on
+* SAE clear pulse, from the edge until the set pulse, while the precharge is still on. The
+* stack is wide, on the clock side most, so SAE is down 0.27 ns before the precharge lets
+* go at ff; CK5 is a slow long-channel node and gets only a little more load
 XPR1 RSTB CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XPR2 RSTB CK7 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XNR1 RSTB CLK NR1 VSS sg13_lv_nmos w=0.6u l=0.13u
-XNR2 NR1 CK7 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XPR2 RSTB CK5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNR1 RSTB CLK NR1 VSS sg13_lv_nmos w=2.4u l=0.13u
+XNR2 NR1 CK5 VSS VSS sg13_lv_nmos w=0.9u l=0.13u
 
 * set pulse, only when CS was registered high
-XPS1 SETB CK8 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XPS2 SETB CK15 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPS1 SETB CK6 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPS2 SETB CK13 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XPS3 SETB CS VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XNS1 SETB CK8 NS1 VSS sg13_lv_nmos w=0.9u l=0.13u
-XNS2 NS1 CK15 NS2 VSS sg13_lv_nmos w=0.9u l=0.13u
+XNS1 SETB CK6 NS1 VSS sg13_lv_nmos w=0.9u l=0.13u
+XNS2 NS1 CK13 NS2 VSS sg13_lv_nmos w=0.9u l=0.13u
 XNS3 NS2 CS VSS VSS sg13_lv_nmos w=0.9u l=0.13u
 
 * replica detector, PMOS-heavy so it trips early on the falling RBL
@@ -69,9 +69,10 @@ XNL4 NL3 DONEB VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 XPL5 LAT LATB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XNL5 LAT LATB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* wordline enable to 17 NOR inputs
-XPW1 WL1 LAT VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XNW1 WL1 LAT VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* wordline enable to 17 NOR inputs; the first stage drives the second at a fanout of two,
+* since at a fanout of four LAT to WLEN took 158 ps at ss
+XPW1 WL1 LAT VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XNW1 WL1 LAT VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XPW2 WLEN WL1 VDD VDD sg13_lv_pmos w=2.4u l=0.13u
 XNW2 WLEN WL1 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 
@@ -79,21 +80,31 @@ XNW2 WLEN WL1 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 XPWB WEB WE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XNWB WEB WE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
-* SAE latch, set by DONE on a read, reset-dominant through the clear pulse
-XPA1 SSETB DONE VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XPA2 SSETB CS VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XPA3 SSETB WEB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XNA1 SSETB DONE NA1 VSS sg13_lv_nmos w=0.9u l=0.13u
-XNA2 NA1 CS NA2 VSS sg13_lv_nmos w=0.9u l=0.13u
-XNA3 NA2 WEB VSS VSS sg13_lv_nmos w=0.9u l=0.13u
-XPA4 Y SSETB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XPA5 Y SAELB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XNA4 Y SSETB NA4 VSS sg13_lv_nmos w=0.6u l=0.13u
-XNA5 NA4 SAELB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XPA6 SAELB Y VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-XPA7 SAELB RSTB VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-XNA6 SAELB Y NA6 VSS sg13_lv_nmos w=2.4u l=0.13u
-XNA7 NA6 RSTB VSS VSS sg13_lv_nmos w=2.4u l=0.13u
+* read enable, low through the clear pulse so that the clear wins over DONE
+XPRD1 RDB CS VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XPRD2 RDB WEB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XPRD3 RDB RSTB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNRD1 RDB CS NRD1 VSS sg13_lv_nmos w=0.6u l=0.13u
+XNRD2 NRD1 WEB NRD2 VSS sg13_lv_nmos w=0.6u l=0.13u
+XNRD3 NRD2 RSTB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XPRE RDEN RDB VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XNRE RDEN RDB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+
+* SAE latch, one and-or-invert gate: set by DONE on a read, held through its own inverter
+* until the clear pulse. The set stack is wide because SAELB drives 17 um of driver and DONE
+* has time to spare. The clear pulls SAELB up through one wide device, because a slower clear
+* left the sense nodes low when the precharge let go, and the next read failed
+XNA1 SAELB DONE NA1 VSS sg13_lv_nmos w=5u l=0.13u
+XNA2 NA1 RDEN VSS VSS sg13_lv_nmos w=5u l=0.13u
+XNA3 SAELB HOLD NA3 VSS sg13_lv_nmos w=0.6u l=0.13u
+XNA4 NA3 RSTB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XPA1 PA1 DONE VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XPA2 PA1 RDEN VDD VDD sg13_lv_pmos w=2.4u l=0.13u
+XPA3 SAELB HOLD PA1 VDD sg13_lv_pmos w=0.6u l=0.13u
+XPA4 SAELB RSTB VDD VDD sg13_lv_pmos w=4.8u l=0.13u
+XPH HOLD SAELB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNH HOLD SAELB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
 * SAE driver for about 80 fF of gates and 130 fF of wire of the drawn columns
 XPSAE SAE SAELB VDD VDD sg13_lv_pmos w=12u l=0.13u
 XNSAE SAE SAELB VSS VSS sg13_lv_nmos w=5u l=0.13u

@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -128,3 +129,17 @@ def test_ngspice_failures_are_told_from_recovered_warnings():
     assert ch.failure_line("doAnalyses: TRAN:  Timestep too small; initial timepoint\n") is not None
     assert ch.failure_line("Error: no such vector q\n") is not None
     assert ch.failure_line("q_share = 1\nngspice-45 done\n") is None
+
+
+@pytest.mark.parametrize("message", ["", "Warning: IC on non-existent node - xctrl.y, ignored"])
+def test_a_run_with_an_ignored_initial_condition_fails(tmp_path, monkeypatch, message):
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text(f"#!/bin/sh\necho '{message}'\necho 't_done = 1.5e-10'\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
+    if message:
+        with pytest.raises(ch.CharacteriseError, match="non-existent node"):
+            ch.run_ngspice(tmp_path, "probe", "* probe\n.end\n")
+    else:
+        assert ch.measures(ch.run_ngspice(tmp_path, "probe", "* probe\n.end\n"), ["t_done"]) == {"t_done": 1.5e-10}
