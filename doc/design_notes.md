@@ -361,3 +361,73 @@ The detector's PMOS typed 0.12 um wide in place of 1.2 um moved far-end RWL to d
 0.393 ns, inside the budget. The planted slip types the lengths of the replica's two discharging
 pass gates as 1.4 um in place of 0.14 um, which moved far-end RWL to done to 0.852 ns while the
 model's access stayed at 4.16 ns, under the 5 ns limit.
+
+## Shorter delay chain pulled the precharge release in
+
+With the clock delay chain cut from eight to six long stages, and the old SAE latch, the
+precharge was released earlier after the next edge, and SAE cleared to precharge release fell to
+151 ps at ff, under the 0.2 ns rule, while the bitline dip reached 276 mV at sf. A faster SAE
+clear (next note) and the clear-pulse NAND widened on its clock side (2.4 um, 0.9 um on the tap
+side) brought it to 273 ps at ff.
+
+## A read that failed inside the 0.2 ns clear rule
+
+With the SAE latch set by DONE in one and-or-invert gate, held by SAE and cleared through a series
+PMOS, SAE fell only 0.875 ns after CLK at ss. The sense amplifier's tail stays on until SAE drops
+below the NMOS threshold, so the sense nodes began to recover well after SAE's 50% point and
+were still low when the precharge let go, and Q never changed, although SAE clear to release was
+249 ps and passed the rule. The latch is now held through its own inverter and cleared through
+one 4.8 um PMOS, so SAE falls 0.51 ns after CLK.
+
+## Initial condition on a removed node
+
+The new SAE latch has no node Y, and the decks' initial condition on it became an ngspice warning
+that the model bench only logged, so its latch started from the operating point, while signoff
+failed the readpath bench on the same warning. The decks now set the latch's hold node, and the
+model bench fails any run that warns of an initial condition on a node that does not exist.
+
+## Clear pulse tied to the chain's tap
+
+In a scratch run with six stages at 0.2 um and the old latch, the SAE clear pulse was 346 ps long
+at ss and the latch's node never fell, so SAE stayed high into the next read. The clear pulse's
+length follows the tap of the delay chain that ends it, so every change of the chain was checked
+for the clear at ss and ff.
+
+## Slow fall of Q
+
+Reads of a 0 set the access time at every corner: at ss the far column's Q rose 2.77 ns after CLK
+and fell 3.61 ns after it (readpath, before the read stages' attempts). On a read of a 0 the
+output latch pulls O low through its SAE-gated stack, but OB, which drives Q through the output
+inverter, rises only through the 0.15/0.39 um keeper PMOS, 1.0 ns of SAE to Q at ss. SAE-gated
+pull-ups on O and OB brought SAE to Q at ss from 1.024 to 0.408 ns on a schematic sense amplifier
+driven by the read path, but they change the drawn column, so they wait for its redraw and the
+stage stays listed in `signoff/pending`.
+
+## Bigger SAE driver brought nothing
+
+An SAE driver of 20/8 um in place of 12/5 um made DONE to SAE 10 ps slower at ss, since its larger
+gate slowed the latch stage before it, and gained 7 ps of SAE to Q. It was not kept.
+
+## Controller's first element from a fixed address
+
+Element 0 of the March C- controller started at address 0 whatever its direction bit, while the
+later elements took their start from the direction mask, so a descending element 0 would have
+written address 0 alone. One function now gives every element's first address.
+
+## Unknown reads that passed
+
+With a plain `!=` compare, a read of X passed in simulation, because `if (x)` is false. The
+controller compares with `!==` bit by bit, so a model read below the sense offset fails.
+
+## Checkerboard pass hiding a wrong direction
+
+A coupling fault missed in the solid pass could be caught in the checkerboard pass at the same
+address and bit, so a controller with an element run the wrong way still gave the right verdict.
+The coupling bits now sit where the word and bit indices add up to an odd number, which hold 0
+under the checkerboard's 0, so the second pass repeats the first one's faults. With any one of
+elements 1 to 4 reversed, the testbench counts 2 wrong verdicts (4 for element 1).
+
+## Constant selects in the controller's always blocks
+
+Icarus printed "sorry: constant selects in always_* processes" for two bit selects in the
+controller, and did not model them there. The selects moved to continuous assignments.
