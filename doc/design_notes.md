@@ -430,4 +430,5 @@ elements 1 to 4 reversed, the testbench counts 2 wrong verdicts (4 for element 1
 ## Constant selects in the controller's always blocks
 
 Icarus printed "sorry: constant selects in always_* processes" for two bit selects in the
-controller, and did not model them there. The selects moved to continuous assignments.
+controller. The selects moved to continuous assignments, and Icarus and Yosys read the file
+without a warning.
