@@ -158,7 +158,9 @@ was simulated in the review itself.
        SAE driver sized for the drawn columns' wire: CLK to SAE within 3.4 ps, SAE to the
        precharge's return within 3.9 ps and the bitline split within 0.4 mV at both, DONE to SAE
        8.9 ps at fs and 15.6 ps at ss, which stays listed in ``signoff/pending``. The design notes
-       give the three attempts.
+       give the three attempts. On the control of the read stages' attempts (8769fc9), DONE to SAE
+       is 14.3 ps at ss and 6.6 ps at fs, CLK to SAE within 7.4 ps, SAE to the precharge's
+       return within 9.5 ps and the split within 2.7 mV.
    * - S3
      - Dropping one tie row leaves every N+ area within about 8 um of a tie, so LU.b holds and LVS
        still matches, and a planted fault of that kind is never caught.
