@@ -73,12 +73,15 @@ Serious findings
        at the column's own DRC or LVS.
      - The cell fault (the pull-up typed as wide as the pull-down, aimed at ``write_margin``) and
        the layout fault (a bitline via moved onto the other bitline, caught by the column's LVS)
-       in the whole CI run. The model and logic faults are pending.
+       in the whole CI run. In the CI run of 57dc422 the model fault was caught by the ss stage row
+       alone (the model bench at one corner) and the logic fault by ``bist_bench`` at tt, and the
+       faults of the macro's configuration took 204 s after its rows.
    * - R7
      - The model's access sum left out stages and read 19% short.
      - serious
      - The model sums six stage delays, each from a block deck with its macro load.
-     - Pending: the model is not built yet.
+     - The CI run of 57dc422: the model's access is within 0.51% of the transistors' at every
+       corner (3.180 ns against 3.190 ns at ss).
 
 Cases from the second reading
 -----------------------------
@@ -145,7 +148,11 @@ was simulated in the review itself.
      - serious
      - The model bench prints each of its six stage delays, and own rows hold each stage to its
        budget at ss with a stated margin, besides the access time.
-     - Pending: the model is not built yet.
+     - The CI run of 57dc422: the planted slip in the replica (its two discharging pass gates at
+       1.4 um in place of 0.14 um) moved far-end RWL to DONE at ss from 0.359 to 0.943 ns, past
+       its 0.5 ns row, while the model's access stayed at 3.80 ns, under 5 ns. Four stage rows are
+       met at ss; DONE to SAE (0.244 ns against 0.15) and SAE to Q (1.229 ns against 0.5) stay in
+       ``signoff/pending`` with three attempts each.
    * - S2
      - Once the column is drawn, each extracted column carries its own segment of WL, PCH_B, WEN
        and SAE, so the macro's across-array capacitance estimates count that wire twice, and
@@ -168,13 +175,15 @@ was simulated in the review itself.
      - The layout fault moves a bitline via so that BL and BLB short, which LVS sees. The logic
        fault and the eight coupling faults of the controller's testbench come with the controller.
      - The layout fault in the column's configuration: LVS finds 73 nets in the layout against 69
-       in the schematic. The logic part is pending.
+       in the schematic. The logic fault (element 3 of March C- stepping up) gave 2 wrong verdicts
+       in the CI run of 57dc422, with the eight coupling faults forced.
    * - S4
      - The ``bist`` bench cannot reach a parameter file written by the model bench, since benches
        share no results.
      - serious
      - The ``bist`` bench runs the characterisation at tt itself and writes its own parameter file.
-     - Pending: the model and the controller are not built yet.
+     - The CI run of 57dc422: the ``bist`` bench characterised the model at tt in its own run folder
+       and gave 0 wrong verdicts and 0 unknown outputs after reset.
    * - S5
      - Power and leak started after the 150 readpath runs, the column's configuration runs after
        the main one, and the first cut took 62 minutes.

@@ -33,42 +33,52 @@ no bias point to start up.
 
 ## Results
 
-Figures from one `.ci/run` on a clean clone of commit c6ce4ff on 2026-12-26 (`signoff run` of
+Figures from one `.ci/run` on a clean clone of commit 57dc422 on 2026-12-26 (`signoff run` of
 both configurations), with 30 mismatch samples at each corner where the row has samples. The
 corners are tt (1.2 V, 27 C), ss (1.08 V, 125 C), ff (1.32 V, -40 C), sf (1.08 V, -40 C) and
 fs (1.08 V, 125 C). Every bench of the macro runs on the extracted column: the 16 data columns of
-the macro, address, power and leak benches, and the far column of readpath and powerup. The
-cell benches run the bitcell's schematic alone. The verdict was SIGNOFF OPEN: every row built is
-met, and the model, the controller and its flow are not built yet.
+the macro, address, power, leak and model reference benches, and the far column of readpath,
+powerup and the model's stage deck. The cell benches run the bitcell's schematic alone, and the
+other blocks (decoder, control, registers, replica) are schematics with estimated wire loads.
+The verdict was SIGNOFF OPEN: every row is met except two of the model's read stages at ss,
+which are on the open list with three attempts each, and the column's configuration gave SIGNOFF
+PASS. Each of the four planted faults was caught.
 
 | Row | Limit | Value | Worst corner | From | Run |
 |---|---|---|---|---|---|
-| function_tt, bit errors of checkerboard and inverse at 100 MHz | 0 | 0 | tt | extracted column | CI, c6ce4ff |
-| function, the same at every corner | 0 | 0 at all five corners | - | extracted column | CI, c6ce4ff |
-| access, CLK to valid Q | at most 5 ns | 3.60 ns (tt 2.15, ff 1.40, sf 2.60, fs 2.88) | ss | extracted column | CI, c6ce4ff |
-| read_snm at 1.08 V | at least 120 mV | 143.3 mV | fs, sample 26 | schematic cell | CI, c6ce4ff |
-| read_snm_ff_hot (own row), at ff, 1.08 V, 125 C | at least 120 mV | 134.5 mV | ff, sample 26 | schematic cell | CI, c6ce4ff |
-| write_margin at 1.08 V | at least 250 mV | 287.6 mV | sf, sample 2 | schematic cell | CI, c6ce4ff |
-| bitline_swing, differential at SAE | at least 80 mV | 1032.1 mV | fs, sample 20 | extracted column | CI, c6ce4ff |
-| sense, wrong decisions | 0 | 0 in all 150 samples | - | extracted column | CI, c6ce4ff |
-| leakage, standby current | at most 20 uA | 6.73 uA | ff, 125 C | extracted column | CI, c6ce4ff |
-| power at 100 MHz | at most 300 uW | 218.1 uW | tt | extracted column | CI, c6ce4ff |
-| retention, hold SNM at 0.7 V (stretch) | at least 1 mV | 223.1 mV | fs, sample 26 | schematic cell | CI, c6ce4ff |
-| address_tt (own row), one bit a word to every address | 0 | 0 | tt | extracted column | CI, c6ce4ff |
-| powerup (own row), bit errors of the first write and read | 0 | 0 at tt, ss and ff | - | extracted column | CI, c6ce4ff |
-| cell_sizes, drawn_cell_sizes (own rows) | 0 | 0 | ss | cell file, extracted column | CI, c6ce4ff |
-| column: area | at most 240 um² | 217.9 um² | - | layout | CI, c6ce4ff |
-| column: dv_sae, wrong decisions (own rows) | at least 80 mV, 0 | 606.7 mV, 0 | ss | extracted column | CI, c6ce4ff |
-| column: bitline match, sense-node match (own rows) | at most 2% | 0.54%, 0.27% | - | extracted column | CI, c6ce4ff |
-| LU.b tie distance, wide-line spacing (`make rules`) | at most 20 um, 0 | 3.52 um, 0 | - | layout | CI, c6ce4ff |
-| model_access | at most 15% | not measured | - | model not built | pending |
-| bist_bench, bist_reset, wrong verdicts and unknown outputs after reset | 0, 0 | 0, 0 | tt | controller against the model at tt | `signoff sim ... bist --corner tt`, 31dcaff |
-| flow_route, flow_setup, flow_hold, route violations and worst slack with 5% derate | 0, at least 0 ns, at least 0 ns | 0, 2.586 ns, 0.095 ns | slow (setup), fast (hold) | routed controller | `make flow`, 229a1f7 |
+| function_tt, bit errors of checkerboard and inverse at 100 MHz | 0 | 0 | tt | transistors, extracted column | CI, 57dc422 |
+| function, the same at every corner | 0 | 0 at all five corners | - | transistors, extracted column | CI, 57dc422 |
+| access, CLK to valid Q | at most 5 ns | 3.19 ns (tt 1.90, ff 1.23, sf 2.29, fs 2.54) | ss | transistors, extracted column | CI, 57dc422 |
+| read_snm at 1.08 V | at least 120 mV | 143.3 mV | fs, sample 26 | schematic cell | CI, 57dc422 |
+| read_snm_ff_hot (own row), at ff, 1.08 V, 125 C | at least 120 mV | 134.5 mV | ff, sample 26 | schematic cell | CI, 57dc422 |
+| write_margin at 1.08 V | at least 250 mV | 287.6 mV | sf, sample 2 | schematic cell | CI, 57dc422 |
+| bitline_swing, differential at SAE | at least 80 mV | 894.5 mV | sf, sample 20 | transistors, extracted column | CI, 57dc422 |
+| sense, wrong decisions | 0 | 0 in all 150 samples | - | transistors, extracted column | CI, 57dc422 |
+| leakage, standby current | at most 20 uA | 6.78 uA | ff, 125 C | transistors, extracted column | CI, 57dc422 |
+| power at 100 MHz | at most 300 uW | 221.5 uW | tt | transistors, extracted column | CI, 57dc422 |
+| retention, hold SNM at 0.7 V (stretch) | at least 1 mV | 223.1 mV | fs, sample 26 | schematic cell | CI, 57dc422 |
+| model_access, model against the transistors | at most 15% | 0.51% (tt 0.29, ss 0.32, ff 0.27, fs 0.39) | sf | model, and transistors with the extracted column | CI, 57dc422 |
+| model_t_access (own row), the model's access | at most 5 ns | 3.18 ns | ss | model | CI, 57dc422 |
+| stage rows (own), CLK to latch, latch to WLEN, WLEN to WL, RWL to DONE at ss | at most 0.9, 0.15, 0.45, 0.5 ns | 0.810, 0.127, 0.412, 0.359 ns | ss | model stage deck, extracted column | CI, 57dc422 |
+| stage_done_sae (own row) | at most 0.15 ns | 0.244 ns, unmet, open after three attempts | ss | model stage deck, extracted column | CI, 57dc422 |
+| stage_sae_q (own row) | at most 0.5 ns | 1.229 ns, unmet, open after three attempts | ss | model stage deck, extracted column | CI, 57dc422 |
+| bist_bench, wrong verdicts of the March C- testbench | 0 | 0 | tt | model characterised at tt | CI, 57dc422 |
+| bist_reset, outputs unknown after reset | 0 | 0 | tt | controller RTL | CI, 57dc422 |
+| flow_route, flow_setup, flow_hold, with 5% derate | 0, at least 0 ns, at least 0 ns | 0, 2.586 ns, 0.095 ns | slow (setup), fast (hold) | routed controller | CI, 57dc422 |
+| address_writes_tt, address_reads_tt (own rows) | 0 | 0, 0 | tt | transistors, extracted column | CI, 57dc422 |
+| powerup (own row), bit errors of the first write and read | 0 | 0 at tt, ss and ff | - | transistors, extracted column | CI, 57dc422 |
+| cell_sizes, drawn_cell_sizes (own rows) | 0 | 0 | ss | cell file, extracted column | CI, 57dc422 |
+| column: area | at most 240 um² | 217.9 um² | - | layout | CI, 57dc422 |
+| column: dv_sae, wrong decisions (own rows) | at least 80 mV, 0 | 606.7 mV, 0 | ss | transistors, extracted column | CI, 57dc422 |
+| column: bitline match, sense-node match (own rows) | at most 2% | 0.54%, 0.27% | - | extracted column | CI, 57dc422 |
+| LU.b tie distance, wide-line spacing (`make rules`) | at most 20 um, 0 | 3.52 um, 0 | - | layout | CI, 57dc422 |
 
-The flow rows were not part of that CI run. Their figures come from `make flow` on commit 229a1f7
-on 2026-12-26, and the controller flow section below gives them by corner. The bist rows were
-not part of it either. Their figures come from `signoff sim signoff/isasram16x16.toml bist
---corner tt` on commit 31dcaff on 2026-12-26, with the model characterised at tt by the bench.
+| Planted fault | Caught by | Figure on the patched copy | Run |
+|---|---|---|---|
+| bitcell_pullup_wide, the cell's pull-up as wide as its pull-down | write_margin | 98.6 mV at sf, sample 2 | CI, 57dc422 |
+| replica_pass_gate_length, the replica's two discharging pass gates at 1.4 um in place of 0.14 um | stage_rwl_done | 0.943 ns at ss, with the model's access at 3.80 ns | CI, 57dc422 |
+| march_element_direction, element 3 of March C- stepping up | bist_bench | 2 wrong verdicts | CI, 57dc422 |
+| column_bitline_via, a bitline via on the other bitline | the column's LVS | caught | CI, 57dc422 |
 
 The bitline differential at SAE is close to the supply at every corner, so the falling bitline
 is near VSS when SAE fires. The replica timing leaves a wide margin over the 80 mV limit, paid in
@@ -267,12 +277,17 @@ Measured on this machine's 8 cores, with one ngspice thread a run:
 
 | Run | Wall time |
 |---|---|
-| the whole `.ci/run` on a clean clone of c6ce4ff (script tests, layout, rule measure, `signoff run` of the column's and the macro's configurations with their faults), SIGNOFF OPEN with the figures above | 55.1 min |
+| the whole `.ci/run` on a clean clone of 57dc422 with an empty HOME (script tests, layout, rule measure, `signoff run` of the column's and the macro's configurations with their faults), SIGNOFF OPEN with the figures above | 58.4 min |
 | the column's configuration inside it (DRC, LVS, extraction, its benches and fault) | under 1 min |
-| the five `macro` runs inside it, 72 cycles each, with all cores busy | ended 28 to 34 min into the run |
-| the `address` run at tt, which starts after the 150 readpath runs | the last 13 min of the run |
+| the five `macro` runs inside it, 72 cycles each, with all cores busy | ended 29 to 35 min into the macro's configuration |
+| the five `model` runs, one a corner | about 3.5 min each, in the first 12 min |
+| the two address runs at tt side by side, which start after the 150 readpath runs | about 8.5 min |
+| the three faults of the macro's configuration, after its rows | 204 s |
+| the same `.ci/run` on 510a621, with other simulations of the read stages taking up to two cores beside it | 63.3 min |
 | `make flow` on 229a1f7 (the stock flow with two OpenROAD threads, then both timing runs), outside CI | 71 s |
 
-The plan aims at 30 minutes for the whole run and caps it at 60. Power and leak start first and
+The plan aims at 30 minutes for the whole run and caps it at 60, and the run of 57dc422 came to
+58.4 minutes, close to the cap. The readpath runs, 150 of about a minute each, and the five
+macro runs take most of it. Power and leak start first and
 set their stored words by initial conditions. Every transient deck runs with KLU, which did not
 move `t_access` in the step check (3.417 ns against 3.419 ns at ss).

@@ -60,7 +60,7 @@ one pulse.
 | clock period | 10 | | ns |
 | setup of A, D, CS and WE to CLK rising | 0.4 | | ns |
 | hold of A, D, CS and WE after CLK rising | 0.05 | | ns |
-| CLK rising to Q valid on a read | | 3.60 | ns |
+| CLK rising to Q valid on a read | | 3.19 | ns |
 
 Setup and hold are taken at the pins against CLK at half supply, and the macro bench switches its
 inputs at these limits. The register itself needs 204.7 ps of setup at ss, 1.08 V, -40 C
@@ -77,23 +77,23 @@ its inverse written and read over 72 cycles at 100 MHz). Figures are from the CI
 
 | Corner | Process | VDD | Temperature | Access (ns) | Limit (ns) |
 |---|---|---|---|---|---|
-| tt | tt | 1.2 V | 27 C | 2.15 | 5 |
-| ss | ss | 1.08 V | 125 C | 3.60 | 5 |
-| ff | ff | 1.32 V | -40 C | 1.40 | 5 |
-| sf | sf | 1.08 V | -40 C | 2.60 | 5 |
-| fs | fs | 1.08 V | 125 C | 2.88 | 5 |
+| tt | tt | 1.2 V | 27 C | 1.90 | 5 |
+| ss | ss | 1.08 V | 125 C | 3.19 | 5 |
+| ff | ff | 1.32 V | -40 C | 1.23 | 5 |
+| sf | sf | 1.08 V | -40 C | 2.29 | 5 |
+| fs | fs | 1.08 V | 125 C | 2.54 | 5 |
 
 ![access time at each corner](access_corners.png)
 
 Reads that take Q from 1 to 0 set the access time. On a read of a 0 the output latch pulls its
 node O low through the SAE-gated stack, but its other node OB, which drives Q through the output
 inverter, rises only through the keeper PMOS (0.15/0.39 um). A read of a 1 pulls OB down through
-a stack instead. In the `readpath` bench of the `datasheet` run at ss, the far column's Q rose
-2.77 ns after CLK and fell 3.61 ns after it, the same split as the macro's reads at ss.
+a stack instead. In the `readpath` bench at ss on 57dc422 (the plot below), the far column's Q
+rose 2.35 ns after CLK and fell 3.19 ns after it, as in the macro's reads at ss (3.19 ns).
 
 ![reads of a 1 and a 0 at ss](read_ss.png)
 
-The bitline differential at SAE is close to the supply at every corner (1032 mV in the worst
+The bitline differential at SAE is close to the supply at every corner (894.5 mV in the worst
 sample of the CI run, against the specification's 80 mV). The 16-cell bitline reaches VSS well
 before the replica loop fires SAE, so the swing is set by the rail and not by the replica. The
 wide margin is paid for in access time and in bitline energy.
@@ -105,14 +105,14 @@ wide margin is paid for in access time and in bitline energy.
 | energy of a read cycle, every Q toggling | 2.44 pJ | tt | `energy` |
 | energy of a write cycle, every cell of the row flipping | 2.12 pJ | tt | `energy` |
 | energy of a deselected cycle (CS low, CLK running) | 0.34 pJ | tt | `energy` |
-| power at 100 MHz, reads and writes alternating | 218.1 uW | tt | CI |
-| standby current, CLK stopped | 6.73 uA | ff, 1.32 V, 125 C | CI |
+| power at 100 MHz, reads and writes alternating | 221.5 uW | tt | CI |
+| standby current, CLK stopped | 6.78 uA | ff, 1.32 V, 125 C | CI |
 
 Energies are those drawn from VDD over one cycle, from a rising edge of CLK to the next,
 averaged over four reads, four writes or two deselected cycles. The energy spent by the drivers
 on the input pins is not included. For CLK it is about C V² = 0.10 pJ a cycle at tt. The power
 figure comes from eight writes and eight reads with changing address and data, which flip fewer
-bits than the energy run, and its 218.1 uW is 2.18 pJ a cycle. The standby current is averaged
+bits than the energy run, and its 221.5 uW is 2.21 pJ a cycle. The standby current is averaged
 over 10 ns from 20 ns after the clock stops, with every word stored and one read made first.
 
 ## Noise margins and bitline differential
@@ -145,18 +145,18 @@ the mean less 4.5 sigma.
 | hold_snm | ff, 0.7 V | 30 | 298.7 | 4.6 | 291.2 | 23 | 278.2 |
 | hold_snm | sf, 0.7 V | 30 | 302.7 | 4.1 | 294.2 | 23 | 284.4 |
 | hold_snm | fs, 0.7 V | 30 | 235.6 | 6.9 | 223.1 | 26 | 204.4 |
-| dv_sae | tt | 30 | 1173.7 | 3.9 | 1161.6 | 20 | 1156.0 |
-| dv_sae | ss | 30 | 1054.5 | 4.6 | 1041.7 | 20 | 1033.7 |
-| dv_sae | ff | 30 | 1280.8 | 4.6 | 1267.8 | 20 | 1260.2 |
-| dv_sae | sf | 30 | 1063.2 | 6.3 | 1044.4 | 20 | 1034.9 |
-| dv_sae | fs | 30 | 1043.4 | 4.1 | 1032.0 | 20 | 1025.2 |
+| dv_sae | tt | 30 | 1106.3 | 14.8 | 1071.4 | 20 | 1039.6 |
+| dv_sae | ss | 30 | 987.5 | 17.5 | 947.5 | 20 | 908.8 |
+| dv_sae | ff | 30 | 1187.7 | 15.4 | 1153.8 | 20 | 1118.3 |
+| dv_sae | sf | 30 | 962.9 | 29.5 | 894.5 | 20 | 830.3 |
+| dv_sae | fs | 30 | 993.2 | 11.0 | 967.0 | 20 | 943.6 |
 
 | Margin | Specification | Worst sample | Mean less 4.5 sigma |
 |---|---|---|---|
 | read SNM, 1.08 V | at least 120 mV | 134.5 mV (ff, 1.08 V, 125 C) | 123.0 mV |
 | write margin, 1.08 V | at least 250 mV | 287.6 mV (sf) | 261.7 mV |
 | hold SNM, 0.7 V (stretch) | above 0 | 223.1 mV (fs) | 204.4 mV |
-| bitline differential at SAE | at least 80 mV | 1032.0 mV (fs) | 1025.2 mV |
+| bitline differential at SAE | at least 80 mV | 894.5 mV (sf) | 830.3 mV |
 
 The rows named ff at 1.08 V and 125 C come from the project's own row `read_snm_ff_hot`, the
 worst read point of the ranges. The read butterfly there, without mismatch, is shown below
@@ -179,12 +179,13 @@ generator.
 | bitcell pass gate | 0.30/0.14 | Narrower pass gates mismatch too much for the read margin. |
 | replica | 2 of 16 replica cells on RWL | The two cells set the fall of RBL. The cell's read current target of 18 uA at ss is what two cells need to pull RBL (19.6 fF) from VDD to the detector's trip at 0.36 V within 0.4 ns, which leaves 0.1 ns of the 0.5 ns from far-end RWL to DONE for the wordline edge. The other 14 cells and a copy of the column's periphery give RBL a data bitline's junction load and leakage. RWL has its own row gate and driver and a full row of gate load, and ends beyond column 15, so the replica starts when the far end of a wordline does. |
 | replica detector | PMOS 1.2/0.13, NMOS 0.3/0.13 | PMOS-heavy, so that it trips early on the falling RBL and keeps DONE to SAE short. |
-| clock delay chain | 8 inverters, stages 2 to 7 at L = 0.25 um | CLK to timing latch set must exceed register and predecoder settling by 30% at every corner, so that no wrong row is selected. At L = 0.4 um it took 1.15 ns at tt, at 0.25 um about 0.67 ns. |
-| set pulse | 7 stages (CK9 to CK15) | Long enough to set the timing latch under mismatch at ff, 1.32 V, -40 C, where five stages gave an 80 ps pulse that failed. Shorter than the fastest replica loop, so the latch cannot be set twice in a cycle. |
+| clock delay chain | 6 inverters, stages 2 to 5 at L = 0.22 um | CLK to timing latch set must exceed register and predecoder settling by 30% at every corner, so that no wrong row is selected. Six stages at 0.22 um bring WLEN to the row gates 1.39 times as late after CLK as the predecoder outputs come within 10% of their rails at sf, where the ratio is least, and put CLK to latch set at 0.81 ns at ss against the plan's 0.9 ns budget. |
+| set pulse | 7 stages (CK7 to CK13) | Long enough to set the timing latch under mismatch at ff, 1.32 V, -40 C, where five stages gave an 80 ps pulse that failed. Shorter than the fastest replica loop, so the latch cannot be set twice in a cycle. |
 | timing latch | LATB pull-down 1.5, pull-ups 1.2 | LATB carries about 6 um of gates and must fall well inside the set pulse at ff. |
 | sense amplifier | cross-coupled NMOS 1.2/0.26 and PMOS 0.6/0.26, tail 2.0/0.13, isolation PMOS 0.6/0.13 | Long and wide pairs for an offset sigma under 12 mV. The sense-node buffers have a low threshold, so that the common-mode dip at SAE does not fire both. The output latch is written only through SAE-gated stacks, so Q holds through writes. |
 | sense output driver | PMOS 1.2/0.13, NMOS 0.6/0.13 | Drives a `sg13g2_buf_1` and 10 fF of wire. |
-| SAE driver | PMOS 12/0.13, NMOS 5/0.13 | About 80 fF of sense-amplifier gates and 130 fF of drawn-column wire. Doubled from the first size, it brought DONE to SAE at ss from 542 ps to 447 ps and the access time at ss from 3.72 ns to 3.60 ns. |
+| SAE latch | one and-or-invert gate, set stack 5/0.13, clear PMOS 4.8/0.13 | Set straight from DONE on a read in one gate, held through its own inverter until the clear pulse, so DONE to SAE is 0.244 ns at ss. The clear pulls SAELB up through one wide device, because a slower clear left the sense nodes low when the precharge let go. |
+| SAE driver | PMOS 12/0.13, NMOS 5/0.13 | About 80 fF of sense-amplifier gates and 130 fF of drawn-column wire. A 20/8 um driver made DONE to SAE 10 ps slower at ss, through the larger load on the latch. |
 | PCH_B and WEN drivers | PCH_B 3/1.5, WEN 4/2 (PMOS/NMOS widths) | 17 precharges and about 35 fF of wire on PCH_B, 32 um of write-driver gates and wire on WEN. |
 | wordline driver | row gate PMOS stack 1.0, driver PMOS 2.4, NMOS 1.2 | 16 cells and about 50 um of wire. WLEN to the far end of a wordline takes 392 ps at ss, 1.08 V, -40 C, against a budget of 450 ps (`rowdec` bench in `make crossings`). |
 | write driver | pull-down stacks 1.0/0.13, keepers 0.15/0.13 | Pulls BL or BLB below 0.1 VDD within 0.3 ns at ss against a cell pull-up. |
@@ -243,14 +244,28 @@ The `model` bench writes the file at each corner from its block decks, runs the 
 a write and a read of the inverse word, and runs the same write and read on the macro's
 transistors with the extracted column. `make model-params` writes the five corners' files into
 `build/model/`. Each stage is the slower of a read of a 1 from row 15 and a read of a 0 from
-row 0. The figures below are from the `model` bench (MODEL_RUN).
+row 0. The figures below are from the `model` bench in the CI run.
 
-MODEL_TABLE
+| Corner | CLK to latch | latch to WLEN | WLEN to WL | RWL to DONE | DONE to SAE | SAE to Q | model access | transistors | error | swing | offset | standby |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.500 | 0.080 | 0.257 | 0.212 | 0.152 | 0.690 | 1.890 | 1.895 | 0.29% | 1120.4 | 58.2 | 0.0317 |
+| ss | 0.810 | 0.127 | 0.412 | 0.359 | 0.244 | 1.229 | 3.180 | 3.190 | 0.32% | 1004.2 | 58.2 | 0.1483 |
+| ff | 0.329 | 0.053 | 0.168 | 0.134 | 0.100 | 0.443 | 1.227 | 1.230 | 0.27% | 1201.7 | 58.2 | 0.0623 |
+| sf | 0.622 | 0.103 | 0.318 | 0.274 | 0.180 | 0.778 | 2.275 | 2.287 | 0.51% | 989.6 | 58.2 | 0.0046 |
+| fs | 0.633 | 0.101 | 0.328 | 0.272 | 0.200 | 0.995 | 2.529 | 2.539 | 0.39% | 1003.9 | 57.6 | 1.5961 |
+| ss budget | 0.9 | 0.15 | 0.45 | 0.5 | 0.15 | 0.5 | 2.65 | | | | | |
+
+Delays are in ns, swing and offset in mV and the standby current in uA. The transistors' access is the slowest changing bit of Q on the same write and read on the macro with the extracted column, with no bit error at any corner. The model's standby current is taken with every block at the corner's own temperature, so at ff it is the cold figure; the specification's standby limit is held by the `leak` row at ff, 1.32 V and 125 C.
 
 The model's access time agrees with the transistors within 15% at every corner, as the
 specification requires (`model_access`), and its own access stays under 5 ns (`model_t_access`).
 The plan budgets each stage at ss for a read of 2.65 ns, and own rows hold each stage to its
-budget there. STAGE_TEXT
+budget there. Four of the six meet it. DONE to SAE is 0.244 ns against 0.15 ns, because the last
+stage alone, SAELB to SAE into about 130 fF of drawn-column wire and 16 sense amplifiers, takes
+about 0.15 ns. SAE to Q is 1.229 ns against 0.5 ns, set by the slow fall of Q on a read of a 0
+(see Read access). SAE-gated pull-ups on the output latch brought it to 0.46 ns in the read path
+at ss, and they wait for the column to be redrawn. Both stay on the open list with their attempts.
+The model's access at ss, 3.18 ns, stays within the specification's 5 ns.
 
 ## Self-test controller
 
@@ -262,12 +277,12 @@ asynchronous and active low. `rtl/README.md` gives its port table.
 
 | Figure | Value | Run |
 |---|---|---|
-| wrong verdicts of the testbench, clean model and 14 forced faults | BIST_FAILURES | BIST_RUN |
-| outputs unknown after two cycles of reset from an all-X start | BIST_RESET | BIST_RUN |
+| wrong verdicts of the testbench, clean model and 14 forced faults | 0 | CI, `bist` at tt |
+| outputs unknown after two cycles of reset from an all-X start | 0 | CI, `bist` at tt |
 | cells after synthesis, registers | 352 instances routed, 38 registers | `make flow`, 229a1f7 |
-| routing violations | FLOW_ROUTE | FLOW_RUN |
-| worst setup slack, slow and fast with 5% derate | FLOW_SETUP | FLOW_RUN |
-| worst hold slack, slow and fast with 5% derate | FLOW_HOLD | FLOW_RUN |
+| routing violations | 0 | CI, `flow` |
+| worst setup slack, slow and fast with 5% derate | 2.586 ns (slow) | CI, `flow` |
+| worst hold slack, slow and fast with 5% derate | 0.095 ns (fast) | CI, `flow` |
 
 The forced faults are stuck-at 0 and 1, a bit that cannot rise and one that cannot fall, two
 address-decoder faults that map one address onto another word, and the eight idempotent coupling
@@ -283,7 +298,7 @@ margin statistics of `scripts/margins.py` and the area estimate of `scripts/area
 
 | Run | Command and configuration | Corners | Commit | Date |
 |---|---|---|---|---|
-| CI | `.ci/run` on a clean clone: `signoff run signoff/isasram16x16.toml` and `signoff run signoff/column.toml`, 30 mismatch samples at each corner of the mismatch rows | tt, ss, ff, sf, fs | c6ce4ff | 2026-12-25 |
+| CI | `.ci/run` on a clean clone: `signoff run signoff/column.toml` and `signoff run signoff/isasram16x16.toml`, 30 mismatch samples at each corner of the mismatch rows | tt, ss, ff, sf, fs | 57dc422 | 2026-12-26 |
 | `pins` | `signoff sim signoff/isasram16x16.toml pins --corner tt,ss --samples 0 -j 1` | tt, ss | d6580bb | 2026-12-26 |
 | `energy` | `signoff sim signoff/isasram16x16.toml energy --corner tt --samples 0` | tt | fdfcf97 | 2026-12-26 |
-| `datasheet` | `make datasheet` with `VALUES` set to the CI run's `spec/values.csv`: `signoff sim signoff/isasram16x16.toml snm --corner ff --at vdd=1.08 --at temp=125 --samples 0` and `signoff sim signoff/isasram16x16.toml readpath --corner ss --samples 0` | ff at 1.08 V and 125 C, ss | 96ded21 | 2026-12-26 |
+| `datasheet` | `make datasheet` with `VALUES` set to the CI run's `spec/values.csv`: `signoff sim signoff/isasram16x16.toml snm --corner ff --at vdd=1.08 --at temp=125 --samples 0` (96ded21; the cell has not changed since) and `signoff sim signoff/isasram16x16.toml readpath --corner ss --samples 0` (57dc422) | ff at 1.08 V and 125 C, ss | 96ded21, 57dc422 | 2026-12-26 |
