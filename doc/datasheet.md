@@ -19,7 +19,7 @@ names its run.
 
 | Port | Direction | Capacitance at tt (fF) | Capacitance at ss (fF) | Description |
 |---|---|---|---|---|
-| CLK | input | 67.1 | 65.8 | every access starts at its rising edge |
+| CLK | input | 68.5 | 67.2 | every access starts at its rising edge |
 | CS | input | 0.91 | 0.86 | high selects the macro for the cycle |
 | WE | input | 0.91 | 0.86 | high writes D, low reads into Q |
 | A[3:0] | input | 0.91 each | 0.86 each | word address |
@@ -32,8 +32,8 @@ The capacitance of a pin is the charge that it draws over a full swing from a ki
 `sg13g2_buf_2`, divided by the swing, taking the larger of the rising and the falling swing
 (`pins` run, with CS low so that no access starts). CLK drives the clock inverters of all 22
 input registers, the pulse generator of the control and about 16 fF of clock wire directly, with
-no buffer inside the macro, so its load is about 74 times that of a data pin. Driven by a
-`sg13g2_buf_2`, the rising CLK edge at the pin takes 239 ps at tt and 362 ps at ss from 10% to
+no buffer inside the macro, so its load is about 75 times that of a data pin. Driven by a
+`sg13g2_buf_2`, the rising CLK edge at the pin takes 252 ps at tt and 382 ps at ss from 10% to
 90% of the supply, and every access time below was taken with that driver. Each of the other
 inputs drives one minimum inverter in its register, so they are alike. Every characterisation
 loads each Q with a kit `sg13g2_buf_1` and 10 fF of wire.
@@ -102,8 +102,8 @@ wide margin is paid for in access time and in bitline energy.
 
 | Figure | Value | Corner | Run |
 |---|---|---|---|
-| energy of a read cycle, every Q toggling | 2.44 pJ | tt | `energy` |
-| energy of a write cycle, every cell of the row flipping | 2.12 pJ | tt | `energy` |
+| energy of a read cycle, every Q toggling | 2.47 pJ | tt | `energy` |
+| energy of a write cycle, every cell of the row flipping | 2.15 pJ | tt | `energy` |
 | energy of a deselected cycle (CS low, CLK running) | 0.34 pJ | tt | `energy` |
 | power at 100 MHz, reads and writes alternating | 221.5 uW | tt | CI |
 | standby current, CLK stopped | 6.78 uA | ff, 1.32 V, 125 C | CI |
@@ -299,6 +299,6 @@ margin statistics of `scripts/margins.py` and the area estimate of `scripts/area
 | Run | Command and configuration | Corners | Commit | Date |
 |---|---|---|---|---|
 | CI | `.ci/run` on a clean clone: `signoff run signoff/column.toml` and `signoff run signoff/isasram16x16.toml`, 30 mismatch samples at each corner of the mismatch rows | tt, ss, ff, sf, fs | 57dc422 | 2026-12-26 |
-| `pins` | `signoff sim signoff/isasram16x16.toml pins --corner tt,ss --samples 0 -j 1` | tt, ss | d6580bb | 2026-12-26 |
-| `energy` | `signoff sim signoff/isasram16x16.toml energy --corner tt --samples 0` | tt | fdfcf97 | 2026-12-26 |
+| `pins` | `signoff sim signoff/isasram16x16.toml pins --corner tt,ss --samples 0 -j 2` | tt, ss | 57dc422 | 2026-12-26 |
+| `energy` | `signoff sim signoff/isasram16x16.toml energy --corner tt --samples 0` | tt | 57dc422 | 2026-12-26 |
 | `datasheet` | `make datasheet` with `VALUES` set to the CI run's `spec/values.csv`: `signoff sim signoff/isasram16x16.toml snm --corner ff --at vdd=1.08 --at temp=125 --samples 0` (96ded21; the cell has not changed since) and `signoff sim signoff/isasram16x16.toml readpath --corner ss --samples 0` (57dc422) | ff at 1.08 V and 125 C, ss | 96ded21, 57dc422 | 2026-12-26 |
