@@ -44,6 +44,7 @@ OFFSET_SPAN_MV = 40.0
 
 REGISTERS = 22
 COLUMNS = 16
+SUPPLIES = ("vcol", "vdec", "vctl", "vrep", "vreg")
 
 PARAMETERS = ("vdd_v", "temp_c") + tuple(name for name, _, _ in STAGES) + ("swing_mv", "offset_mv", "leak_ua")
 
@@ -179,7 +180,7 @@ def leak_deck(header, netlist):
                              ".include spice/sram_wdrv.spice", ".include spice/sram_sense.spice",
                              LEAK_CIRCUIT] + cells))
     control = ["tran 10p 20n 0 100p"]
-    for supply in ("vcol", "vdec", "vctl", "vrep", "vreg"):
+    for supply in SUPPLIES:
         control += [f"meas tran i_{supply} avg i({supply}) from=15n to=20n"]
     return deck("isasram16x16 model, standby current of each block", header, netlist, text, control)
 
@@ -266,11 +267,10 @@ def run_model(folder, params):
 
 def reference(folder, header, netlist, vdd):
     """Clock to Q of the write and read on the macro's transistors, and its bit errors."""
-    text = body(ROOT / "benches" / "model_ref.sp")
-    stop = pattern.edge_ns(len(pattern.model_cycles())) + 0.5
-    run_ngspice(folder, "reference", deck("isasram16x16 model reference on the macro", header, netlist, text,
-                                          ["save v(clk) " + pattern.SAVED_OUTPUTS, f"tran 10p {stop:g}n 0 50p",
-                                           "wrdata model_ref.dat v(clk) " + pattern.SAVED_OUTPUTS]))
+    # the generated deck whole, its control block included, behind the corner's header and blocks
+    text = rooted("\n".join((ROOT / "benches" / "model_ref.sp").read_text().splitlines()[1:]))
+    run_ngspice(folder, "reference", "\n".join(["isasram16x16 model reference on the macro",
+                                                 f".include {header}", f".include {netlist}", text]))
     time, waves = macro_check.load(Path(folder) / "model_ref.dat", 1 + pattern.BITS)
     errors, access = macro_check.check(time, waves[0], waves[1:], pattern.model_cycles(), vdd,
                                        pattern.stored_checkerboard())
@@ -284,7 +284,7 @@ def characterise(folder, header, netlist, corner, vdd, temp):
     figures.update(stage_figures(measures(output, stage_names())))
 
     output = run_ngspice(folder, "leak", leak_deck(header, netlist))
-    figures["leak_ua"] = leak_figure(measures(output, [f"i_{s}" for s in ("vcol", "vdec", "vctl", "vrep", "vreg")]))
+    figures["leak_ua"] = leak_figure(measures(output, [f"i_{supply}" for supply in SUPPLIES]))
 
     steps = iter(range(OFFSET_STEPS + 2))
 
