@@ -432,3 +432,20 @@ elements 1 to 4 reversed, the testbench counts 2 wrong verdicts (4 for element 1
 Icarus printed "sorry: constant selects in always_* processes" for two bit selects in the
 controller. The selects moved to continuous assignments, and Icarus and Yosys read the file
 without a warning.
+
+## Whole run past its cap
+
+A rehearsal of `.ci/run` on 510a621, with the model, bist and flow benches added and up to two
+cores busy with other simulations, took 63.3 minutes against the 60-minute cap. signoff starts
+the runs of its own rows only after the 150 readpath runs, so the address check, one run of 32
+cycles at tt, went on alone for its last 13 minutes, and the faults' runs come after every row.
+The address check is now two runs of 16 and 17 cycles side by side, the writes read back from the
+cells and the reads from words set by initial conditions, about 8.5 minutes each, and the model's
+transistor reference has three cycles in place of four. The run of 57dc422 then took 58.4
+minutes, with nothing else on the machine.
+
+## Model parameter target stopped on a missed row
+
+`make model-params` stopped after the five model runs, because `signoff sim` exits non-zero
+while the two stage rows at ss are missed, and the parameter files were never copied. The target
+now goes on past the simulation and fails unless all five parameter files exist.
