@@ -1,12 +1,18 @@
 * self-timed control: pulse generator, timing latch, replica detector and sequencing
-.subckt sram_ctrl CLK CS WE RBL RWL WLEN PCH_B WEN SAE VDD VSS
+.subckt sram_ctrl CLK CS WE RBL RWL WLEN PCH_B WEN SAE CLR CLKBUF VDD VSS
+
+* clock buffer for the 22 registers and the pulse generator, small at the pin
+XPK1 CKI CLK VDD VDD sg13_lv_pmos w=2.4u l=0.13u
+XNK1 CKI CLK VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+XPK2 CLKBUF CKI VDD VDD sg13_lv_pmos w=12u l=0.13u
+XNK2 CLKBUF CKI VSS VSS sg13_lv_nmos w=6u l=0.13u
 
 * clock delay chain, long channels; its length sets CLK to latch set and must cover
 * register and predecoder settling with 30% to spare at every corner. Six stages at 0.22 um
 * bring WLEN to the row gates 1.39 times as late after CLK as the predecoder outputs come
 * within 10% of their rails, at sf, where the ratio is least
-XPC1 CK1 CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XNC1 CK1 CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPC1 CK1 CLKBUF VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNC1 CK1 CLKBUF VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC2 CK2 CK1 VDD VDD sg13_lv_pmos w=0.3u l=0.22u
 XNC2 CK2 CK1 VSS VSS sg13_lv_nmos w=0.15u l=0.22u
 XPC3 CK3 CK2 VDD VDD sg13_lv_pmos w=0.3u l=0.22u
@@ -34,13 +40,17 @@ XNC12 CK12 CK11 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC13 CK13 CK12 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XNC13 CK13 CK12 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
-* SAE clear pulse, from the edge until the set pulse, while the precharge is still on. The
-* stack is wide, on the clock side most, so SAE is down 0.27 ns before the precharge lets
-* go at ff; CK5 is a slow long-channel node and gets only a little more load
-XPR1 RSTB CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XPR2 RSTB CK5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XNR1 RSTB CLK NR1 VSS sg13_lv_nmos w=2.4u l=0.13u
+* clear pulse, from the edge until the set pulse, while the precharge is still on: it clears
+* SAE, resets the timing latch and drives the clear line. The stack is wide, on the clock side
+* most; CK5 is a slow long-channel node and gets only a little more load
+XPR1 RSTB CLKBUF VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XPR2 RSTB CK5 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XNR1 RSTB CLKBUF NR1 VSS sg13_lv_nmos w=2.4u l=0.13u
 XNR2 NR1 CK5 VSS VSS sg13_lv_nmos w=0.9u l=0.13u
+
+* clear line to the sense amplifiers, high through the clear pulse
+XPCL CLR RSTB VDD VDD sg13_lv_pmos w=4u l=0.13u
+XNCL CLR RSTB VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * set pulse, only when CS was registered high
 XPS1 SETB CK6 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
@@ -56,7 +66,8 @@ XNDET DONE RBL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPDB DONEB DONE VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XNDB DONEB DONE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* timing latch, cross-coupled NANDs, reset-dominant through DONEB
+* timing latch, cross-coupled NANDs, reset-dominant through its done side, which DONEB and
+* the clear pulse both drive, so every edge resets it even when done never came
 XPL1 X SETB VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XPL2 X LATB VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XNL1 X SETB NL1 VSS sg13_lv_nmos w=0.6u l=0.13u
@@ -64,8 +75,10 @@ XNL2 NL1 LATB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 * LATB carries about 6 um of gates, so it must fall well inside the set pulse at ff
 XPL3 LATB X VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XPL4 LATB DONEB VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-XNL3 LATB X NL3 VSS sg13_lv_nmos w=1.5u l=0.13u
-XNL4 NL3 DONEB VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XPL6 LATB RSTB VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XNL3 LATB X NL3 VSS sg13_lv_nmos w=2u l=0.13u
+XNL4 NL3 DONEB NL4 VSS sg13_lv_nmos w=2u l=0.13u
+XNL6 NL4 RSTB VSS VSS sg13_lv_nmos w=2u l=0.13u
 XPL5 LAT LATB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XNL5 LAT LATB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
@@ -91,9 +104,9 @@ XPRE RDEN RDB VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XNRE RDEN RDB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
 * SAE latch, one and-or-invert gate: set by DONE on a read, held through its own inverter
-* until the clear pulse. The set stack is wide because SAELB drives 17 um of driver and DONE
-* has time to spare. The clear pulls SAELB up through one wide device, because a slower clear
-* left the sense nodes low when the precharge let go, and the next read failed
+* until the clear pulse. The set stack is wide because SAELB drives 8 um of driver and DONE
+* has time to spare. SAE must be down before the clear line falls, since the sense amplifiers
+* take their enable from SAE with the clear taken out
 XNA1 SAELB DONE NA1 VSS sg13_lv_nmos w=5u l=0.13u
 XNA2 NA1 RDEN VSS VSS sg13_lv_nmos w=5u l=0.13u
 XNA3 SAELB HOLD NA3 VSS sg13_lv_nmos w=0.6u l=0.13u
@@ -101,13 +114,13 @@ XNA4 NA3 RSTB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XPA1 PA1 DONE VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XPA2 PA1 RDEN VDD VDD sg13_lv_pmos w=2.4u l=0.13u
 XPA3 SAELB HOLD PA1 VDD sg13_lv_pmos w=0.6u l=0.13u
-XPA4 SAELB RSTB VDD VDD sg13_lv_pmos w=4.8u l=0.13u
+XPA4 SAELB RSTB VDD VDD sg13_lv_pmos w=2.4u l=0.13u
 XPH HOLD SAELB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XNH HOLD SAELB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* SAE driver for about 80 fF of gates and 130 fF of wire of the drawn columns
-XPSAE SAE SAELB VDD VDD sg13_lv_pmos w=12u l=0.13u
-XNSAE SAE SAELB VSS VSS sg13_lv_nmos w=5u l=0.13u
+* SAE driver for one small gate and about 1 fF of wire a column, skewed for the rising edge
+XPSAE SAE SAELB VDD VDD sg13_lv_pmos w=6u l=0.13u
+XNSAE SAE SAELB VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * SAE sensed with a high threshold, so the precharge waits for SAE near its rail
 XPSS SAES SAE VDD VDD sg13_lv_pmos w=1.0u l=0.13u
