@@ -2,10 +2,10 @@
 .subckt sram_ctrl CLK CS WE RBL RWL WLEN PCH_B WEN SAE CLR CLKBUF VDD VSS
 
 * clock buffer for the 22 registers and the pulse generator, small at the pin
-XPK1 CKI CLK VDD VDD sg13_lv_pmos w=2.4u l=0.13u
-XNK1 CKI CLK VSS VSS sg13_lv_nmos w=1.2u l=0.13u
-XPK2 CLKBUF CKI VDD VDD sg13_lv_pmos w=12u l=0.13u
-XNK2 CLKBUF CKI VSS VSS sg13_lv_nmos w=6u l=0.13u
+XPK1 CKI CLK VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XNK1 CKI CLK VSS VSS sg13_lv_nmos w=2.0u l=0.13u
+XPK2 CLKBUF CKI VDD VDD sg13_lv_pmos w=16u l=0.13u
+XNK2 CLKBUF CKI VSS VSS sg13_lv_nmos w=4u l=0.13u
 
 * clock delay chain, long channels; its length sets CLK to latch set and must cover
 * register and predecoder settling with 30% to spare at every corner. Six stages at 0.22 um
@@ -13,14 +13,14 @@ XNK2 CLKBUF CKI VSS VSS sg13_lv_nmos w=6u l=0.13u
 * within 10% of their rails, at sf, where the ratio is least
 XPC1 CK1 CLKBUF VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XNC1 CK1 CLKBUF VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XPC2 CK2 CK1 VDD VDD sg13_lv_pmos w=0.3u l=0.22u
-XNC2 CK2 CK1 VSS VSS sg13_lv_nmos w=0.15u l=0.22u
-XPC3 CK3 CK2 VDD VDD sg13_lv_pmos w=0.3u l=0.22u
-XNC3 CK3 CK2 VSS VSS sg13_lv_nmos w=0.15u l=0.22u
-XPC4 CK4 CK3 VDD VDD sg13_lv_pmos w=0.3u l=0.22u
-XNC4 CK4 CK3 VSS VSS sg13_lv_nmos w=0.15u l=0.22u
-XPC5 CK5 CK4 VDD VDD sg13_lv_pmos w=0.3u l=0.22u
-XNC5 CK5 CK4 VSS VSS sg13_lv_nmos w=0.15u l=0.22u
+XPC2 CK2 CK1 VDD VDD sg13_lv_pmos w=0.3u l=0.2u
+XNC2 CK2 CK1 VSS VSS sg13_lv_nmos w=0.15u l=0.2u
+XPC3 CK3 CK2 VDD VDD sg13_lv_pmos w=0.3u l=0.2u
+XNC3 CK3 CK2 VSS VSS sg13_lv_nmos w=0.15u l=0.2u
+XPC4 CK4 CK3 VDD VDD sg13_lv_pmos w=0.3u l=0.2u
+XNC4 CK4 CK3 VSS VSS sg13_lv_nmos w=0.15u l=0.2u
+XPC5 CK5 CK4 VDD VDD sg13_lv_pmos w=0.3u l=0.2u
+XNC5 CK5 CK4 VSS VSS sg13_lv_nmos w=0.15u l=0.2u
 XPC6 CK6 CK5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XNC6 CK6 CK5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * seven stages set the pulse width, long enough to set the latch under mismatch at ff and
@@ -48,9 +48,14 @@ XPR2 RSTB CK5 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XNR1 RSTB CLKBUF NR1 VSS sg13_lv_nmos w=2.4u l=0.13u
 XNR2 NR1 CK5 VSS VSS sg13_lv_nmos w=0.9u l=0.13u
 
-* clear line to the sense amplifiers, high through the clear pulse
-XPCL CLR RSTB VDD VDD sg13_lv_pmos w=4u l=0.13u
-XNCL CLR RSTB VSS VSS sg13_lv_nmos w=2u l=0.13u
+* clear line to the sense amplifiers, high through the clear pulse; three stages, so the
+* clear pulse itself stays lightly loaded and sharp
+XPCL1 CLR1 RSTB VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XNCL1 CLR1 RSTB VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XPCL2 CLR2 CLR1 VDD VDD sg13_lv_pmos w=2.4u l=0.13u
+XNCL2 CLR2 CLR1 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+XPCL CLR CLR2 VDD VDD sg13_lv_pmos w=8u l=0.13u
+XNCL CLR CLR2 VSS VSS sg13_lv_nmos w=4u l=0.13u
 
 * set pulse, only when CS was registered high
 XPS1 SETB CK6 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
@@ -119,7 +124,7 @@ XPH HOLD SAELB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XNH HOLD SAELB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * SAE driver for one small gate and about 1 fF of wire a column, skewed for the rising edge
-XPSAE SAE SAELB VDD VDD sg13_lv_pmos w=6u l=0.13u
+XPSAE SAE SAELB VDD VDD sg13_lv_pmos w=8u l=0.13u
 XNSAE SAE SAELB VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * SAE sensed with a high threshold, so the precharge waits for SAE near its rail
