@@ -9,7 +9,7 @@ xba1 a1 a1src vdrv 0 sg13g2_buf_2
 xba2 a2 a2src vdrv 0 sg13g2_buf_2
 xba3 a3 a3src vdrv 0 sg13g2_buf_2
 
-* clock wire with the clock side of the 15 other data registers. Each holds 0, so its clocked
+* buffered clock wire with the clock side of the 15 other data registers. Each holds 0, so its clocked
 * devices sit at the levels below; gate loads alone, with no Miller charge, left SAE 11 to 15 ps
 * early from CLK against the macro
 .subckt register_clock CLK VDD VSS
@@ -28,42 +28,45 @@ XPSK2 VDD clkp VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 XNSK2 VDD clkn VDD VSS sg13_lv_nmos w=0.15u l=0.13u
 .ends register_clock
 
-Xrclk clk clkf Rparasitic r=60
-Xcclk clk 0 cparasitic c=8f
-Xcclkf clkf 0 cparasitic c=8f
-xregl0 clk vdd 0 register_clock
-xregl1 clk vdd 0 register_clock
-xregl2 clk vdd 0 register_clock
-xregl3 clk vdd 0 register_clock
-xregl4 clk vdd 0 register_clock
-xregl5 clk vdd 0 register_clock
-xregl6 clk vdd 0 register_clock
-xregl7 clk vdd 0 register_clock
-xregl8 clkf vdd 0 register_clock
-xregl9 clkf vdd 0 register_clock
-xregl10 clkf vdd 0 register_clock
-xregl11 clkf vdd 0 register_clock
-xregl12 clkf vdd 0 register_clock
-xregl13 clkf vdd 0 register_clock
-xregl14 clkf vdd 0 register_clock
+* the pin drives the control's clock buffer alone
+Xcclk clk 0 cparasitic c=2f
+Xrclkbuf clkbuf clkbuff Rparasitic r=60
+Xcclkbuf clkbuf 0 cparasitic c=8f
+Xcclkbuff clkbuff 0 cparasitic c=8f
+xregl0 clkbuf vdd 0 register_clock
+xregl1 clkbuf vdd 0 register_clock
+xregl2 clkbuf vdd 0 register_clock
+xregl3 clkbuf vdd 0 register_clock
+xregl4 clkbuf vdd 0 register_clock
+xregl5 clkbuf vdd 0 register_clock
+xregl6 clkbuf vdd 0 register_clock
+xregl7 clkbuf vdd 0 register_clock
+xregl8 clkbuff vdd 0 register_clock
+xregl9 clkbuff vdd 0 register_clock
+xregl10 clkbuff vdd 0 register_clock
+xregl11 clkbuff vdd 0 register_clock
+xregl12 clkbuff vdd 0 register_clock
+xregl13 clkbuff vdd 0 register_clock
+xregl14 clkbuff vdd 0 register_clock
 
 * registers, this column's data register at the far end of the clock
-xrega0 a0 clk ar0 vdd 0 sram_dff
-xrega1 a1 clk ar1 vdd 0 sram_dff
-xrega2 a2 clk ar2 vdd 0 sram_dff
-xrega3 a3 clk ar3 vdd 0 sram_dff
-xregcs cs clk csr vdd 0 sram_dff
-xregwe we clk wer vdd 0 sram_dff
-xregd d clkf dr vdd 0 sram_dff
+xrega0 a0 clkbuf ar0 vdd 0 sram_dff
+xrega1 a1 clkbuf ar1 vdd 0 sram_dff
+xrega2 a2 clkbuf ar2 vdd 0 sram_dff
+xrega3 a3 clkbuf ar3 vdd 0 sram_dff
+xregcs cs clkbuf csr vdd 0 sram_dff
+xregwe we clkbuf wer vdd 0 sram_dff
+xregd d clkbuff dr vdd 0 sram_dff
 
-xctrl clk csr wer rbl rwl wlen pch_b wen sae vdd 0 sram_ctrl
+xctrl clk csr wer rbl rwl wlen pch_b wen sae clr clkbuf vdd 0 sram_ctrl
 xrowdec ar0 ar1 ar2 ar3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd 0 sram_rowdec
 xrep rwl pchf rbl vdd 0 sram_replica
 
 * the other 15 columns, 8 at the near end of each line and 7 at the far end: their gates as kit
 * devices and their wire as the drawn column's extracted wiring capacitance times 8 and 7 (WL
-* 0.650 fF, PCH_B 1.567 fF, WEN 1.776 fF and SAE 8.181 fF a column, from signoff extract
-* signoff/column.toml sram_column, 2026-12-25); this column's own segment is in its extraction
+* 0.650 fF, PCH_B 1.567 fF, WEN 1.776 fF a column, from signoff extract signoff/column.toml
+* sram_column, 2026-12-25); SAE and CLR are one narrow line a column, about 1 fF each, as the
+* column tile is redrawn. This column's own segment is in its extraction
 
 * wordlines, the rows in use with the pass gates
 Xrwl0 wl0 wl0f Rparasitic r=40
@@ -135,27 +138,30 @@ Xcwenf wenf 0 cparasitic c=12.4f
 Xgwen 0 wen 0 0 sg13_lv_nmos w=16u l=0.13u
 Xgwenf 0 wenf 0 0 sg13_lv_nmos w=14u l=0.13u
 Xrsae sae saef Rparasitic r=50
-Xcsae sae 0 cparasitic c=65.4f
-Xcsaef saef 0 cparasitic c=57.3f
-* SAE drives the other columns' sense amplifiers whole, with their bitlines at the rails as near
-* the end of a read: gate loads alone, in triode with every isolation device on, loaded SAE
-* about 8 ps more at ss
-xsa1 vdd 0 sae sq1 vdd 0 sram_sense
-xsa2 vdd 0 sae sq2 vdd 0 sram_sense
-xsa3 vdd 0 sae sq3 vdd 0 sram_sense
-xsa4 vdd 0 sae sq4 vdd 0 sram_sense
-xsa5 vdd 0 sae sq5 vdd 0 sram_sense
-xsa6 vdd 0 sae sq6 vdd 0 sram_sense
-xsa7 vdd 0 sae sq7 vdd 0 sram_sense
-xsa8 vdd 0 sae sq8 vdd 0 sram_sense
-xsa9 vdd 0 saef sq9 vdd 0 sram_sense
-xsa10 vdd 0 saef sq10 vdd 0 sram_sense
-xsa11 vdd 0 saef sq11 vdd 0 sram_sense
-xsa12 vdd 0 saef sq12 vdd 0 sram_sense
-xsa13 vdd 0 saef sq13 vdd 0 sram_sense
-xsa14 vdd 0 saef sq14 vdd 0 sram_sense
-xsa15 vdd 0 saef sq15 vdd 0 sram_sense
+Xcsae sae 0 cparasitic c=8f
+Xcsaef saef 0 cparasitic c=7f
+Xrclr clr clrf Rparasitic r=50
+Xcclr clr 0 cparasitic c=8f
+Xcclrf clrf 0 cparasitic c=7f
+* SAE and CLR drive the other columns' sense amplifiers whole, with their bitlines at the rails
+* as near the end of a read: gate loads alone, in triode with every isolation device on, loaded
+* SAE about 8 ps more at ss
+xsa1 vdd 0 sae clr sq1 vdd 0 sram_sense
+xsa2 vdd 0 sae clr sq2 vdd 0 sram_sense
+xsa3 vdd 0 sae clr sq3 vdd 0 sram_sense
+xsa4 vdd 0 sae clr sq4 vdd 0 sram_sense
+xsa5 vdd 0 sae clr sq5 vdd 0 sram_sense
+xsa6 vdd 0 sae clr sq6 vdd 0 sram_sense
+xsa7 vdd 0 sae clr sq7 vdd 0 sram_sense
+xsa8 vdd 0 sae clr sq8 vdd 0 sram_sense
+xsa9 vdd 0 saef clrf sq9 vdd 0 sram_sense
+xsa10 vdd 0 saef clrf sq10 vdd 0 sram_sense
+xsa11 vdd 0 saef clrf sq11 vdd 0 sram_sense
+xsa12 vdd 0 saef clrf sq12 vdd 0 sram_sense
+xsa13 vdd 0 saef clrf sq13 vdd 0 sram_sense
+xsa14 vdd 0 saef clrf sq14 vdd 0 sram_sense
+xsa15 vdd 0 saef clrf sq15 vdd 0 sram_sense
 
-xcol wl0f wl1f wl2f wl3f wl4f wl5f wl6f wl7f wl8f wl9f wl10f wl11f wl12f wl13f wl14f wl15f pchf wenf saef dr q vdd 0 sram_column
+xcol wl0f wl1f wl2f wl3f wl4f wl5f wl6f wl7f wl8f wl9f wl10f wl11f wl12f wl13f wl14f wl15f pchf wenf saef clrf dr q vdd 0 sram_column
 xbq qo q vdrv 0 sg13g2_buf_1
 Xwq q 0 cparasitic c=10f

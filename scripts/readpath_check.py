@@ -10,11 +10,13 @@ from pathlib import Path
 WAVES = "readpath_waves.txt"
 ADDRESS_PINS = ("a0", "a1", "a2", "a3")
 CONTROL_PINS = ("cs", "we", "d") + ADDRESS_PINS
-COMMON = ("vdd", "clk", "lat", "pch_b", "sae", "wen", "bl", "blb", "q") + CONTROL_PINS
+COMMON = ("vdd", "clk", "lat", "pch_b", "sae", "wen", "bl", "blb", "iso", "sn", "snb", "q") + CONTROL_PINS
 STROBE_BEFORE_EDGE = 0.5e-9
 RAIL_FRACTION = 0.1
 WINDOW_WORDLINE_DROP = 0.25
 WINDOW_BITLINE_FRACTION = 0.1
+# a wordline counts as rising once it passes this share of VDD, before its cell conducts
+WORDLINE_START = 0.1
 
 
 class MeasureError(Exception):
@@ -155,6 +157,15 @@ def overlap_time(waves, wordline, bitline, start, stop, vdd):
     return total
 
 
+def initial_bit(waves, row, vdd):
+    """The value that a row holds at the start of the run, set there by initial conditions."""
+    start = waves.time[0]
+    bit = logic(waves, f"q_row{row}", start, vdd)
+    if logic(waves, f"qb_row{row}", start, vdd) != 1 - bit:
+        raise MeasureError(f"row {row} does not start with Q and QB at opposite rails")
+    return bit
+
+
 def analyse(waves):
     vdd = waves.at("vdd", waves.time[-1])
     if vdd < 0.5:
@@ -162,10 +173,12 @@ def analyse(waves):
     cycles = decode_cycles(waves, vdd)
     half = vdd / 2
 
-    stored, last_read, errors = {}, None, 0
+    stored, last_read, previous, errors = {}, None, None, 0
     swings, sense_to_precharge, clear_to_precharge, dips, windows = [], [], [], [], []
+    restores, residuals = [], []
     for cycle in cycles:
         if cycle["op"] == "idle":
+            previous = None
             continue
         start, end, row = cycle["start"], cycle["end"], cycle["row"]
         if end is None:
@@ -192,17 +205,19 @@ def analyse(waves):
                 errors += 1
             stored[row] = bit
             windows.append(overlap_time(waves, wordline, "blb" if bit else "bl", start, end, vdd))
+            previous = ("write", bit)
             continue
 
-        if row not in stored:
-            raise MeasureError(f"the {label} reads a row that the bench never wrote")
-        bit = stored[row]
+        bit = stored[row] if row in stored else initial_bit(waves, row, vdd)
+        if previous == ("read", 1 - bit):
+            rising = waves.need_cross(wordline, WORDLINE_START * vdd, True, start, end, label)
+            residuals.append(abs(waves.at("bl", rising) - waves.at("blb", rising)))
         sensed = waves.need_cross("sae", half, True, start, end, label)
         sign = 1 if bit else -1
         swings.append(sign * (waves.at("bl", sensed) - waves.at("blb", sensed)))
         if not near_rail(waves.at("q", strobe), bit, vdd):
             errors += 1
-        last_read = bit
+        last_read, previous = bit, ("read", bit)
 
         # precharge handover around the sense enable
         sense_full = waves.need_cross("sae", 0.9 * vdd, True, sensed, end, label)
@@ -213,16 +228,34 @@ def analyse(waves):
         released_next = waves.need_cross("pch_b", half, True, restored, cycle["after"], label)
         clear_to_precharge.append(released_next - cleared)
 
+        # sense nodes as the isolation turns back on after the next edge's clear
+        isolated = waves.need_cross("iso", half, False, sensed, cycle["after"], label)
+        if isolated < end:
+            raise MeasureError(f"{label}: the isolation turns on again before the next clock edge")
+        restores.append(min(waves.at("sn", isolated), waves.at("snb", isolated)) / vdd)
+
     if not swings or not windows:
         raise MeasureError("the run holds no read or no write")
-    return {
+    figures = {
         "dv_sae": min(swings) * 1e3,
         "sense_errors": errors,
         "sae_to_pch": min(sense_to_precharge) * 1e12,
         "sae_clear_to_pch": min(clear_to_precharge) * 1e12,
         "bl_dip": max(dips) * 1e3,
         "write_window": min(windows) * 1e12,
+        "sense_restore": min(restores),
     }
+    if residuals:
+        figures["bitline_residual"] = max(residuals) * 1e3
+    return figures
+
+
+def readpath(waves):
+    """The read-path bench's figures, which must include a read after a read of the opposite value."""
+    figures = analyse(waves)
+    if "bitline_residual" not in figures:
+        raise MeasureError("the run holds no read after a read of the opposite value")
+    return figures
 
 
 def run(argv, tool, waves, measure):
@@ -246,7 +279,7 @@ def run(argv, tool, waves, measure):
 
 
 def main(argv):
-    return run(argv, "readpath_check", WAVES, analyse)
+    return run(argv, "readpath_check", WAVES, readpath)
 
 
 if __name__ == "__main__":
