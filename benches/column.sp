@@ -11,6 +11,8 @@ Vwl wlsrc 0 pwl(0 0 2.2n 0 {2.2n+tr} {vdd} 3.2n {vdd} {3.2n+tr} 0 12.2n 0 {12.2n
 Vwen wensrc 0 pwl(0 0 2.2n 0 {2.2n+tr} {vdd} 3.2n {vdd} {3.2n+tr} 0 22.2n 0 {22.2n+tr} {vdd} 23.2n {vdd} {23.2n+tr} 0)
 Vsae saesrc 0 pwl(0 0 12.5n 0 {12.5n+tr} {vdd} 21n {vdd} {21n+tr} 0 32.5n 0 {32.5n+tr} {vdd} 41n {vdd} {41n+tr} 0)
 Vd dsrc 0 pwl(0 0 21n 0 {21n+tr} {vdd})
+* clear pulses after SAE has fallen and ahead of each precharge release
+Vclr clrsrc 0 pulse(0 {vdd} 1.2n {tr} {tr} 0.4n 10n)
 
 * kit buffers between the sources and the column, a kit buffer as the Q load
 xbpch pch_b pchsrc vdd 0 sg13g2_buf_1
@@ -18,7 +20,8 @@ xbwl wl0 wlsrc vdd 0 sg13g2_buf_1
 xbwen wen wensrc vdd 0 sg13g2_buf_1
 xbsae sae saesrc vdd 0 sg13g2_buf_1
 xbd d dsrc vdd 0 sg13g2_buf_1
-xdut wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pch_b wen sae d q vdd 0 sram_column
+xbclr clr clrsrc vdd 0 sg13g2_buf_1
+xdut wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pch_b wen sae clr d q vdd 0 sram_column
 xload qload q vdd 0 sg13g2_buf_1
 
 * every cell holds 1, so the first write flips row 0; Q starts at 1, so both reads must move it

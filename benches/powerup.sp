@@ -29,6 +29,7 @@ Va3 a3src 0 pwl(0 0 110n 0 {110n+tr} {vdd})
 
 .control
 save vdd clk cs we d a0 a1 a2 a3 pchf saef wenf q rwl v(xctrl.lat) v(xcol.bl) v(xcol.blb)
++ v(xcol.xsense_iso) v(xcol.xsense_sn) v(xcol.xsense_snb)
 + wl0f wl1f wl2f wl3f wl4f wl5f wl6f wl7f wl8f wl9f wl10f wl11f wl12f wl13f wl14f wl15f
 + v(xcol.xcell9_q) v(xcol.xcell9_qb)
 tran 10p 172.6n 0 50p uic
@@ -39,6 +40,9 @@ let sae = v(saef)
 let wen = v(wenf)
 let bl = v(xcol.bl)
 let blb = v(xcol.blb)
+let iso = v(xcol.xsense_iso)
+let sn = v(xcol.xsense_sn)
+let snb = v(xcol.xsense_snb)
 let q_row9 = v(xcol.xcell9_q)
 let qb_row9 = v(xcol.xcell9_qb)
 let wl_row0 = v(wl0f)
@@ -60,7 +64,7 @@ let wl_row15 = v(wl15f)
 let wl_replica = v(rwl)
 set wr_singlescale
 set wr_vecnames
-wrdata powerup_waves.txt vdd clk cs we d a0 a1 a2 a3 lat pch_b sae wen bl blb q q_row9 qb_row9
+wrdata powerup_waves.txt vdd clk cs we d a0 a1 a2 a3 lat pch_b sae wen bl blb iso sn snb q q_row9 qb_row9
 + wl_row0 wl_row1 wl_row2 wl_row3 wl_row4 wl_row5 wl_row6 wl_row7 wl_row8 wl_row9 wl_row10
 + wl_row11 wl_row12 wl_row13 wl_row14 wl_row15 wl_replica
 quit

@@ -23,8 +23,8 @@ class CharacteriseError(Exception):
     pass
 
 
-# stage: parameter name, trigger and target of the two reads (32 ns reads a 1 from row 15, Q rises;
-# 42 ns reads a 0 from row 0, Q falls); each stage keeps the slower of the two
+# stage: parameter name, trigger and target of the two reads (12 ns reads a 0 from row 0, Q falls;
+# 22 ns reads a 1 from row 15, Q rises); each stage keeps the slower of the two
 STAGES = (
     ("t_clk_latch_ns", "v(clk)", "v(xctrl.lat)"),
     ("t_latch_wlen_ns", "v(xctrl.lat)", "v(wlen)"),
@@ -33,7 +33,7 @@ STAGES = (
     ("t_done_sae_ns", "v(xctrl.done)", "v(saef)"),
     ("t_sae_q_ns", "v(saef)", "v(q)"),
 )
-READS = (("r1", 31, "v(wl15f)", "rise", "split1"), ("r0", 41, "v(wl0f)", "fall", "split0"))
+READS = (("r0", 11, "v(wl0f)", "fall", "split0"), ("r1", 21, "v(wl15f)", "rise", "split1"))
 
 # the plan bounds the sense amplifier's offset sigma at 12 mV; the model reads X below the
 # systematic offset plus 4.5 sigma, the worst cell among 272 that the margins are quoted for
@@ -119,7 +119,7 @@ def measures(output, names):
 
 
 def stage_control():
-    lines = ["save all", "tran 10p 52.6n 0 50p", "let half = 0.5 * v(vdd)[0]",
+    lines = ["save all", "tran 10p 32.6n 0 50p", "let half = 0.5 * v(vdd)[0]",
              "let split1 = v(xcol.bl) - v(xcol.blb)", "let split0 = v(xcol.blb) - v(xcol.bl)"]
     for read, start, wordline, q_edge, split in READS:
         for name, trigger, target in STAGES:
@@ -157,10 +157,10 @@ vdec vdec 0 {vdd}
 vctl vctl 0 {vdd}
 vrep vrep 0 {vdd}
 vreg vreg 0 {vdd}
-xctrl 0 0 0 rbl rwl wlen pch_b wen sae vctl 0 sram_ctrl
+xctrl 0 0 0 rbl rwl wlen pch_b wen sae clr clkbuf vctl 0 sram_ctrl
 xrowdec 0 0 0 0 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdec 0 sram_rowdec
 xrep rwl pch_b rbl vrep 0 sram_replica
-xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_b wen sae 0 q vcol 0 sram_column
+xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_b wen sae clr 0 q vcol 0 sram_column
 xreg 0 0 qr vreg 0 sram_dff
 .ic v(xctrl.latb)={vdd} v(xctrl.x)=0 v(xctrl.saelb)={vdd} v(xctrl.hold)=0 v(xreg.s1)={vdd} v(xreg.s2)=0
 .ic v(xcol.xsense_o)=0 v(xcol.xsense_ob)={vdd} v(xrep.xsense.o)=0 v(xrep.xsense.ob)={vdd}
@@ -199,7 +199,7 @@ vdd vdd 0 {vdd}
 vpch pch_b 0 {vdd}
 vsae saesrc 0 pwl(0 0 1n 0 1.1n {vdd})
 xbsae sae saesrc vdd 0 sg13g2_buf_1
-xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pch_b 0 sae 0 q vdd 0 sram_column
+xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pch_b 0 sae 0 0 q vdd 0 sram_column
 xload qload q vdd 0 sg13g2_buf_1
 """
 
