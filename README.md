@@ -116,19 +116,25 @@ switches its inputs at these limits.
 
 ## Operation
 
-A clock edge loads the registers, and the first stages of the pulse generator clear SAE while the
-precharge is still on. After a delay chain that covers register and predecoder settling, a set
-pulse sets the timing latch if CS was registered high. The latch releases the precharge and then
+The CLK pin drives one clock buffer in the control, whose output CLKBUF clocks the 22 registers
+and the pulse generator. A clock edge loads the registers, and the first stage of the pulse
+generator starts the clear pulse while the precharge is still on. The clear pulse clears SAE,
+resets the timing latch through its done side, and raises the clear line CLR, which holds the
+sense amplifiers' isolation devices off, takes their tail off and pulls both sense nodes up by
+their own devices. After a delay chain that covers register and predecoder settling, the clear
+pulse ends, the isolation devices turn on again with the sense nodes at VDD, and a set pulse sets
+the timing latch if CS was registered high. The latch releases the precharge and then
 raises WLEN, so one wordline and the dummy wordline RWL rise through matched decoder paths. The
 selected cells pull one line of each bitline pair down while two replica cells, which hold a fixed
 0, pull down the replica bitline RBL. When RBL crosses the detector threshold the latch is reset,
-which ends the wordlines, and on a read SAE fires. Each sense amplifier resolves and sets its
-output latch, which drives Q. The precharge returns only after SAE has passed 90% and RWL has
-fallen. SAE stays high until the next edge.
+which ends the wordlines, and on a read SAE fires. Each sense amplifier takes its own enable from
+SAE through a local gate, resolves, and drives both nodes of its output latch, which drives Q. The
+precharge returns only after SAE has passed 90% and RWL has fallen. SAE stays high until the next
+edge.
 
 A write uses the same pulse. WEN rises with the latch when WE was registered high and is released
 after RWL has fallen. SAE stays low, and the output latches are set and reset only through devices
-gated by SAE, so Q keeps its last read value. A cycle with CS low starts no pulse and leaves the
+gated by the sense amplifiers' enable, so Q keeps its last read value. A cycle with CS low starts no pulse and leaves the
 cells and Q unchanged. With CLK stopped the macro is in standby, with every wordline low and every
 bitline precharged. A timing latch that powers up set is cleared by the replica within one pulse.
 
@@ -142,11 +148,11 @@ scripts beside them and say so in their first line.
 | Bitcell | `sram_bitcell BL BLB WL VDD VSS` | hand-written, sizes from `scripts/sizing.py` |
 | Precharge | `sram_precharge BL BLB PCH_B VDD` | hand-written |
 | Write driver | `sram_wdrv BL BLB D WEN VDD VSS` | hand-written |
-| Sense amplifier | `sram_sense BL BLB SAE Q VDD VSS` | hand-written |
+| Sense amplifier | `sram_sense BL BLB SAE CLR Q VDD VSS` | hand-written |
 | Register | `sram_dff D CLK Q VDD VSS` | hand-written |
-| Control | `sram_ctrl CLK CS WE RBL RWL WLEN PCH_B WEN SAE VDD VSS` | hand-written |
+| Control | `sram_ctrl CLK CS WE RBL RWL WLEN PCH_B WEN SAE CLR CLKBUF VDD VSS` | hand-written |
 | Row decoder | `sram_rowdec A0 .. A3 WLEN WL0 .. WL15 RWL VDD VSS` | `scripts/gen_rowdec.py` |
-| Column | `sram_column WL0 .. WL15 PCH_B WEN SAE D Q VDD VSS` | `scripts/gen_arrays.py` |
+| Column | `sram_column WL0 .. WL15 PCH_B WEN SAE CLR D Q VDD VSS` | `scripts/gen_arrays.py` |
 | Replica column | `sram_replica RWL PCH_B RBL VDD VSS` | `scripts/gen_arrays.py` |
 | Macro | `isasram16x16` | `scripts/gen_arrays.py` |
 
@@ -154,7 +160,7 @@ The column is drawn by `layout/column.py` from the kit's transistor cells, 2.56 
 73.6 um tall, with a 2.56 um by 3.065 um bitcell (7.85 um²). `make layout` writes
 `build/gds/sram_column.gds` and the picture `doc/column_layout.png`. Every bench of the macro
 simulates the column's extraction (wiring capacitance only), so the column's schematic carries no
-wire estimates. The wordlines, PCH_B, WEN and SAE keep an estimated resistance across the array,
+wire estimates. The wordlines, PCH_B, WEN, SAE and CLR keep an estimated resistance across the array,
 and their capacitance is that of the drawn columns. The clock wire and the replica column are
 estimates, written as the kit's `Rparasitic` and `cparasitic` devices, and the replica's RWL and
 bitline capacitance is taken from the extracted column.
@@ -175,13 +181,13 @@ bitline and sense-node capacitance, and a write and read of its extracted netlis
 | `address_read` | whole macro, word i holding bit i alone by initial conditions, every word read, at tt | `bit_errors`, `t_access` (ns) |
 | `power` | whole macro, 16 writes and a read, then 8 writes and 8 reads alternating | `p_avg` (uW) |
 | `leak` | whole macro, every word written and one read, then CLK stopped | `i_standby` (uA) |
-| `readpath` | far column with replica, control, decoder and registers, the other columns' pass-gate and precharge gates, write-driver gates and whole sense amplifiers with their extracted wire on WL, PCH_B, WEN and SAE, the other data registers on the clock; W0, W1, R0, R1, R0 and a write to a third row, under mismatch | `dv_sae` (mV), `sense_errors`, `sae_to_pch` (ps), `bl_dip` (mV), `write_window` (ps) |
+| `readpath` | far column with replica, control, decoder and registers, the other columns' pass-gate and precharge gates, write-driver gates and whole sense amplifiers with their wire on WL, PCH_B, WEN, SAE and CLR, the other data registers on the buffered clock; cells and latches set by initial conditions, a write of 1 to row 15, reads of a 0 (row 0) and a 1 (row 15) each against the Q before it, and a write of 0 to row 9 with Q strobed, under mismatch | `dv_sae` (mV), `sense_errors`, `sae_to_pch` (ps), `bl_dip` (mV), `write_window` (ps), `sense_restore` (lower sense node over VDD as the isolation turns on again after a read), `bitline_residual` (magnitude of BL minus BLB in mV as the wordline passes 10% of VDD, after a read of the opposite value) |
 | `powerup` | the read-path circuit with VDD ramped from 0, CLK low and no reset, then a write and read of one word | `bit_errors`, `wordline_high_ns`, `dv_sae` (mV) |
 | `snm` | one bitcell, read butterfly | `read_snm` (mV) |
 | `wm` | one bitcell, DC sweep of the wordline from each stored state | `write_margin` (mV) |
 | `hold` | one bitcell, butterfly with WL at 0 | `hold_snm` (mV) |
 | `sizing` | operating-point search over kit device sizes of the bitcell at ss, with its own fs, sf and ff runs | the chosen sizes (um), `read_current` (uA), `cell_ratio`, the margins (mV), `size_changes`, `drawn_size_changes` |
-| `model` | read stages on the read-path blocks (the `readpath` circuit without mismatch, reads of a 1 from row 15 and a 0 from row 0), standby current of each block, the extracted column's sense offset by bisection, the real-number model in Icarus on a write and a read, and the same write and read on the macro | the six stage delays `t_clk_latch`, `t_latch_wlen`, `t_wlen_wl`, `t_rwl_done`, `t_done_sae`, `t_sae_q` (ns), `swing_model`, `offset_model` (mV), `leak_model` (uA), `t_access_model`, `t_access_reference` (ns), `access_error` (%) |
+| `model` | read stages on the read-path blocks (the `readpath` circuit without mismatch, reads of a 0 from row 0 and a 1 from row 15), standby current of each block, the extracted column's sense offset by bisection, the real-number model in Icarus on a write and a read, and the same write and read on the macro | the six stage delays `t_clk_latch`, `t_latch_wlen`, `t_wlen_wl`, `t_rwl_done`, `t_done_sae`, `t_sae_q` (ns), `swing_model`, `offset_model` (mV), `leak_model` (uA), `t_access_model`, `t_access_reference` (ns), `access_error` (%) |
 | `bist` | the model characterised at the bench's corner, the March C- controller against it with 14 forced faults, and its reset test, in Icarus | `failures`, `reset_unknowns` |
 | `replica_load` | replica column and control, RBL discharged by a 20 uA test current | `c_rbl` (fF), `rbl_trip` (mV) |
 | `column` | the extracted column alone, a 0 and a 1 written and read with its lines driven by kit buffers (column configuration) | `dv_sae` (mV), `wrong_decisions` |
