@@ -67,9 +67,14 @@ def column():
     return lines
 
 
-def replica():
+def replica(cut=False):
+    """The replica column; cut ties its cells' wordline to VSS, as a dead replica for a bench."""
     size = bitcell_sizes()
-    lines = [BANNER, ".subckt sram_replica RWL PCH_B RBL VDD VSS",
+    banner = [BANNER]
+    if cut:
+        banner += ["* the replica with its cells' wordline cut from the dummy row, for the dead_replica",
+                   "* bench only: done never comes, so only the clock edge ends each pulse"]
+    lines = banner + [".subckt sram_replica RWL PCH_B RBL VDD VSS",
              "* dummy row, the two pass-gate gates of each data column with the 0 side in inversion",
              "* as in a stored cell, and the wire of one wordline"]
     for col in range(COLUMNS):
@@ -83,7 +88,7 @@ def replica():
               "* are on RWL and set the discharge rate, the rest keep RBL's junction and leakage load",
               "* equal to a data bitline's"]
     for row in range(ROWS):
-        wl = "RWLF" if row < REPLICA_ACTIVE else "VSS"
+        wl = "RWLF" if row < REPLICA_ACTIVE and not cut else "VSS"
         seg = "T" if row < ROWS // 2 else "M"
         q = f"Q{row}"
         devices = [("XRPDL", q, "VDD", "VSS", "VSS", "sg13_lv_nmos", "XPDL"),
@@ -143,6 +148,7 @@ def top():
 def main():
     for name, body in (("sram_column", column()), ("sram_replica", replica()), ("isasram16x16", top())):
         (SPICE / f"{name}.spice").write_text("\n".join(body))
+    (ROOT / "benches" / "dead_replica_replica.inc").write_text("\n".join(replica(cut=True)))
 
 
 if __name__ == "__main__":
