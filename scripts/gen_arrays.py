@@ -55,14 +55,14 @@ def column():
     wordlines = " ".join(f"WL{row}" for row in range(ROWS))
     # the blocks inside, so that the column's file alone holds its whole schematic for LVS
     lines = [BANNER] + [f".include {block}.spice" for block in ("sram_bitcell", "sram_precharge", "sram_wdrv", "sram_sense")]
-    lines += [f".subckt sram_column {wordlines} PCH_B WEN SAE CLR D Q VDD VSS",
+    lines += [f".subckt sram_column {wordlines} PCH_B WEN SAE SAEB ISO CLRB D Q VDD VSS",
              "* cells, row 0 at the far end of the bitlines; the wire comes from the layout's extraction"]
     for row in range(ROWS):
         lines.append(f"XCELL{row} BL BLB WL{row} VDD VSS sram_bitcell")
     lines += ["", "* periphery at the near end",
               "XPRECHARGE BL BLB PCH_B VDD sram_precharge",
               "XWRITE BL BLB D WEN VDD VSS sram_wdrv",
-              "XSENSE BL BLB SAE CLR Q VDD VSS sram_sense",
+              "XSENSE BL BLB SAE SAEB ISO CLRB Q VDD VSS sram_sense",
               ".ends sram_column", ""]
     return lines
 
@@ -106,7 +106,7 @@ def replica(cut=False):
               "* isolation stays on as in a data column before SAE",
               "XPRECHARGE RBL RBLB PCH_B VDD sram_precharge",
               "XWRITE RBL RBLB VSS VSS VDD VSS sram_wdrv",
-              "XSENSE RBL RBLB VSS VSS RQ VDD VSS sram_sense",
+              "XSENSE RBL RBLB VSS VDD VSS VDD RQ VDD VSS sram_sense",
               ".ends sram_replica", ""]
     return lines
 
@@ -127,20 +127,20 @@ def top():
         lines.append(f"XREGD{bit} D{bit} {clock} DR{bit} VDD VSS sram_dff")
     wordlines = " ".join(f"WL{row}" for row in range(ROWS))
     lines += ["", "* control, decoder and replica",
-              "XCTRL CLK CSR WER RBL RWL WLEN PCH_B WEN SAE CLR CLKBUF VDD VSS sram_ctrl",
+              "XCTRL CLK CSR WER RBL RWL WLEN PCH_B WEN SAE SAEB ISO CLRB CLKBUF VDD VSS sram_ctrl",
               f"XROWDEC AR0 AR1 AR2 AR3 WLEN {wordlines} RWL VDD VSS sram_rowdec",
               "XREPLICA RWL PCH_BF RBL VDD VSS sram_replica",
               "", "* wordlines and column control lines across the array, resistance only: each drawn",
               "* column carries its own segment's capacitance"]
     for row in range(ROWS):
         lines.append(f"XRWL{row} WL{row} WL{row}F Rparasitic r=40")
-    for net in ("PCH_B", "WEN", "SAE", "CLR"):
+    for net in ("PCH_B", "WEN", "SAE", "SAEB", "ISO", "CLRB"):
         lines.append(f"XR{net} {net} {net}F Rparasitic r=50")
     lines += ["", "* data columns, 8 to 15 beyond the middle of every row wire"]
     for col in range(COLUMNS):
         far = "F" if col >= COLUMNS // 2 else ""
         rows = " ".join(f"WL{row}{far}" for row in range(ROWS))
-        lines.append(f"XCOL{col} {rows} PCH_B{far} WEN{far} SAE{far} CLR{far} DR{col} Q{col} VDD VSS sram_column")
+        lines.append(f"XCOL{col} {rows} PCH_B{far} WEN{far} SAE{far} SAEB{far} ISO{far} CLRB{far} DR{col} Q{col} VDD VSS sram_column")
     lines += [".ends isasram16x16", ""]
     return lines
 
