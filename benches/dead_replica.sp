@@ -10,13 +10,14 @@
 Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
 
-* pins, edges at 2 ns plus 10 ns steps, inputs change 1 ns after each edge; D stays 1
-* edge:  2    12   22   32
-* op:    W1   R    R    idle
-* row:   15   0    9    -
+* pins, edges at 2 ns plus 10 ns steps, inputs change 1 ns after each edge; D stays 1. The
+* deselected cycle keeps WE high, so a pulse that no edge ended writes row 9 there
+* edge:  2    12   22         32   42
+* op:    W1   R    CS low, WE R    idle
+* row:   15   0    9          9    -
 Vclk clksrc 0 pulse(0 {vdd} 1.95n {tr} {tr} 4.9n 10n)
-Vcs cssrc 0 pwl(0 {vdd} 23n {vdd} {23n+tr} 0)
-Vwe wesrc 0 pwl(0 {vdd} 3n {vdd} {3n+tr} 0)
+Vcs cssrc 0 pwl(0 {vdd} 13n {vdd} {13n+tr} 0 23n 0 {23n+tr} {vdd} 33n {vdd} {33n+tr} 0)
+Vwe wesrc 0 pwl(0 {vdd} 3n {vdd} {3n+tr} 0 13n 0 {13n+tr} {vdd} 23n {vdd} {23n+tr} 0)
 Vd dsrc 0 dc {vdd}
 Va0 a0src 0 pwl(0 {vdd} 3n {vdd} {3n+tr} 0 13n 0 {13n+tr} {vdd})
 Va1 a1src 0 pwl(0 {vdd} 3n {vdd} {3n+tr} 0)
@@ -75,26 +76,26 @@ save vdd clk wl0f wl9f wl15f wenf v(xctrl.lat)
 + v(xcol.xcell5_q) v(xcol.xcell6_q) v(xcol.xcell7_q) v(xcol.xcell8_q) v(xcol.xcell9_q)
 + v(xcol.xcell10_q) v(xcol.xcell11_q) v(xcol.xcell12_q) v(xcol.xcell13_q) v(xcol.xcell14_q)
 + v(xcol.xcell15_q)
-tran 10p 38n 0 50p
+tran 10p 48n 0 50p
 rusage all
 
 * cells outside the written word, row 15, that no longer hold 0
-meas tran q0 find v(xcol.xcell0_q) at=37.5n
-meas tran q1 find v(xcol.xcell1_q) at=37.5n
-meas tran q2 find v(xcol.xcell2_q) at=37.5n
-meas tran q3 find v(xcol.xcell3_q) at=37.5n
-meas tran q4 find v(xcol.xcell4_q) at=37.5n
-meas tran q5 find v(xcol.xcell5_q) at=37.5n
-meas tran q6 find v(xcol.xcell6_q) at=37.5n
-meas tran q7 find v(xcol.xcell7_q) at=37.5n
-meas tran q8 find v(xcol.xcell8_q) at=37.5n
-meas tran q9 find v(xcol.xcell9_q) at=37.5n
-meas tran q10 find v(xcol.xcell10_q) at=37.5n
-meas tran q11 find v(xcol.xcell11_q) at=37.5n
-meas tran q12 find v(xcol.xcell12_q) at=37.5n
-meas tran q13 find v(xcol.xcell13_q) at=37.5n
-meas tran q14 find v(xcol.xcell14_q) at=37.5n
-meas tran written find v(xcol.xcell15_q) at=37.5n
+meas tran q0 find v(xcol.xcell0_q) at=47.5n
+meas tran q1 find v(xcol.xcell1_q) at=47.5n
+meas tran q2 find v(xcol.xcell2_q) at=47.5n
+meas tran q3 find v(xcol.xcell3_q) at=47.5n
+meas tran q4 find v(xcol.xcell4_q) at=47.5n
+meas tran q5 find v(xcol.xcell5_q) at=47.5n
+meas tran q6 find v(xcol.xcell6_q) at=47.5n
+meas tran q7 find v(xcol.xcell7_q) at=47.5n
+meas tran q8 find v(xcol.xcell8_q) at=47.5n
+meas tran q9 find v(xcol.xcell9_q) at=47.5n
+meas tran q10 find v(xcol.xcell10_q) at=47.5n
+meas tran q11 find v(xcol.xcell11_q) at=47.5n
+meas tran q12 find v(xcol.xcell12_q) at=47.5n
+meas tran q13 find v(xcol.xcell13_q) at=47.5n
+meas tran q14 find v(xcol.xcell14_q) at=47.5n
+meas tran written find v(xcol.xcell15_q) at=47.5n
 let half = 0.5 * v(vdd)[0]
 let cell_errors = 0
 foreach cell q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14
@@ -103,7 +104,7 @@ foreach cell q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14
     let cell_errors = cell_errors + 1
   end
 end
-let written_errors = written < half
+let written_errors = written lt half
 print cell_errors written_errors
 quit
 .endc

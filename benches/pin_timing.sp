@@ -20,7 +20,7 @@ XCCLK clk 0 cparasitic c=2f
 XRCLKBUF clkbuf clkbuff Rparasitic r=60
 XCCLKBUFN clkbuf 0 cparasitic c=8f
 XCCLKBUFF clkbuff 0 cparasitic c=8f
-xctrl clk csr wer vdd 0 wlen pch_b wen sae clr clkbuf vdd 0 sram_ctrl
+xctrl clk csr wer vdd 0 wlen pch_b wen sae saeb iso clrb clkbuf vdd 0 sram_ctrl
 xregnear dn clkbuf qn vdd 0 sram_dff
 xrega1 0 clkbuf ar1 vdd 0 sram_dff
 xrega2 0 clkbuf ar2 vdd 0 sram_dff

@@ -29,7 +29,7 @@ Va3 a3src 0 pwl(0 0 110n 0 {110n+tr} {vdd})
 
 .control
 save vdd clk cs we d a0 a1 a2 a3 pchf saef wenf q rwl v(xctrl.lat) v(xcol.bl) v(xcol.blb)
-+ v(xcol.xsense_iso) v(xcol.xsense_sn) v(xcol.xsense_snb)
++ v(isof) v(xcol.xsense_sn) v(xcol.xsense_snb)
 + wl0f wl1f wl2f wl3f wl4f wl5f wl6f wl7f wl8f wl9f wl10f wl11f wl12f wl13f wl14f wl15f
 + v(xcol.xcell9_q) v(xcol.xcell9_qb)
 tran 10p 172.6n 0 50p uic
@@ -40,7 +40,7 @@ let sae = v(saef)
 let wen = v(wenf)
 let bl = v(xcol.bl)
 let blb = v(xcol.blb)
-let iso = v(xcol.xsense_iso)
+let iso = v(isof)
 let sn = v(xcol.xsense_sn)
 let snb = v(xcol.xsense_snb)
 let q_row9 = v(xcol.xcell9_q)

@@ -68,7 +68,7 @@ Va3 a3src 0 pwl(0 {vdd} 3n {vdd} {3n+tr} 0 13n 0 {13n+tr} {vdd})
 
 .control
 save vdd clk cs we d a0 a1 a2 a3 pchf saef wenf q wl0f wl9f wl15f v(xctrl.lat) v(xctrl.done)
-+ v(xcol.bl) v(xcol.blb) v(xcol.xsense_iso) v(xcol.xsense_sn) v(xcol.xsense_snb)
++ v(xcol.bl) v(xcol.blb) v(isof) v(xcol.xsense_sn) v(xcol.xsense_snb)
 + v(xcol.xcell0_q) v(xcol.xcell0_qb) v(xcol.xcell15_q) v(xcol.xcell15_qb) v(xcol.xcell9_q) v(xcol.xcell9_qb)
 tran 10p 42.6n 0 50p
 rusage all
@@ -79,7 +79,7 @@ let sae = v(saef)
 let wen = v(wenf)
 let bl = v(xcol.bl)
 let blb = v(xcol.blb)
-let iso = v(xcol.xsense_iso)
+let iso = v(isof)
 let sn = v(xcol.xsense_sn)
 let snb = v(xcol.xsense_snb)
 let wl_row0 = v(wl0f)

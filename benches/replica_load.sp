@@ -11,7 +11,7 @@ Vpch pch_b 0 pwl(0 0 0.1n 0 0.15n {vdd})
 xrep rwl pch_b rbl vdd 0 sram_replica
 
 * the control block for its RBL detector, idle with the clock low
-xctrl 0 0 0 rbl rwl wlen pchc wen sae clr clkbuf vdd 0 sram_ctrl
+xctrl 0 0 0 rbl rwl wlen pchc wen sae saeb iso clrb clkbuf vdd 0 sram_ctrl
 
 * test current, a measurement source and no part of the macro
 Isink rbl 0 pwl(0 0 0.2n 0 0.21n {isink})

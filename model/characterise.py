@@ -157,10 +157,10 @@ vdec vdec 0 {vdd}
 vctl vctl 0 {vdd}
 vrep vrep 0 {vdd}
 vreg vreg 0 {vdd}
-xctrl 0 0 0 rbl rwl wlen pch_b wen sae clr clkbuf vctl 0 sram_ctrl
+xctrl 0 0 0 rbl rwl wlen pch_b wen sae saeb iso clrb clkbuf vctl 0 sram_ctrl
 xrowdec 0 0 0 0 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdec 0 sram_rowdec
 xrep rwl pch_b rbl vrep 0 sram_replica
-xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_b wen sae clr 0 q vcol 0 sram_column
+xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_b wen sae saeb iso clrb 0 q vcol 0 sram_column
 xreg 0 0 qr vreg 0 sram_dff
 .ic v(xctrl.latb)={vdd} v(xctrl.x)=0 v(xctrl.saelb)={vdd} v(xctrl.hold)=0 v(xreg.s1)={vdd} v(xreg.s2)=0
 .ic v(xcol.xsense_o)=0 v(xcol.xsense_ob)={vdd} v(xrep.xsense.o)=0 v(xrep.xsense.ob)={vdd}
@@ -198,8 +198,11 @@ OFFSET_CIRCUIT = """* the extracted column's sense amplifier on floating bitline
 vdd vdd 0 {vdd}
 vpch pch_b 0 {vdd}
 vsae saesrc 0 pwl(0 0 1n 0 1.1n {vdd})
+vsaeb saebsrc 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 xbsae sae saesrc vdd 0 sg13g2_buf_1
-xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pch_b 0 sae 0 0 q vdd 0 sram_column
+xbsaeb saeb saebsrc vdd 0 sg13g2_buf_1
+xbiso iso saesrc vdd 0 sg13g2_buf_1
+xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pch_b 0 sae saeb iso vdd 0 q vdd 0 sram_column
 xload qload q vdd 0 sg13g2_buf_1
 """
 

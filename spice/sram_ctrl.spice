@@ -1,5 +1,5 @@
 * self-timed control: pulse generator, timing latch, replica detector and sequencing
-.subckt sram_ctrl CLK CS WE RBL RWL WLEN PCH_B WEN SAE CLR CLKBUF VDD VSS
+.subckt sram_ctrl CLK CS WE RBL RWL WLEN PCH_B WEN SAE SAEB ISO CLRB CLKBUF VDD VSS
 
 * clock buffer for the 22 registers and the pulse generator, small at the pin
 XPK1 CKI CLK VDD VDD sg13_lv_pmos w=1.0u l=0.13u
@@ -48,14 +48,17 @@ XPR2 RSTB CK5 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XNR1 RSTB CLKBUF NR1 VSS sg13_lv_nmos w=2.4u l=0.13u
 XNR2 NR1 CK5 VSS VSS sg13_lv_nmos w=0.9u l=0.13u
 
-* clear line to the sense amplifiers, high through the clear pulse; three stages, so the
-* clear pulse itself stays lightly loaded and sharp
+* restore line to the sense amplifiers' pull-ups, low through the clear pulse; four stages,
+* so SAE is down before the pull-ups turn on and the clear pulse itself stays sharp
 XPCL1 CLR1 RSTB VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 XNCL1 CLR1 RSTB VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XPCL2 CLR2 CLR1 VDD VDD sg13_lv_pmos w=2.4u l=0.13u
-XNCL2 CLR2 CLR1 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
-XPCL CLR CLR2 VDD VDD sg13_lv_pmos w=8u l=0.13u
-XNCL CLR CLR2 VSS VSS sg13_lv_nmos w=4u l=0.13u
+XPCL2 CLR2 CLR1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XNCL2 CLR2 CLR1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XPCL3 CLR3 CLR2 VDD VDD sg13_lv_pmos w=2.4u l=0.13u
+XNCL3 CLR3 CLR2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+* CLRB driver for 32 pull-up gates of 1.2 um and a narrow line a column
+XPCLB CLRB CLR3 VDD VDD sg13_lv_pmos w=6u l=0.13u
+XNCLB CLRB CLR3 VSS VSS sg13_lv_nmos w=3u l=0.13u
 
 * set pulse, only when CS was registered high
 XPS1 SETB CK6 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
@@ -66,8 +69,8 @@ XNS2 NS1 CK13 NS2 VSS sg13_lv_nmos w=0.9u l=0.13u
 XNS3 NS2 CS VSS VSS sg13_lv_nmos w=0.9u l=0.13u
 
 * replica detector, PMOS-heavy so it trips early on the falling RBL
-XPDET DONE RBL VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-XNDET DONE RBL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPDET DONE RBL VDD VDD sg13_lv_pmos w=2.4u l=0.13u
+XNDET DONE RBL VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XPDB DONEB DONE VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XNDB DONEB DONE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
@@ -112,8 +115,8 @@ XNRE RDEN RDB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 * until the clear pulse. The set stack is wide because SAELB drives 8 um of driver and DONE
 * has time to spare. SAE must be down before the clear line falls, since the sense amplifiers
 * take their enable from SAE with the clear taken out
-XNA1 SAELB DONE NA1 VSS sg13_lv_nmos w=5u l=0.13u
-XNA2 NA1 RDEN VSS VSS sg13_lv_nmos w=5u l=0.13u
+XNA1 SAELB DONE NA1 VSS sg13_lv_nmos w=8u l=0.13u
+XNA2 NA1 RDEN VSS VSS sg13_lv_nmos w=8u l=0.13u
 XNA3 SAELB HOLD NA3 VSS sg13_lv_nmos w=0.6u l=0.13u
 XNA4 NA3 RSTB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XPA1 PA1 DONE VDD VDD sg13_lv_pmos w=1.2u l=0.13u
@@ -123,9 +126,24 @@ XPA4 SAELB RSTB VDD VDD sg13_lv_pmos w=2.4u l=0.13u
 XPH HOLD SAELB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XNH HOLD SAELB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* SAE driver for one small gate and about 1 fF of wire a column, skewed for the rising edge
-XPSAE SAE SAELB VDD VDD sg13_lv_pmos w=8u l=0.13u
-XNSAE SAE SAELB VSS VSS sg13_lv_nmos w=2u l=0.13u
+* SAE driver for 16 tails and 32 output-latch enables, about 60 um of gate, and a narrow line
+* a column
+XPSAE SAE SAELB VDD VDD sg13_lv_pmos w=20u l=0.13u
+XNSAE SAE SAELB VSS VSS sg13_lv_nmos w=5u l=0.13u
+
+* SAEB for the output latches' PMOS enables, taken from SAELB through its own small stage so
+* that SAE carries no driver
+XPSA1 SAEH SAELB VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XNSA1 SAEH SAELB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XPSAB SAEB SAEH VDD VDD sg13_lv_pmos w=6u l=0.13u
+XNSAB SAEB SAEH VSS VSS sg13_lv_nmos w=3u l=0.13u
+
+* isolation line, high while SAE is on and through the clear pulse; taken from RSTB directly so
+* the isolation is off before SAE falls and the resolved node cannot reach its bitline
+XPIS1 ISO SAEB VDD VDD sg13_lv_pmos w=4u l=0.13u
+XPIS2 ISO RSTB VDD VDD sg13_lv_pmos w=4u l=0.13u
+XNIS1 ISO SAEB NIS VSS sg13_lv_nmos w=3u l=0.13u
+XNIS2 NIS RSTB VSS VSS sg13_lv_nmos w=3u l=0.13u
 
 * SAE sensed with a high threshold, so the precharge waits for SAE near its rail
 XPSS SAES SAE VDD VDD sg13_lv_pmos w=1.0u l=0.13u
@@ -145,12 +163,16 @@ XNX3 NX2 WEB NX3 VSS sg13_lv_nmos w=1.2u l=0.13u
 XNX4 NX3 SAES VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 
 * precharge release: latch set, RWL up, or a read waiting for SAE
-XPP1 PCH1 LATB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XPP2 PCH1 RWLB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XPP3 PCH1 XB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPP6 PP CLR1 VDD VDD sg13_lv_pmos w=1.8u l=0.13u
+XPP1 PCH1 LATB PP VDD sg13_lv_pmos w=0.6u l=0.13u
+XPP2 PCH1 RWLB PP VDD sg13_lv_pmos w=0.6u l=0.13u
+XPP3 PCH1 XB PP VDD sg13_lv_pmos w=0.6u l=0.13u
 XNP1 PCH1 LATB NP1 VSS sg13_lv_nmos w=0.9u l=0.13u
 XNP2 NP1 RWLB NP2 VSS sg13_lv_nmos w=0.9u l=0.13u
 XNP3 NP2 XB VSS VSS sg13_lv_nmos w=0.9u l=0.13u
+* the clear pulse turns the precharge on as well, so a pulse that only the edge ended still
+* gets its bitlines restored before the next wordline
+XNP6 PCH1 CLR1 VSS VSS sg13_lv_nmos w=0.9u l=0.13u
 XPP4 PCH2 PCH1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XNP4 PCH2 PCH1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 * PCH_B driver for 17 precharges and wire, about 35 fF
