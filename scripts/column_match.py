@@ -88,6 +88,34 @@ def mismatch_pct(first, second):
     return abs(first - second) / mean * 100
 
 
+def column_figures(caps, args):
+    figures = {}
+    for figure, pair in (("bl_mismatch_pct", (args.bl, args.blb)), ("sn_mismatch_pct", (args.sn, args.snb))):
+        values = [net_capacitance(caps, net) for net in pair]
+        print(f"column_match: C({pair[0]}) = {values[0] * 1e15:.4f} fF, "
+              f"C({pair[1]}) = {values[1] * 1e15:.4f} fF", file=sys.stderr)
+        figures[figure] = mismatch_pct(*values)
+    return figures
+
+
+def tile_figures(path, args):
+    """The bitlines of one column of the tile against each other and against the column alone."""
+    alone = capacitors(path, args.cell)
+    inside = capacitors(path, args.tile)
+    figures = {}
+    values = {}
+    for net in (args.bl, args.blb):
+        values[net] = (net_capacitance(inside, f"{args.instance}_{net}"), net_capacitance(alone, net))
+        print(f"column_match: C({args.instance}_{net}) = {values[net][0] * 1e15:.4f} fF in {args.tile}, "
+              f"C({net}) = {values[net][1] * 1e15:.4f} fF alone", file=sys.stderr)
+    figures["tile_bl_mismatch_pct"] = mismatch_pct(values[args.bl][0], values[args.blb][0])
+    if min(single for _, single in values.values()) <= 0:
+        raise MatchError(f"a bitline of {args.cell} has no capacitance")
+    figures["tile_against_column_pct"] = max(abs(tiled - single) / single * 100
+                                             for tiled, single in values.values())
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser(description="capacitance mismatch of the bitline and sense-node pairs")
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
@@ -97,6 +125,11 @@ def main():
     parser.add_argument("--blb", default="BLB")
     parser.add_argument("--sn", default="XSENSE_SN")
     parser.add_argument("--snb", default="XSENSE_SNB")
+    parser.add_argument("--tile", help="subcircuit of abutted columns; the bitlines of --instance in it "
+                        "are then measured against each other and against --cell alone")
+    parser.add_argument("--instance", default="XCOL1", help="the column of the tile that is measured")
+    parser.add_argument("--report", nargs="+", metavar="NET",
+                        help="print the total capacitance of each net of --cell in fF instead")
     args = parser.parse_args()
 
     try:
@@ -105,14 +138,13 @@ def main():
         path = Path(args.netlist)
         if not path.is_file():
             raise MatchError(f"no netlist at {path}")
-        caps = capacitors(path, args.cell)
-
-        figures = {}
-        for figure, pair in (("bl_mismatch_pct", (args.bl, args.blb)), ("sn_mismatch_pct", (args.sn, args.snb))):
-            values = [net_capacitance(caps, net) for net in pair]
-            print(f"column_match: C({pair[0]}) = {values[0] * 1e15:.4f} fF, "
-                  f"C({pair[1]}) = {values[1] * 1e15:.4f} fF", file=sys.stderr)
-            figures[figure] = mismatch_pct(*values)
+        if args.report:
+            caps = capacitors(path, args.cell)
+            figures = {f"{net.lower()}_ff": net_capacitance(caps, net) * 1e15 for net in args.report}
+        elif args.tile:
+            figures = tile_figures(path, args)
+        else:
+            figures = column_figures(capacitors(path, args.cell), args)
     except (MatchError, OSError, UnicodeDecodeError) as error:
         print(f"column_match: {error}", file=sys.stderr)
         return 1

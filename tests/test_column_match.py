@@ -89,3 +89,47 @@ def test_bad_input_fails(netlist):
 
 def test_unknown_net_fails():
     assert run(CASES / "column_match_known.spice", "--sn", "xsense_tail")[0] != 0
+
+
+# middle column of three abutted columns
+
+def measure_tile(case, *options):
+    returncode, figures = run(CASES / case, "--tile", "sram_column_tile", *options)
+    assert returncode == 0
+    assert set(figures) == {"tile_bl_mismatch_pct", "tile_against_column_pct"}
+    return figures
+
+
+@pytest.mark.parametrize("case, mismatch, against", [
+    ("column_match_tile_known.spice", 0.095 / 10.3475 * 100, 3.0),
+    ("column_match_tile_swapped.spice", 0.82 / 10.51 * 100, 4.0),
+])
+def test_tile_takes_the_worse_bitline_in_both_orders(case, mismatch, against):
+    figures = measure_tile(case)
+    assert figures["tile_bl_mismatch_pct"] == pytest.approx(mismatch, abs=0.001)
+    assert figures["tile_against_column_pct"] == pytest.approx(against, abs=0.001)
+
+
+def test_tile_instance_is_an_option():
+    figures = measure_tile("column_match_tile_known.spice", "--instance", "xcol0")
+    assert figures["tile_bl_mismatch_pct"] == pytest.approx(0.3 / 10.15 * 100, abs=0.001)
+    assert figures["tile_against_column_pct"] == pytest.approx(0.2 / 10.5 * 100, abs=0.001)
+
+
+@pytest.mark.parametrize("case, options", [
+    ("column_match_tile_missing_column.spice", ()),
+    ("column_match_known.spice", ()),
+    ("column_match_tile_known.spice", ("--cell", "sram_precharge")),
+    ("column_match_tile_known.spice", ("--instance", "XCOL3")),
+])
+def test_tile_with_a_missing_part_fails(case, options):
+    returncode, figures = run(CASES / case, "--tile", "sram_column_tile", *options)
+    assert returncode != 0
+    assert figures == {}
+
+
+def test_report_gives_each_net_in_femtofarads():
+    returncode, figures = run(CASES / "column_match_known.spice", "--report", "BL", "BLB", "WL0")
+    assert returncode == 0
+    assert figures == {"bl_ff": pytest.approx(10.0), "blb_ff": pytest.approx(10.5), "wl0_ff": pytest.approx(3.0)}
+    assert run(CASES / "column_match_known.spice", "--report", "CLR")[0] != 0
