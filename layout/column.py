@@ -4,6 +4,7 @@ import pya
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = os.path.join(ROOT, "build", "gds", "sram_column.gds")
+TILE_GDS = os.path.join(ROOT, "build", "gds", "sram_column_tile.gds")
 PNG = os.path.join(ROOT, "doc", "column_layout.png")
 
 ly = pya.Layout()
@@ -20,12 +21,23 @@ text_layer = {name: ly.layer(*number) for name, number in TEXTS.items()}
 # column pitch and bitcell height
 PITCH = 2.56
 HALF = PITCH / 2
-CELL_H = 3.065
+CELL_H = 3.135
 ROWS = 16
 
-# The periphery's M3 lines are kept 0.38 um wide, under the 0.39 um from which the wide-line
-# spacing of 0.24 um applies.
-LINE = 0.19
+# bitlines and the VSS shields on Metal2, shared with the next column at the edge
+BITLINE_X = HALF - 0.42
+SHIELD_X = HALF
+
+# wordline strap on Metal3, 0.24 um from the 0.4 um VSS rail
+STRAP = (0.44, 0.74)
+
+# Lines of the periphery on Metal3 stay under 0.39 um wide, where the wide-line spacing starts.
+LINE = 0.12
+SUPPLY = 0.19
+
+# Metal4: supply straps, and the tracks that take PCH_B, WEN and D to the bottom edge
+STRAP_X = {"VSS": -0.55, "VDD": 0.55}
+TRACK_X = {"PCH_B": 0.0, "WEN": -1.05, "D": 1.05}
 
 
 # shapes
@@ -92,72 +104,83 @@ def bitcell():
     cell = ly.create_cell("sram_bitcell")
     h = CELL_H
 
-    # pass gates, turned so the wordline gate is horizontal and the bitline contact sits on the boundary
-    for side in (-1, 1):
-        mos(cell, "nmos", 0.3, 0.14, -1.175 if side < 0 else 0.875, -0.15, turn=1, flip=side > 0)
-
     # pull-downs share the VSS contact on the centre line, pull-ups the VDD contact
-    mos(cell, "nmos", 0.84, 0.13, -0.66, 0.68)
-    mos(cell, "nmos", 0.84, 0.13, -0.15, 0.68, flip=True)
-    mos(cell, "pmos", 0.15, 0.25, -0.84, 2.36)
-    mos(cell, "pmos", 0.15, 0.25, -0.15, 2.36, flip=True)
-    box(cell, "nwell", -1.40, 1.94, 1.40, h + 0.39)
-    box(cell, "psd", -HALF, 2.135, HALF, 2.885)
+    mos(cell, "nmos", 0.84, 0.13, -0.66, 0.75)
+    mos(cell, "nmos", 0.84, 0.13, -0.15, 0.75, flip=True)
+    mos(cell, "pmos", 0.15, 0.25, -0.84, 2.43)
+    mos(cell, "pmos", 0.15, 0.25, -0.15, 2.43, flip=True)
+    box(cell, "nwell", -HALF, 2.01, HALF, h + 0.39)
+    box(cell, "psd", -HALF, 2.205, HALF, h - 0.18)
 
     for side in (-1, 1):
         def x(value):
             return side * value
 
+        # The pass gate is drawn here rather than placed, so that its drain joins the pull-down's
+        # and needs no contact of its own; its bitline contact sits on the boundary.
+        inner, outer = BITLINE_X - 0.15, BITLINE_X + 0.15
+        box(cell, "activ", x(inner), -0.15, x(outer), 0.75)
+        box(cell, "activ", x(0.59), 0.75, x(outer), 1.05)
+        box(cell, "poly", x(inner - 0.18), 0.19, x(outer + 0.18), 0.33)
+
+        # bitline contact, its via and the bitline
+        cont(cell, x(BITLINE_X), 0)
+        box(cell, "m1", x(BITLINE_X - 0.105), -0.215, x(BITLINE_X + 0.105), 0.215)
+        via(cell, 1, x(BITLINE_X), 0, below=None, above=None)
+        box(cell, "m2", x(BITLINE_X - 0.1), 0, x(BITLINE_X + 0.1), h)
+
+        # wordline contact on the pass gate's inner end cap, up to the strap
+        box(cell, "poly", x(0.30), 0.09, x(0.60), 0.39)
+        cont(cell, x(0.45), 0.24)
+        box(cell, "m1", x(0.345), 0.095, x(0.555), 0.525)
+        via(cell, 1, x(0.45), 0.35, below=None, above=None)
+        box(cell, "m2", x(0.35), 0.205, x(0.55), 0.925)
+        via(cell, 2, x(0.45), sum(STRAP) / 2, below=None, above=None)
+
+        # Shield, tied to the VSS rail. Its Metal1 foot stands between this column's bitline pad
+        # and the next one's, which Metal2 alone leaves in sight of each other.
+        box(cell, "m2", x(SHIELD_X - 0.1), 0, x(SHIELD_X + 0.1), h)
+        via(cell, 1, x(SHIELD_X), 0, below=(0.105, 0.215), above=None)
+        via(cell, 2, x(SHIELD_X), 0, below=None, above=None)
+
         # inverter gate
-        box(cell, "poly", x(0.19), 1.595, x(0.32), 2.29)
-        box(cell, "poly", x(0.19), 2.13, x(0.47), 2.29)
-
-        # bitline
-        box(cell, "m1", x(0.875), -0.145, x(1.19), 0.145)
-        via(cell, 1, x(1.025), 0, below=None, above=None)
-        box(cell, "m2", x(0.925), -0.145, x(1.125), h)
-
-        # The wordline contact sits low on the pass gate's end cap and 0.18 um from its drain strip,
-        # so that its poly clears the pull-down gate.
-        poly_contact(cell, x(0.615), 0.24, metal=(0.08, 0.13))
+        box(cell, "poly", x(0.19), 1.665, x(0.32), 2.36)
+        box(cell, "poly", x(0.19), 2.20, x(0.47), 2.36)
 
         # storage node
-        box(cell, "m1", x(0.875), 0.44, x(1.035), 2.64)
-        box(cell, "m1", x(0.43), 0.955, x(1.02), 1.115)
-        box(cell, "m1", x(0.61), 2.38, x(1.035), 2.64)
-
-    # wordline
-    box(cell, "m1", -0.695, 0.285, 0.695, 0.445)
+        box(cell, "m1", x(0.875), 1.025, x(1.035), 2.71)
+        box(cell, "m1", x(0.43), 1.025, x(1.02), 1.185)
+        box(cell, "m1", x(0.61), 2.45, x(1.035), 2.71)
 
     # cross-coupling
-    poly_contact(cell, 0.14, 1.78)
-    box(cell, "m1", -1.02, 1.70, 0.27, 1.86)
-    poly_contact(cell, -0.34, 2.12)
-    box(cell, "m1", -0.47, 2.04, 1.02, 2.20)
+    poly_contact(cell, 0.14, 1.85)
+    box(cell, "m1", -1.02, 1.77, 0.27, 1.93)
+    poly_contact(cell, -0.34, 2.19)
+    box(cell, "m1", -0.47, 2.11, 1.02, 2.27)
 
     # substrate tie and VSS
-    box(cell, "activ", -0.25, -0.15, 0.25, 0.15)
-    box(cell, "psd", -0.35, -0.18, 0.35, 0.18)
+    box(cell, "activ", -0.15, -0.21, 0.15, 0.21)
+    box(cell, "psd", -0.27, -0.24, 0.27, 0.24)
     cont(cell, 0, 0)
-    box(cell, "m1", -0.25, -0.105, 0.25, 0.105)
+    box(cell, "m1", -0.145, -0.105, 0.145, 0.105)
+    box(cell, "m1", -0.08, 0, 0.08, 0.75)
     via(cell, 1, 0, 0, below=None, above=None)
     via(cell, 2, 0, 0, below=None, above=None)
-    box(cell, "m2", -0.1, -0.145, 0.1, 1.275)
-    box(cell, "m1", -0.105, 0.985, 0.105, 1.275)
-    via(cell, 1, 0, 1.13, below=None, above=None)
+    box(cell, "m2", -0.1, -0.36, 0.1, 0.36)
 
     # well tie and VDD
     box(cell, "activ", -0.25, h - 0.15, 0.25, h + 0.15)
     cont(cell, 0, h)
     box(cell, "m1", -0.25, h - 0.105, 0.25, h + 0.105)
-    box(cell, "m1", -0.08, 2.38, 0.08, h)
+    box(cell, "m1", -0.08, 2.45, 0.08, h)
     via(cell, 1, 0, h, below=None, above=None)
     box(cell, "m2", -0.19, h - 0.19, 0.19, h + 0.19)
     via(cell, 2, 0, h, below=None, above=None)
 
-    # supply rails
-    box(cell, "m3", -HALF, -0.2, HALF, 0.2)
+    # supply rails and the wordline strap
+    box(cell, "m3", -SHIELD_X - 0.1, -0.2, SHIELD_X + 0.1, 0.2)
     box(cell, "m3", -HALF, h - 0.2, HALF, h + 0.2)
+    box(cell, "m3", -HALF, STRAP[0], HALF, STRAP[1])
     return cell
 
 
@@ -175,35 +198,68 @@ def array():
 
     # supply straps
     height = ROWS * CELL_H
-    box(cell, "m4", -0.75, -0.25, -0.35, height + 0.25)
-    box(cell, "m4", 0.35, -0.25, 0.75, height + 0.25)
+    for net, x in STRAP_X.items():
+        box(cell, "m4", x - 0.19, 0, x + 0.19, height + 0.25)
     for boundary in range(ROWS + 1):
-        via(cell, 3, -0.55 if boundary % 2 else 0.55, boundary * CELL_H, below=None, above=None)
+        via(cell, 3, STRAP_X["VSS"] if boundary % 2 else STRAP_X["VDD"], boundary * CELL_H,
+            below=None, above=None)
     return cell
+
+
+def wordline_y(row):
+    """Middle of a row's strap."""
+    base = (ROWS - 1 - row) * CELL_H
+    middle = sum(STRAP) / 2
+    return base + CELL_H - middle if row % 2 else base + middle
 
 
 def bitline_via(cell, y, pad=(0.145, 0.105)):
     for side in (-1, 1):
-        via(cell, 1, side * 1.025, y, below=pad, above=None)
+        via(cell, 1, side * BITLINE_X, y, below=pad, above=None)
+    bitline_vias.append((cell, y))
+
+
+bitline_vias = []
+
+
+def line(cell, y, half=LINE):
+    """A Metal3 line across the pitch, which joins the next column's."""
+    box(cell, "m3", -HALF, y - half, HALF, y + half)
+
+
+def up_to_track(cell, net, y):
+    """Metal3 at (x, y) up to the net's Metal4 track, which runs to the bottom edge."""
+    via(cell, 3, TRACK_X[net], y, below=(0.1, 0.145), above=(0.1, 0.145))
+    track_tops[net] = (cell, y + 0.145)
+
+
+track_tops = {}
 
 
 def supply_via(cell, x, y, rail):
-    """M1 up to an M3 rail and the M4 strap above it, for a supply contact at (x, y)."""
+    """M1 up to an M3 line and the M4 strap above it, for a supply contact at (x, y)."""
     via(cell, 1, x, y, below=(0.145, 0.105), above=(0.19, 0.19))
     via(cell, 2, x, y, below=None, above=None)
-    box(cell, "m3", -HALF, y - LINE, HALF, y + LINE)
-    via(cell, 3, -0.55 if rail == "VSS" else 0.55, y, below=None, above=None)
+    line(cell, y, SUPPLY)
+    via(cell, 3, STRAP_X[rail], y, below=None, above=None)
 
 
 def tie_row(cell, y, rail):
-    """A tie across the column under an M1 rail, taken up to the M3 rail and the strap."""
+    """A tie across the column under an M1 rail, taken up to the M3 line and the strap."""
     box(cell, "activ", -1.1, y - 0.15, 1.1, y + 0.15)
     if rail == "VSS":
         box(cell, "psd", -HALF, y - 0.18, HALF, y + 0.18)
     for step in range(-2, 3):
         cont(cell, step * 0.45, y)
-    box(cell, "m1", -1.17, y - 0.105, 1.17, y + 0.105)
+    box(cell, "m1", -HALF, y - 0.105, HALF, y + 0.105)
     supply_via(cell, 0, y, rail)
+
+
+def shield_tie(cell, y):
+    """The shields down to a VSS line at the column edge."""
+    for side in (-1, 1):
+        via(cell, 2, side * SHIELD_X, y, below=None, above=None)
+    box(cell, "m3", -SHIELD_X - 0.1, y - SUPPLY, SHIELD_X + 0.1, y + SUPPLY)
 
 
 def precharge(cell):
@@ -212,38 +268,43 @@ def precharge(cell):
     mos(cell, "pmos", 0.6, 0.13, -0.15, -1.08, flip=True)
     box(cell, "m1", -0.08, -0.48, 0.08, -0.105)
     for side in (-1, 1):
-        box(cell, "m1", side * 1.17, -0.86, side * 0.43, -0.70)
+        box(cell, "m1", side * (BITLINE_X + 0.145), -0.885, side * 0.43, -0.675)
     bitline_via(cell, -0.78)
 
     # PCH_B: both gates and the equaliser's joined by a poly bar, contacted on both sides so that
     # BL and BLB see the same coupling to it
     box(cell, "poly", -0.55, -1.47, 0.55, -1.25)
-    mos(cell, "pmos", 0.3, 0.13, -0.405, -1.94)
+    mos(cell, "pmos", 0.3, 0.13, -0.405, -1.99)
+    box(cell, "poly", -0.065, -1.69, 0.065, -1.47)
     for side in (-1, 1):
-        poly_contact(cell, side * 0.65, -1.35)
-        box(cell, "m1", side * 0.86, -1.485, side * 0.45, -1.26)
-        via(cell, 1, side * 0.595, -1.37, below=None, above=(0.1, 0.36))
-        via(cell, 2, side * 0.595, -1.37, below=None, above=None)
-    box(cell, "m3", -HALF, -1.37 - LINE, HALF, -1.37 + LINE)
+        poly_contact(cell, side * 0.45, -1.39, metal=(0.19, 0.12))
+        via(cell, 1, side * 0.45, -1.39, below=None, above=(0.1, 0.36))
+        via(cell, 2, side * 0.45, -1.39, below=None, above=None)
+    line(cell, -1.39)
+    up_to_track(cell, "PCH_B", -1.39)
     for side in (-1, 1):
-        box(cell, "m1", side * 1.17, -1.87, side * 0.175, -1.71)
-    bitline_via(cell, -1.79)
+        box(cell, "m1", side * (BITLINE_X + 0.145), -1.92, side * 0.175, -1.76)
+    bitline_via(cell, -1.84)
 
 
 def write_driver(cell):
-    """Keepers and the data inverter in the precharge well, then the NMOS stacks in one strip."""
+    """Keepers and the data inverter in the precharge well, then the NMOS stacks in one strip.
+
+    Drawn 0.1 um above its place, which the column adds, to clear the lowered equaliser.
+    """
     mos(cell, "pmos", 0.15, 0.13, -0.72, -2.92)
     mos(cell, "pmos", 0.15, 0.13, -0.15, -2.92, flip=True)
 
     # keeper gates, crossed
+    edge = BITLINE_X + 0.145
     poly_contact(cell, -0.36, -2.38)
-    box(cell, "m1", -0.49, -2.46, 1.17, -2.30)
+    box(cell, "m1", -0.49, -2.46, edge, -2.30)
     poly_contact(cell, 0.36, -3.16)
-    box(cell, "m1", -1.17, -3.24, 0.49, -3.08)
+    box(cell, "m1", -edge, -3.24, 0.49, -3.08)
     box(cell, "m1", -0.65, -3.08, -0.49, -2.90)
     box(cell, "m1", 0.49, -2.64, 0.65, -2.46)
-    via(cell, 1, 1.025, -2.38, above=None)
-    via(cell, 1, -1.025, -3.16, above=None)
+    via(cell, 1, BITLINE_X, -2.355, above=None)
+    via(cell, 1, -BITLINE_X, -3.185, above=None)
 
     # VDD spine to the array's bottom well tie
     box(cell, "m1", -0.175, -2.90, 0.175, -2.64)
@@ -251,200 +312,145 @@ def write_driver(cell):
     mos(cell, "pmos", 0.3, 0.13, -0.15, -4.00)
     box(cell, "m1", -0.16, -4.00, 0.16, -3.70)
     via(cell, 1, 0, -3.85, below=None, above=None)
-    box(cell, "m2", -0.1, -3.995, 0.1, 0)
-    box(cell, "nwell", -1.40, -4.31, 1.40, 0)
+    box(cell, "m2", -0.1, -3.995, 0.1, 0.1)
+    box(cell, "nwell", -HALF, -4.31, HALF, 0.1)
     box(cell, "psd", -0.9, -4.30, 0.9, -0.18)
 
     # data inverter NMOS on the D gate line
     mos(cell, "nmos", 0.15, 0.13, -0.18, -4.92)
-    box(cell, "poly", 0.19, -4.53, 0.32, -4.16)
+    box(cell, "poly", 0.19, -5.31, 0.32, -4.16)
+    box(cell, "m1", -0.12, -5.145, 0.09, -4.64)
+    via(cell, 1, -0.015, -5.0, below=None, above=None)
 
-    # DB to the strip
-    strip = -6.62
+    # DB and D across to the gates of the stacks, D up to its track
+    strip = -7.25
     box(cell, "m1", 0.43, -4.90, 0.62, -3.70)
     box(cell, "m1", -0.48, -4.36, 0.62, -4.20)
-    box(cell, "m1", -0.48, -5.27, -0.32, -4.20)
-    poly_contact(cell, -0.40, -5.14, metal=(0.08, 0.08))
+    box(cell, "m1", -0.48, -5.66, -0.32, -4.20)
     poly_contact(cell, 0.40, -5.16)
-    box(cell, "m1", 0.27, -5.43, 0.53, -5.08)
-    box(cell, "poly", -0.32, strip + 1.15, -0.19, -4.99)
-    box(cell, "poly", 0.19, strip + 1.15, 0.32, -5.00)
+    box(cell, "m1", 0.27, -5.66, 0.54, -5.08)
+    for side in (-1, 1):
+        poly_contact(cell, side * 0.855, -5.58)
+        box(cell, "m1", side * 0.985, -5.66, side * 0.30, -5.50)
+    via(cell, 1, 0.42, -5.26, below=None, above=(0.1, 0.36))
+    via(cell, 2, 0.42, -5.26, below=None, above=None)
+    box(cell, "m3", 0.275, -5.26 - LINE, TRACK_X["D"] + 0.1, -5.26 + LINE)
+    up_to_track(cell, "D", -5.26)
 
-    # BL, WEN, NL, DB, VSS, D, NR, WEN, BLB
-    for x, flip in ((-1.17, False), (-0.66, False), (-0.15, True), (0.36, True)):
-        mos(cell, "nmos", 1.0, 0.13, x, strip, flip=flip)
-    box(cell, "m1", -0.11, strip + 1.0, 0.08, -4.64)
-    bitline_via(cell, strip + 0.5)
+    # The stacks are drawn without the kit cells, BL, WEN, NL, DB, VSS from the centre line out
+    # and mirrored for BLB, so that the bitline contacts lie inside and the diffusion at the
+    # column edge is VSS, which the next column's joins.
+    for side in (-1, 1):
+        def x(value):
+            return side * value
+
+        box(cell, "activ", x(0.14), strip, x(HALF), strip + 1.0)
+        box(cell, "poly", x(0.48), strip - 0.49, x(0.61), strip + 1.18)
+        box(cell, "poly", x(0.79), strip - 0.18, x(0.92), -5.58)
+        for step in (0.15, 0.5, 0.85):
+            cont(cell, x(0.29), strip + step)
+            cont(cell, x(1.11), strip + step)
+        box(cell, "m1", x(0.21), strip + 0.02, x(0.37), strip + 1.405)
+        box(cell, "m1", x(0.21), strip + 1.195, x(BITLINE_X + 0.145), strip + 1.405)
+        box(cell, "m1", x(1.03), strip - 1.25, x(1.19), strip + 0.98)
+    bitline_via(cell, strip + 1.3)
 
     # WEN
+    box(cell, "poly", -0.61, strip - 0.49, 0.61, strip - 0.36)
     for side in (-1, 1):
-        box(cell, "poly", side * 0.70, strip - 0.49, side * 0.83, strip - 0.10)
-    box(cell, "poly", -0.83, strip - 0.49, 0.83, strip - 0.36)
-    for side in (-1, 1):
-        poly_contact(cell, side * 0.55, strip - 0.62, metal=(0.15, 0.15))
-        via(cell, 1, side * 0.55, strip - 0.62, below=None, above=(0.1, 0.36))
-        via(cell, 2, side * 0.55, strip - 0.62, below=None, above=None)
-    box(cell, "m3", -HALF, strip - 0.62 - LINE, HALF, strip - 0.62 + LINE)
+        poly_contact(cell, side * 0.45, strip - 0.62, metal=(0.15, 0.15))
+        via(cell, 1, side * 0.45, strip - 0.62, below=None, above=None)
+        via(cell, 2, side * 0.45, strip - 0.62, below=None, above=None)
+        box(cell, "m2", side * 0.35, strip - 0.765, side * 0.55, strip - 0.045)
+    line(cell, strip - 0.62)
+    up_to_track(cell, "WEN", strip - 0.62)
 
-    # VSS spine to the tie row
-    box(cell, "m1", -0.105, strip + 0.35, 0.105, strip + 0.65)
-    via(cell, 1, 0, strip + 0.5, below=None, above=None)
-    box(cell, "m2", -0.1, strip - 1.25, 0.1, strip + 0.65)
+    # VSS of the data inverter down the centre line to the tie row
+    box(cell, "m2", -0.115, strip - 1.25, 0.085, -4.855)
     tie_row(cell, strip - 1.25, "VSS")
+    shield_tie(cell, strip - 1.25)
+    return strip - 1.25
 
 
-def pair(cell, kind, w, l, y):
-    """Two devices mirrored about the centre line, sharing the contact on it."""
-    length = variant(kind, w, l).dbbox_per_layer(layer["activ"]).width()
-    mos(cell, kind, w, l, 0.15 - length, y)
-    mos(cell, kind, w, l, -0.15, y, flip=True)
+def block(parent, name, draw, dy):
+    """A block of the periphery drawn in its own cell and placed dy below its own frame."""
+    cell = ly.create_cell(name)
+    bottom = draw(cell)
+    parent.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(0, dy)))
+    offsets[cell.cell_index()] = dy
+    return None if bottom is None else bottom + dy
 
 
-def sae_contact(cell, x, y):
-    """Poly to M1, then up to the M3 SAE line and the M4 spine on the centre line."""
-    poly_contact(cell, x, y)
-    box(cell, "m1", x - 0.2, y - 0.12, x + 0.2, y + 0.12)
-    via(cell, 1, x, y, below=None, above=(0.19, 0.19))
-    via(cell, 2, x, y, below=None, above=None)
-    box(cell, "m3", -HALF, y - LINE, HALF, y + LINE)
-    via(cell, 3, 0, y, below=None, above=None)
+offsets = {}
 
 
-def cross_couple(cell, upper, gate, outer):
-    """The gap between an NMOS pair above and a PMOS pair below: each gate to the far drain."""
-    lower_edge = upper - 0.18
-    y1 = lower_edge - 0.08
-    y2 = y1 - 0.48
+def column(sense_amp=None):
+    """The column without labels, the unit that the tile repeats."""
+    core = ly.create_cell("sram_column_core")
+    core.insert(pya.DCellInstArray(array().cell_index(), pya.DTrans()))
+
+    # periphery below the array, from y = 0 down
+    periphery = ly.create_cell("sram_periphery")
+    block(periphery, "sram_column_precharge", precharge, 0)
+    bottom = block(periphery, "sram_column_write", write_driver, -0.1)
+    if sense_amp:
+        bottom = block(periphery, "sram_column_sense", sense_amp, bottom)
+    bottom -= 0.3
+
+    # bitlines, shields, straps and tracks down the periphery
+    end = min(y + offsets[cell.cell_index()] for cell, y in bitline_vias) - 0.145
     for side in (-1, 1):
-        box(cell, "poly", side * gate[0], y2 - 0.15, side * gate[1], upper + 0.05)
-    inner = gate[0] - 0.19
-    poly_contact(cell, inner + 0.15, y1, metal=(0.08, 0.08))
-    box(cell, "m1", -outer[1], y1 - 0.08, inner + 0.28, y1 + 0.08)
-    poly_contact(cell, -inner - 0.15, y2, metal=(0.08, 0.08))
-    box(cell, "m1", -inner - 0.28, y2 - 0.08, outer[1], y2 + 0.08)
+        box(periphery, "m2", side * (BITLINE_X - 0.1), end, side * (BITLINE_X + 0.1), 0)
+        box(periphery, "m2", side * (SHIELD_X - 0.1), bottom, side * (SHIELD_X + 0.1), 0)
+    for net, x in STRAP_X.items():
+        box(periphery, "m4", x - 0.19, bottom, x + 0.19, 0)
+    for net, (cell, y) in track_tops.items():
+        box(periphery, "m4", TRACK_X[net] - 0.1, bottom, TRACK_X[net] + 0.1, y + offsets[cell.cell_index()])
+    core.insert(pya.DCellInstArray(periphery.cell_index(), pya.DTrans()))
+    return core, bottom
 
 
-def sense_amp(cell):
-    """Tail, latch, isolation and buffers, then the output latch, its keepers and the Q driver."""
-    # tail
-    sae_contact(cell, 0, -8.50)
-    box(cell, "poly", -0.32, -8.65, 0.32, -8.49)
-    mos(cell, "nmos", 2.0, 0.13, -0.66, -9.80, ng=2)
-    for side in (-1, 1):
-        box(cell, "m1", side * 0.43, -8.80, side * 0.59, -7.975)
-
-    # latch, SN left and SNB right
-    pair(cell, "nmos", 1.2, 0.26, -11.54)
-    box(cell, "m1", -0.08, -10.34, 0.08, -9.80)
-    pair(cell, "pmos", 0.6, 0.26, -13.14)
-    cross_couple(cell, -11.54, (0.19, 0.45), (0.56, 0.72))
-    box(cell, "nwell", -1.40, -15.86, 1.40, -11.96)
-
-    # well tie
-    box(cell, "activ", -0.35, -13.77, 0.35, -13.47)
-    for x in (-0.2, 0.2):
-        cont(cell, x, -13.62)
-    box(cell, "m1", -0.38, -13.725, 0.38, -13.515)
-    box(cell, "m1", -0.08, -13.515, 0.08, -13.14)
-    supply_via(cell, 0, -13.62, "VDD")
-
-    # isolation
-    mos(cell, "pmos", 0.6, 0.13, -1.17, -14.70)
-    mos(cell, "pmos", 0.6, 0.13, 0.36, -14.70, flip=True)
-    bitline_via(cell, -14.40, pad=(0.105, 0.145))
-    for side in (-1, 1):
-        box(cell, "m1", side * 0.72, -14.545, side * 0.56, -10.34)
-        poly_contact(cell, side * 0.765, -14.96, metal=(0.08, 0.08))
-    box(cell, "m1", -1.065, -15.04, 1.065, -14.88)
-    for side in (-1, 1):
-        box(cell, "m1", side * 1.065, -15.09, side * 0.775, -14.88)
-        via(cell, 1, side * 0.92, -14.985, below=None, above=None)
-        box(cell, "m2", side * 1.02, -15.48, side * 0.82, -14.76)
-        via(cell, 2, side * 0.92, -14.985, below=None, above=None)
-    box(cell, "m3", -HALF, -14.985 - LINE, HALF, -14.985 + LINE)
-    via(cell, 3, 0, -14.985, below=None, above=None)
-
-    # sense node buffers
-    pair(cell, "pmos", 0.15, 0.13, -15.55)
-    pair(cell, "nmos", 0.5, 0.13, -16.67)
-    for side in (-1, 1):
-        def x(value):
-            return side * value
-        box(cell, "poly", x(0.35), -16.01, x(0.19), -15.64)
-        poly_contact(cell, x(0.27), -15.85, metal=(0.08, 0.08))
-        box(cell, "m1", x(0.45), -15.99, x(0.10), -15.71)
-        via(cell, 1, x(0.51), -14.40, below=(0.105, 0.145), above=None)
-        box(cell, "m2", x(0.61), -15.95, x(0.41), -14.255)
-        box(cell, "m2", x(0.61), -15.95, x(0.125), -15.75)
-        via(cell, 1, x(0.27), -15.85, below=None, above=None)
-
-        # buffer output
-        box(cell, "m1", x(0.79), -16.45, x(0.63), -15.27)
-        box(cell, "m1", x(0.79), -16.45, x(0.43), -16.17)
-
-    # buffer VDD spine
-    box(cell, "m1", -0.175, -15.53, 0.175, -15.27)
-    via(cell, 1, 0, -15.39, below=None, above=None)
-    box(cell, "m2", -0.1, -15.535, 0.1, -13.62)
-    box(cell, "psd", -HALF, -15.775, HALF, -13.80)
-
-    # substrate tie
-    box(cell, "activ", -0.33, -17.3, 0.33, -17)
-    box(cell, "psd", -0.36, -17.33, 0.36, -16.97)
-    cont(cell, 0, -17.15)
-    box(cell, "m1", -0.2, -17.255, 0.2, -17.045)
-    box(cell, "m1", -0.08, -17.63, 0.08, -16.67)
-    supply_via(cell, 0, -17.15, "VSS")
-
-    # output latch strip: O, SNI, NRO, SAE, VSS, SAE, NSO, SNBI, OB
-    for x, flip in ((-1.17, False), (-0.66, False), (-0.15, True), (0.36, True)):
-        mos(cell, "nmos", 0.6, 0.13, x, -18.23, flip=flip)
-    for side in (-1, 1):
-        def x(value):
-            return side * value
-        poly_contact(cell, x(0.765), -17.37, metal=(0.08, 0.08))
-        box(cell, "m1", x(0.59), -17.45, x(0.43), -16.17)
-        box(cell, "m1", x(0.895), -17.45, x(0.43), -17.29)
-    box(cell, "poly", -0.32, -18.54, 0.32, -18.4)
-    sae_contact(cell, 0, -18.67)
-
-    # output keepers
-    pair(cell, "nmos", 0.15, 0.39, -19.45)
-    box(cell, "m1", -0.175, -19.43, 0.175, -19.17)
-    supply_via(cell, 0, -19.3, "VSS")
-    pair(cell, "pmos", 0.15, 0.39, -20.73)
-    box(cell, "psd", -HALF, -20.955, HALF, -20.205)
-    cross_couple(cell, -19.45, (0.22, 0.61), (0.75, 0.91))
-    for side in (-1, 1):
-        box(cell, "m1", side * 0.91, -20.71, side * 0.75, -18.39)
-        box(cell, "m1", side * 1.10, -18.55, side * 0.75, -18.39)
-        box(cell, "m1", side * 1.10, -18.55, side * 0.94, -18.23)
-    box(cell, "nwell", -1.40, -22.53, 1.40, -19.93)
-
-    # well tie
-    box(cell, "activ", -0.35, -21.29, 0.35, -20.99)
-    for x in (-0.2, 0.2):
-        cont(cell, x, -21.14)
-    box(cell, "m1", -0.38, -21.25, 0.38, -21.03)
-    box(cell, "m1", -0.08, -21.62, 0.08, -20.71)
-    supply_via(cell, 0, -21.14, "VDD")
-
-    # Q driver
-    pair(cell, "pmos", 0.6, 0.13, -22.22)
-    pair(cell, "nmos", 0.3, 0.13, -23.14)
-    for side in (-1, 1):
-        box(cell, "poly", side * 0.19, -22.86, side * 0.32, -22.2)
-        box(cell, "m1", side * 0.59, -22.84, side * 0.43, -22.22)
-    box(cell, "m1", -0.59, -22.61, 0.59, -22.45)
-    box(cell, "poly", -0.32, -23.47, 0.55, -23.32)
-    poly_contact(cell, 0.55, -23.5, metal=(0.08, 0.08))
-    box(cell, "m1", 0.42, -23.58, 0.95, -23.42)
-    box(cell, "m1", 0.79, -23.58, 0.95, -20.45)
-    box(cell, "m1", -0.08, -23.87, 0.08, -23.14)
-    tie_row(cell, -23.87, "VSS")
+def bottom_pins(bottom):
+    """Each bottom-edge port with its metal and place."""
+    pins = {net: ("m4", x, bottom + 0.1) for net, x in TRACK_X.items()}
+    pins.update({net: ("m4", x, bottom + 0.1) for net, x in STRAP_X.items()})
+    return pins
 
 
-def snapshot(path):
+def labelled_column(core, bottom):
+    top = ly.create_cell("sram_column")
+    top.insert(pya.DCellInstArray(core.cell_index(), pya.DTrans()))
+    for net, (metal, x, y) in bottom_pins(bottom).items():
+        label(top, metal, net, x, y)
+    for row in range(ROWS):
+        label(top, "m3", f"WL{row}", -HALF + 0.2, wordline_y(row))
+    return top
+
+
+def tile(core, bottom, count=3):
+    """Columns abutted side by side, the wordlines and control lines joined at their edges."""
+    top = ly.create_cell("sram_column_tile")
+    for index in range(count):
+        top.insert(pya.DCellInstArray(core.cell_index(), pya.DTrans(index * PITCH, 0)))
+    for net, (metal, x, y) in bottom_pins(bottom).items():
+        if net in ("D", "Q"):
+            for index in range(count):
+                label(top, metal, f"{net}{index}", x + index * PITCH, y)
+        else:
+            label(top, metal, net, x + PITCH, y)
+    for row in range(ROWS):
+        label(top, "m3", f"WL{row}", -HALF + 0.2, wordline_y(row))
+    return top
+
+
+def write(cell, path):
+    options = pya.SaveLayoutOptions()
+    options.select_cell(cell.cell_index())
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    ly.write(path, options)
+
+
+def snapshot(cell, path):
     """Front-end layers up to Metal2, the column cut into three strips side by side."""
     view = pya.LayoutView()
     view.load_layout(GDS)
@@ -460,7 +466,7 @@ def snapshot(path):
         node.current().visible = (node.current().source_layer, node.current().source_datatype) in shown
         node.next()
 
-    frame = ly.top_cell().dbbox()
+    frame = cell.dbbox()
     strip = frame.height() / 3
     scale = 32
     width, height, gap = int(frame.width() * scale), int(strip * scale), 12
@@ -476,37 +482,8 @@ def snapshot(path):
     picture.write_png(path)
 
 
-def wordline_y(row):
-    base = (ROWS - 1 - row) * CELL_H
-    return base + CELL_H - 0.365 if row % 2 else base + 0.365
-
-
-def column():
-    top = ly.create_cell("sram_column")
-    top.insert(pya.DCellInstArray(array().cell_index(), pya.DTrans()))
-
-    # periphery below the array, from y = 0 down
-    periphery = ly.create_cell("sram_periphery")
-    precharge(periphery)
-    write_driver(periphery)
-    sense_amp(periphery)
-    for side in (-1, 1):
-        box(periphery, "m2", side * 0.925, -14.55, side * 1.125, 0)
-    box(periphery, "m4", -0.1, -18.815, 0.1, -8.355)
-    box(periphery, "m4", -0.75, -24.2, -0.35, 0)
-    box(periphery, "m4", 0.35, -24.2, 0.75, 0)
-    top.insert(pya.DCellInstArray(periphery.cell_index(), pya.DTrans()))
-
-    # ports
-    pins = [("PCH_B", "m3", 0, -1.37), ("WEN", "m3", 0, -7.24), ("D", "m1", 0.40, -5.16),
-            ("SAE", "m3", 0, -8.50), ("Q", "m1", 0, -22.53), ("VDD", "m4", 0.55, -1.0),
-            ("VSS", "m4", -0.55, -1.0)]
-    pins += [(f"WL{row}", "m1", 0, wordline_y(row)) for row in range(ROWS)]
-    for name, metal, x, y in pins:
-        label(top, metal, name, x, y)
-
-
-column()
-os.makedirs(os.path.dirname(GDS), exist_ok=True)
-ly.write(GDS)
-snapshot(PNG)
+if __name__ == "__main__":
+    core, bottom = column()
+    write(labelled_column(core, bottom), GDS)
+    write(tile(core, bottom), TILE_GDS)
+    snapshot(ly.cell("sram_column"), PNG)
