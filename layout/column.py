@@ -127,7 +127,12 @@ def bitcell():
         cont(cell, x(BITLINE_X), 0)
         box(cell, "m1", x(BITLINE_X - 0.105), -0.215, x(BITLINE_X + 0.105), 0.215)
         via(cell, 1, x(BITLINE_X), 0, below=None, above=None)
-        box(cell, "m2", x(BITLINE_X - 0.1), 0, x(BITLINE_X + 0.1), h)
+        box(cell, "m2", x(BITLINE_X - 0.1), 0, x(BITLINE_X + 0.1), 1.335)
+
+        # Away from the wordline contact the bitline steps in, 0.48 um from the shield in place
+        # of 0.22 um, which takes about a third off its capacitance to the shield.
+        box(cell, "m2", x(0.50), 1.135, x(BITLINE_X + 0.1), 1.335)
+        box(cell, "m2", x(0.50), 1.135, x(0.70), h)
 
         # wordline contact on the pass gate's inner end cap, up to the strap
         box(cell, "poly", x(0.30), 0.09, x(0.60), 0.39)
@@ -401,6 +406,7 @@ def column(sense_amp=None):
     end = min(y + offsets[cell.cell_index()] for cell, y in bitline_vias) - 0.145
     for side in (-1, 1):
         box(periphery, "m2", side * (BITLINE_X - 0.1), end, side * (BITLINE_X + 0.1), 0)
+        box(periphery, "m2", side * 0.50, -0.2, side * (BITLINE_X + 0.1), 0)
         box(periphery, "m2", side * (SHIELD_X - 0.1), bottom, side * (SHIELD_X + 0.1), 0)
     for net, x in STRAP_X.items():
         box(periphery, "m4", x - 0.19, bottom, x + 0.19, 0)
