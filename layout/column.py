@@ -221,10 +221,10 @@ def wordline_y(row):
 def bitline_via(cell, y, pad=(0.145, 0.105)):
     for side in (-1, 1):
         via(cell, 1, side * BITLINE_X, y, below=pad, above=None)
-    bitline_vias.append((cell, y))
+    bitline_ends.append((cell, y - 0.145))
 
 
-bitline_vias = []
+bitline_ends = []
 
 
 def line(cell, y, half=LINE):
@@ -377,6 +377,182 @@ def write_driver(cell):
     return strip - 1.25
 
 
+def sense_sizes():
+    """Kind, width and length of each device of the sense amplifier, by instance name."""
+    sizes = {}
+    with open(os.path.join(ROOT, "spice", "sram_sense.spice")) as netlist:
+        for line in netlist:
+            words = line.split()
+            if not words or not words[0].upper().startswith("X") or len(words) < 6:
+                continue
+            values = dict(word.lower().split("=") for word in words[6:] if "=" in word)
+            if "w" in values and "l" in values:
+                kind = "pmos" if "pmos" in words[5].lower() else "nmos"
+                sizes[words[0].upper()] = (kind, float(values["w"].rstrip("u")), float(values["l"].rstrip("u")))
+    return sizes
+
+
+SENSE = sense_sizes()
+
+
+def device(cell, name, x, y, flip=False, ng=1):
+    kind, w, l = SENSE[name]
+    mos(cell, kind, w, l, x, y, ng=ng, flip=flip)
+
+
+def length_of(name):
+    kind, w, l = SENSE[name]
+    return variant(kind, w, l).dbbox_per_layer(layer["activ"]).width()
+
+
+def mirrored(cell, left, right, y):
+    """Two devices mirrored about the centre line, sharing the contact on it."""
+    device(cell, left, 0.15 - length_of(left), y)
+    device(cell, right, -0.15, y, flip=True)
+
+
+def sense_amp(cell):
+    """Latch, tail, isolation and buffers, then the output latch, its keepers and the Q driver.
+
+    Every pair is mirrored about the centre line with SN on the left. Devices are placed by hand
+    and sized from spice/sram_sense.spice.
+    """
+    # well tie of the latch's well
+    box(cell, "activ", -0.35, -0.93, 0.35, -0.63)
+    for x in (-0.2, 0.2):
+        cont(cell, x, -0.78)
+    box(cell, "m1", -0.38, -0.885, 0.38, -0.675)
+    supply_via(cell, 0, -0.78, "VDD")
+
+    # latch
+    top = -1.30
+    mirrored(cell, "XPLL", "XPLR", top - SENSE["XPLL"][1])
+    bottom_p = top - SENSE["XPLL"][1]
+    box(cell, "m1", -0.08, top, 0.08, -0.885)
+    box(cell, "psd", -HALF, bottom_p - 0.18, HALF, top + 0.18)
+
+    # The straps cross once on the centre line: SN's from the left drains at y_a, over Metal2,
+    # to the right gate at y_b, SNB's on Metal1 through the centre; the gate contacts, the drain
+    # columns and the rest are mirror images.
+    y_a = bottom_p - 0.45
+    y_b = y_a - 0.41
+    top_n = y_b - 0.49
+    bottom_n = top_n - SENSE["XNLL"][1]
+    mirrored(cell, "XNLL", "XNLR", bottom_n)
+    box(cell, "nwell", -HALF, (bottom_p - 0.31 + top_n + 0.31) / 2, HALF, -0.39)
+    for side in (-1, 1):
+        def x(value):
+            return side * value
+
+        box(cell, "m1", x(0.56), bottom_p - 0.16, x(0.93), top)
+        box(cell, "m1", x(0.77), bottom_n, x(0.93), bottom_p)
+        box(cell, "m1", x(0.56), bottom_n, x(0.93), top_n)
+        box(cell, "poly", x(0.19), top_n, x(0.45), bottom_p)
+        poly_contact(cell, x(0.40), y_b, metal=(0.13, 0.08))
+    box(cell, "m1", -0.93, y_a - 0.105, -0.345, y_a + 0.105)
+    via(cell, 1, -0.45, y_a, below=(0.145, 0.105), above=(0.1, 0.145))
+    box(cell, "m2", -0.55, y_a - 0.1, 0.55, y_a + 0.1)
+    box(cell, "m2", 0.35, y_b - 0.145, 0.55, y_a + 0.1)
+    via(cell, 1, 0.45, y_b, below=None, above=None)
+    box(cell, "m1", 0.27, y_b - 0.145, 0.59, y_b + 0.145)
+    box(cell, "m1", -0.08, y_a - 0.08, 0.93, y_a + 0.08)
+    box(cell, "m1", -0.08, y_b - 0.08, 0.08, y_a + 0.08)
+    box(cell, "m1", -0.53, y_b - 0.08, 0.08, y_b + 0.08)
+
+    # tail under the latch, TAIL on the centre line, SAE from below
+    top_t = bottom_n - 0.54
+    bottom_t = top_t - SENSE["XNT"][1] / 2
+    device(cell, "XNT", -0.66, bottom_t, ng=2)
+    box(cell, "m1", -0.08, top_t, 0.08, bottom_n)
+    box(cell, "poly", -0.32, bottom_t - 0.31, 0.32, bottom_t - 0.18)
+    y_sae = bottom_t - 0.33
+    sae_stack(cell, y_sae)
+
+    # substrate tie, its supply vias clear of the SAE line
+    y_tie = y_sae - 0.41
+    box(cell, "activ", -0.6, y_tie - 0.15, 0.6, y_tie + 0.15)
+    box(cell, "psd", -0.75, y_tie - 0.18, 0.75, y_tie + 0.18)
+    for x in (-0.45, 0, 0.45):
+        cont(cell, x, y_tie)
+    box(cell, "m1", -0.59, y_tie - 0.105, 0.59, y_tie + 0.105)
+    for side in (-1, 1):
+        box(cell, "m1", side * 0.43, y_tie, side * 0.59, bottom_t)
+    split_supply(cell, y_tie, "VSS")
+
+    # Isolation. SN and SNB take the outer contacts, so that their columns run straight down to
+    # the buffers, and the bitlines turn in on Metal2 to the inner ones.
+    well_top = y_tie - 0.39
+    top_i = well_top - 0.31
+    bottom_i = top_i - SENSE["XPIL"][1]
+    middle_i = (top_i + bottom_i) / 2
+    device(cell, "XPIL", -1.01, bottom_i, flip=True)
+    device(cell, "XPIR", 0.2, bottom_i)
+    for side in (-1, 1):
+        def x(value):
+            return side * value
+
+        box(cell, "m1", x(0.77), bottom_i, x(0.93), bottom_n)
+        via(cell, 1, x(0.35), middle_i, below=(0.105, 0.145), above=None)
+        box(cell, "m2", x(0.205), middle_i - 0.1, x(BITLINE_X + 0.1), middle_i + 0.1)
+    bitline_ends.append((cell, middle_i - 0.1))
+    box(cell, "poly", -0.67, bottom_i - 0.31, 0.67, bottom_i - 0.18)
+    y_sae = bottom_i - 0.33
+    sae_stack(cell, y_sae, m1=(0.105, 0.215), m2=(0.19, 0.19))
+    box(cell, "psd", -HALF, bottom_i - 0.3, HALF, top_i + 0.18)
+    box(cell, "psd", -0.75, top_i, 0.75, y_tie)
+
+    # well tie
+    y_well = bottom_i - 0.85
+    box(cell, "activ", -0.6, y_well - 0.15, 0.6, y_well + 0.15)
+    for x in (-0.45, 0, 0.45):
+        cont(cell, x, y_well)
+    box(cell, "m1", -0.59, y_well - 0.105, 0.59, y_well + 0.105)
+    split_supply(cell, y_well, "VDD")
+
+    # sense node buffers, SN and SNB into their gates from the outside on poly
+    top_b = y_well - 0.46
+    mirrored(cell, "XPBL", "XPBR", top_b - 0.3)
+    box(cell, "m1", -0.08, top_b - 0.02, 0.08, y_well)
+    y_gate = top_b - 0.61
+    top_bn = top_b - 0.92
+    bottom_bn = top_bn - SENSE["XNBL"][1]
+    mirrored(cell, "XNBL", "XNBR", bottom_bn)
+    box(cell, "nwell", -HALF, top_b - 0.61, HALF, well_top)
+    box(cell, "psd", -HALF, top_b - 0.48, HALF, top_b + 0.18)
+    for side in (-1, 1):
+        def x(value):
+            return side * value
+
+        box(cell, "m1", x(0.84), y_gate - 0.13, x(1.0), bottom_i + 0.3)
+        box(cell, "poly", x(0.19), y_gate - 0.065, x(1.06), y_gate + 0.065)
+        box(cell, "poly", x(0.19), top_bn + 0.07, x(0.35), top_b - 0.37)
+        poly_contact(cell, x(0.91), y_gate, metal=(0.08, 0.13))
+        box(cell, "m1", x(0.43), bottom_bn, x(0.65), top_b - 0.02)
+    return bottom_bn - 1.0
+
+
+def sae_stack(cell, y, m1=(0.215, 0.105), m2=(0.1, 0.36)):
+    """A poly contact on the centre line up to the SAE line on Metal3."""
+    poly_contact(cell, 0, y, metal=m1)
+    via(cell, 1, 0, y, below=None, above=m2)
+    via(cell, 2, 0, y, below=None, above=(0.1, 0.145))
+    sae_points.append((cell, y))
+
+
+sae_points = []
+
+
+def split_supply(cell, y, rail):
+    """Supply vias on both sides of the centre line and a Metal3 line broken for the SAE line."""
+    for side in (-1, 1):
+        via(cell, 1, side * 0.44, y, below=None, above=None)
+        via(cell, 2, side * 0.44, y, below=None, above=None)
+        box(cell, "m2", side * 0.34, y - 0.575, side * 0.54, y + 0.145)
+        box(cell, "m3", side * 0.31, y - SUPPLY, side * (SHIELD_X + 0.1), y + SUPPLY)
+        via(cell, 2, side * SHIELD_X, y, below=None, above=None)
+    via(cell, 3, STRAP_X[rail], y, below=None, above=None)
+
+
 def block(parent, name, draw, dy):
     """A block of the periphery drawn in its own cell and placed dy below its own frame."""
     cell = ly.create_cell(name)
@@ -403,7 +579,7 @@ def column(sense_amp=None):
     bottom -= 0.3
 
     # bitlines, shields, straps and tracks down the periphery
-    end = min(y + offsets[cell.cell_index()] for cell, y in bitline_vias) - 0.145
+    end = min(y + offsets[cell.cell_index()] for cell, y in bitline_ends)
     for side in (-1, 1):
         box(periphery, "m2", side * (BITLINE_X - 0.1), end, side * (BITLINE_X + 0.1), 0)
         box(periphery, "m2", side * 0.50, -0.2, side * (BITLINE_X + 0.1), 0)
@@ -489,7 +665,7 @@ def snapshot(cell, path):
 
 
 if __name__ == "__main__":
-    core, bottom = column()
+    core, bottom = column(sense_amp)
     write(labelled_column(core, bottom), GDS)
     write(tile(core, bottom), TILE_GDS)
     snapshot(ly.cell("sram_column"), PNG)
