@@ -239,6 +239,8 @@ def up_to_track(cell, net, y):
 
 
 track_tops = {}
+pin_tops = {}
+PIN_X = {"Q": -0.87, "CLR": 0.87}
 
 
 def supply_via(cell, x, y, rail):
@@ -431,12 +433,12 @@ def sense_amp(cell):
     box(cell, "m1", -0.08, top, 0.08, -0.885)
     box(cell, "psd", -HALF, bottom_p - 0.18, HALF, top + 0.18)
 
-    # The straps cross once on the centre line: SN's from the left drains at y_a, over Metal2,
-    # to the right gate at y_b, SNB's on Metal1 through the centre; the gate contacts, the drain
-    # columns and the rest are mirror images.
-    y_a = bottom_p - 0.45
-    y_b = y_a - 0.41
-    top_n = y_b - 0.49
+    # The straps cross once on the centre line, SN's over Metal3 and SNB's on Metal1. Each node
+    # lands on Metal2 at the two mirror places of the other's, so that only the crossing itself
+    # differs between them.
+    y_a = bottom_p - 0.48
+    y_b = y_a - 0.61
+    top_n = y_b - 0.8
     bottom_n = top_n - SENSE["XNLL"][1]
     mirrored(cell, "XNLL", "XNLR", bottom_n)
     box(cell, "nwell", -HALF, (bottom_p - 0.31 + top_n + 0.31) / 2, HALF, -0.39)
@@ -449,15 +451,25 @@ def sense_amp(cell):
         box(cell, "m1", x(0.56), bottom_n, x(0.93), top_n)
         box(cell, "poly", x(0.19), top_n, x(0.45), bottom_p)
         poly_contact(cell, x(0.40), y_b, metal=(0.13, 0.08))
-    box(cell, "m1", -0.93, y_a - 0.105, -0.345, y_a + 0.105)
-    via(cell, 1, -0.45, y_a, below=(0.145, 0.105), above=(0.1, 0.145))
-    box(cell, "m2", -0.55, y_a - 0.1, 0.55, y_a + 0.1)
-    box(cell, "m2", 0.35, y_b - 0.145, 0.55, y_a + 0.1)
-    via(cell, 1, 0.45, y_b, below=None, above=None)
-    box(cell, "m1", 0.27, y_b - 0.145, 0.59, y_b + 0.145)
-    box(cell, "m1", -0.08, y_a - 0.08, 0.93, y_a + 0.08)
+        for y in (y_a, y_b):
+            via(cell, 1, x(0.37), y, below=(0.105, 0.145), above=None)
+            box(cell, "m2", x(0.19), y - 0.2, x(0.55), y + 0.2)
+    for side in (-1, 1):
+        box(cell, "m1", side * 0.59, y_b - 0.145, side * 0.265, y_b + 0.145)
+    box(cell, "m1", -0.93, y_a - 0.105, -0.265, y_a + 0.105)
+    box(cell, "m1", -0.08, y_a - 0.105, 0.93, y_a + 0.105)
     box(cell, "m1", -0.08, y_b - 0.08, 0.08, y_a + 0.08)
     box(cell, "m1", -0.53, y_b - 0.08, 0.08, y_b + 0.08)
+    for x, y in ((-0.37, y_a), (0.37, y_b)):
+        via(cell, 2, x, y, below=None, above=None)
+    box(cell, "m3", -0.515, y_a - 0.1, 0.1, y_a + 0.1)
+    box(cell, "m3", -0.1, y_b - 0.1, 0.1, y_a + 0.1)
+    box(cell, "m3", -0.1, y_b - 0.1, 0.515, y_b + 0.1)
+
+    # a Metal3 stub on SNB stands for SN's Metal3 crossing, so that both nodes carry the same
+    # capacitance
+    via(cell, 2, 0.41, y_a, below=None, above=None)
+    box(cell, "m3", 0.31, y_a - 0.145, 0.51, y_a + 0.575)
 
     # tail under the latch, TAIL on the centre line, SAE from below
     top_t = bottom_n - 0.54
@@ -498,8 +510,7 @@ def sense_amp(cell):
     box(cell, "poly", -0.67, bottom_i - 0.31, 0.67, bottom_i - 0.18)
     y_sae = bottom_i - 0.33
     sae_stack(cell, y_sae, m1=(0.105, 0.215), m2=(0.19, 0.19))
-    box(cell, "psd", -HALF, bottom_i - 0.3, HALF, top_i + 0.18)
-    box(cell, "psd", -0.75, top_i, 0.75, y_tie)
+    box(cell, "psd", -HALF, bottom_i - 0.3, HALF, y_tie + 0.18)
 
     # well tie
     y_well = bottom_i - 0.85
@@ -528,7 +539,105 @@ def sense_amp(cell):
         box(cell, "poly", x(0.19), top_bn + 0.07, x(0.35), top_b - 0.37)
         poly_contact(cell, x(0.91), y_gate, metal=(0.08, 0.13))
         box(cell, "m1", x(0.43), bottom_bn, x(0.65), top_b - 0.02)
-    return bottom_bn - 1.0
+
+    # the rest is drawn as first laid out, from the buffers' NMOS down
+    def old(y):
+        return y + top_bn + 16.17
+
+    # substrate tie
+    box(cell, "activ", -0.33, old(-17.3), 0.33, old(-17))
+    box(cell, "psd", -0.36, old(-17.33), 0.36, old(-16.97))
+    cont(cell, 0, old(-17.15))
+    box(cell, "m1", -0.2, old(-17.255), 0.2, old(-17.045))
+    box(cell, "m1", -0.08, old(-17.63), 0.08, old(-16.67))
+    centre_supply(cell, old(-17.15), "VSS")
+
+    # output latch strip: O, SNI, NRO, SAE, VSS, SAE, NSO, SNBI, OB
+    for name, x, flip in (("XNRO", -1.17, False), ("XNRE", -0.66, False), ("XNSE", -0.15, True),
+                          ("XNSO", 0.36, True)):
+        device(cell, name, x, old(-18.23), flip=flip)
+    for side in (-1, 1):
+        def x(value):
+            return side * value
+        poly_contact(cell, x(0.765), old(-17.37), metal=(0.08, 0.08))
+        box(cell, "m1", x(0.59), old(-17.45), x(0.43), bottom_bn)
+        box(cell, "m1", x(0.895), old(-17.45), x(0.43), old(-17.29))
+    box(cell, "poly", -0.32, old(-18.54), 0.32, old(-18.4))
+    sae_stack(cell, old(-18.67), m2=(0.19, 0.19))
+
+    # output keepers
+    mirrored(cell, "XNKO", "XNKB", old(-19.45))
+    box(cell, "m1", -0.175, old(-19.43), 0.175, old(-19.17))
+    centre_supply(cell, old(-19.3), "VSS")
+    mirrored(cell, "XPKO", "XPKB", old(-20.73))
+    box(cell, "psd", -HALF, old(-20.955), HALF, old(-20.205))
+    cross_couple(cell, old(-19.45), (0.22, 0.61), (0.75, 0.91))
+    for side in (-1, 1):
+        box(cell, "m1", side * 0.91, old(-20.71), side * 0.75, old(-18.39))
+        box(cell, "m1", side * 1.10, old(-18.55), side * 0.75, old(-18.39))
+        box(cell, "m1", side * 1.10, old(-18.55), side * 0.94, old(-18.23))
+    box(cell, "nwell", -HALF, old(-22.53), HALF, old(-19.93))
+
+    # well tie
+    box(cell, "activ", -0.35, old(-21.29), 0.35, old(-20.99))
+    for x in (-0.2, 0.2):
+        cont(cell, x, old(-21.14))
+    box(cell, "m1", -0.38, old(-21.25), 0.38, old(-21.03))
+    box(cell, "m1", -0.08, old(-21.62), 0.08, old(-20.71))
+    centre_supply(cell, old(-21.14), "VDD")
+
+    # Q driver, each device as two halves mirrored about the centre line; Q down to the bottom edge
+    for name, y in (("XPQ", old(-22.22)), ("XNQ", old(-23.14))):
+        kind, w, l = SENSE[name]
+        pair(cell, kind, w / 2, l, y)
+    for side in (-1, 1):
+        box(cell, "poly", side * 0.19, old(-22.86), side * 0.32, old(-22.2))
+        box(cell, "m1", side * 0.59, old(-22.84), side * 0.43, old(-22.22))
+    box(cell, "m1", -1.015, old(-22.53) - 0.105, 0.59, old(-22.53) + 0.105)
+    via(cell, 1, PIN_X["Q"], old(-22.53), below=(0.145, 0.105), above=(0.1, 0.145))
+    pin_tops["Q"] = (cell, old(-22.53))
+    box(cell, "poly", -0.32, old(-23.47), 0.55, old(-23.32))
+    poly_contact(cell, 0.55, old(-23.5), metal=(0.08, 0.08))
+    box(cell, "m1", 0.42, old(-23.58), 0.95, old(-23.42))
+    box(cell, "m1", 0.79, old(-23.58), 0.95, old(-20.45))
+    box(cell, "m1", -0.08, old(-23.87), 0.08, old(-23.14))
+    y_tie = old(-23.87)
+    box(cell, "activ", -0.6, y_tie - 0.15, 0.6, y_tie + 0.15)
+    box(cell, "psd", -0.7, y_tie - 0.18, 0.7, y_tie + 0.18)
+    for x in (-0.45, 0, 0.45):
+        cont(cell, x, y_tie)
+    box(cell, "m1", -0.59, y_tie - 0.105, 0.59, y_tie + 0.105)
+    centre_supply(cell, y_tie, "VSS")
+    pin_tops["CLR"] = (cell, y_tie + 0.5)
+    return y_tie - 0.4
+
+
+def pair(cell, kind, w, l, y):
+    """Two devices mirrored about the centre line, sharing the contact on it."""
+    length = variant(kind, w, l).dbbox_per_layer(layer["activ"]).width()
+    mos(cell, kind, w, l, 0.15 - length, y)
+    mos(cell, kind, w, l, -0.15, y, flip=True)
+
+
+def cross_couple(cell, upper, gate, outer):
+    """The gap between an NMOS pair above and a PMOS pair below: each gate to the far drain."""
+    lower_edge = upper - 0.18
+    y1 = lower_edge - 0.08
+    y2 = y1 - 0.48
+    for side in (-1, 1):
+        box(cell, "poly", side * gate[0], y2 - 0.15, side * gate[1], upper + 0.05)
+    inner = gate[0] - 0.19
+    poly_contact(cell, inner + 0.15, y1, metal=(0.08, 0.08))
+    box(cell, "m1", -outer[1], y1 - 0.08, inner + 0.28, y1 + 0.08)
+    poly_contact(cell, -inner - 0.15, y2, metal=(0.08, 0.08))
+    box(cell, "m1", -inner - 0.28, y2 - 0.08, outer[1], y2 + 0.08)
+
+
+def centre_supply(cell, y, rail):
+    """A supply contact on the centre line, taken aside on Metal2 to the broken Metal3 line."""
+    via(cell, 1, 0, y, below=None, above=None)
+    box(cell, "m2", -0.54, y - 0.1, 0.54, y + 0.1)
+    split_supply(cell, y, rail, pads=0.145)
 
 
 def sae_stack(cell, y, m1=(0.215, 0.105), m2=(0.1, 0.36)):
@@ -542,14 +651,23 @@ def sae_stack(cell, y, m1=(0.215, 0.105), m2=(0.1, 0.36)):
 sae_points = []
 
 
-def split_supply(cell, y, rail):
-    """Supply vias on both sides of the centre line and a Metal3 line broken for the SAE line."""
+def split_supply(cell, y, rail, pads=None):
+    """Supply vias on both sides of the centre line and a Metal3 line broken for the SAE line.
+
+    The VSS line also takes the shields at the column edges.
+    """
     for side in (-1, 1):
-        via(cell, 1, side * 0.44, y, below=None, above=None)
+        if pads:
+            box(cell, "m2", side * 0.34, y - pads, side * 0.54, y + pads)
+        else:
+            via(cell, 1, side * 0.44, y, below=None, above=None)
+            box(cell, "m2", side * 0.34, y - 0.575, side * 0.54, y + 0.145)
         via(cell, 2, side * 0.44, y, below=None, above=None)
-        box(cell, "m2", side * 0.34, y - 0.575, side * 0.54, y + 0.145)
-        box(cell, "m3", side * 0.31, y - SUPPLY, side * (SHIELD_X + 0.1), y + SUPPLY)
-        via(cell, 2, side * SHIELD_X, y, below=None, above=None)
+        if rail == "VSS":
+            box(cell, "m3", side * 0.31, y - SUPPLY, side * (SHIELD_X + 0.1), y + SUPPLY)
+            via(cell, 2, side * SHIELD_X, y, below=None, above=None)
+        else:
+            box(cell, "m3", side * 0.31, y - SUPPLY, side * HALF, y + SUPPLY)
     via(cell, 3, STRAP_X[rail], y, below=None, above=None)
 
 
@@ -588,6 +706,15 @@ def column(sense_amp=None):
         box(periphery, "m4", x - 0.19, bottom, x + 0.19, 0)
     for net, (cell, y) in track_tops.items():
         box(periphery, "m4", TRACK_X[net] - 0.1, bottom, TRACK_X[net] + 0.1, y + offsets[cell.cell_index()])
+
+    # SAE down the centre line on Metal3 to a line along the bottom edge, Q and CLR on Metal2
+    if sae_points:
+        top = max(y + offsets[cell.cell_index()] for cell, y in sae_points) + 0.145
+        box(periphery, "m3", -0.1, bottom, 0.1, top)
+        line(periphery, bottom + LINE)
+    for net, (cell, y) in pin_tops.items():
+        x = PIN_X[net]
+        box(periphery, "m2", x - 0.1, bottom, x + 0.1, y + offsets[cell.cell_index()] + 0.145)
     core.insert(pya.DCellInstArray(periphery.cell_index(), pya.DTrans()))
     return core, bottom
 
@@ -596,6 +723,8 @@ def bottom_pins(bottom):
     """Each bottom-edge port with its metal and place."""
     pins = {net: ("m4", x, bottom + 0.1) for net, x in TRACK_X.items()}
     pins.update({net: ("m4", x, bottom + 0.1) for net, x in STRAP_X.items()})
+    pins.update({net: ("m2", x, bottom + 0.1) for net, x in PIN_X.items()})
+    pins["SAE"] = ("m3", 0, bottom + 0.1)
     return pins
 
 
