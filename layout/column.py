@@ -471,17 +471,17 @@ def sense_amp(cell):
     via(cell, 2, 0.41, y_a, below=None, above=None)
     box(cell, "m3", 0.31, y_a - 0.145, 0.51, y_a + 0.575)
 
-    # tail under the latch, TAIL on the centre line, SAE from below
+    # tail under the latch, TAIL on the centre line, SEN from below
     top_t = bottom_n - 0.54
     bottom_t = top_t - SENSE["XNT"][1] / 2
     device(cell, "XNT", -0.66, bottom_t, ng=2)
     box(cell, "m1", -0.08, top_t, 0.08, bottom_n)
     box(cell, "poly", -0.32, bottom_t - 0.31, 0.32, bottom_t - 0.18)
-    y_sae = bottom_t - 0.33
-    sae_stack(cell, y_sae)
+    y_sen = bottom_t - 0.33
+    sen_stack(cell, y_sen)
 
-    # substrate tie, its supply vias clear of the SAE line
-    y_tie = y_sae - 0.41
+    # substrate tie, its supply vias clear of the SEN line
+    y_tie = y_sen - 0.41
     box(cell, "activ", -0.6, y_tie - 0.15, 0.6, y_tie + 0.15)
     box(cell, "psd", -0.75, y_tie - 0.18, 0.75, y_tie + 0.18)
     for x in (-0.45, 0, 0.45):
@@ -489,127 +489,115 @@ def sense_amp(cell):
     box(cell, "m1", -0.59, y_tie - 0.105, 0.59, y_tie + 0.105)
     for side in (-1, 1):
         box(cell, "m1", side * 0.43, y_tie, side * 0.59, bottom_t)
-    split_supply(cell, y_tie, "VSS")
+    split_supply(cell, y_tie, "VSS", reach=(0.145, 0.575))
+
+    # well tie of the isolation's well
+    well_top = y_tie - 0.39
+    y_well = well_top - 0.39
+    box(cell, "activ", -0.49, y_well - 0.15, 0.49, y_well + 0.15)
+    for x in (-0.34, 0, 0.34):
+        cont(cell, x, y_well)
+    box(cell, "m1", -0.59, y_well - 0.105, 0.59, y_well + 0.105)
+    split_supply(cell, y_well, "VDD", reach=(0.36, 0.36))
 
     # Isolation. SN and SNB take the outer contacts, so that their columns run straight down to
-    # the buffers, and the bitlines turn in on Metal2 to the inner ones.
-    well_top = y_tie - 0.39
-    top_i = well_top - 0.31
+    # the buffers, and the bitlines turn in on Metal2 to the inner ones. ISO comes up the centre
+    # line on Metal2 to a contact on each gate.
+    top_i = y_well - 0.5
     bottom_i = top_i - SENSE["XPIL"][1]
     middle_i = (top_i + bottom_i) / 2
     device(cell, "XPIL", -1.01, bottom_i, flip=True)
     device(cell, "XPIR", 0.2, bottom_i)
+    y_iso = bottom_i - 0.33
     for side in (-1, 1):
         def x(value):
             return side * value
 
         box(cell, "m1", x(0.77), bottom_i, x(0.93), bottom_n)
-        via(cell, 1, x(0.35), middle_i, below=(0.105, 0.145), above=None)
-        box(cell, "m2", x(0.205), middle_i - 0.1, x(BITLINE_X + 0.1), middle_i + 0.1)
-    bitline_ends.append((cell, middle_i - 0.1))
-    box(cell, "poly", -0.67, bottom_i - 0.31, 0.67, bottom_i - 0.18)
-    y_sae = bottom_i - 0.33
-    sae_stack(cell, y_sae, m1=(0.105, 0.215), m2=(0.19, 0.19))
-    box(cell, "psd", -HALF, bottom_i - 0.3, HALF, y_tie + 0.18)
+        box(cell, "m1", x(0.305), middle_i - 0.145, x(0.515), middle_i + 0.145)
+        via(cell, 1, x(0.41), middle_i, below=None, above=None)
+        box(cell, "m2", x(0.31), middle_i - 0.145, x(0.51), middle_i + 0.145)
+        box(cell, "m2", x(0.31), middle_i - 0.1, x(BITLINE_X + 0.1), middle_i + 0.1)
+        box(cell, "poly", x(0.54), y_iso, x(0.67), bottom_i)
+        poly_contact(cell, x(0.5), y_iso, metal=(0.16, 0.145))
+        box(cell, "m1", x(0.78), bottom_i, x(1.02), bottom_i + 0.2)
+        via(cell, 1, x(0.5), y_iso, below=None, above=None)
+    bitline_ends.append((cell, middle_i - 0.145))
+    box(cell, "m2", -0.645, y_iso - 0.1, 0.645, y_iso + 0.1)
+    centre_points["ISO"] = (cell, y_iso + 0.1)
+    box(cell, "m1", -0.08, y_iso, 0.08, y_well)
 
-    # well tie
-    y_well = bottom_i - 0.85
-    box(cell, "activ", -0.6, y_well - 0.15, 0.6, y_well + 0.15)
-    for x in (-0.45, 0, 0.45):
-        cont(cell, x, y_well)
-    box(cell, "m1", -0.59, y_well - 0.105, 0.59, y_well + 0.105)
-    split_supply(cell, y_well, "VDD")
-
-    # sense node buffers, SN and SNB into their gates from the outside on poly
-    top_b = y_well - 0.46
-    mirrored(cell, "XPBL", "XPBR", top_b - 0.3)
-    box(cell, "m1", -0.08, top_b - 0.02, 0.08, y_well)
-    y_gate = top_b - 0.61
-    top_bn = top_b - 0.92
+    # Sense node buffers, SN and SNB into their gates from the outside on poly. The NMOS halves
+    # take VSS on their outer contacts, out to the shields at the column edges, and SN and SNB
+    # go on down on Metal2 from here.
+    top_b = y_iso - 0.51
+    mirrored(cell, "XPBL", "XPBR", top_b - SENSE["XPBL"][1])
+    bottom_b = top_b - SENSE["XPBL"][1]
+    box(cell, "m1", -0.08, bottom_b, 0.08, y_iso)
+    y_gate = bottom_b - 0.31
+    top_bn = y_gate - 0.31
     bottom_bn = top_bn - SENSE["XNBL"][1]
-    mirrored(cell, "XNBL", "XNBR", bottom_bn)
-    box(cell, "nwell", -HALF, top_b - 0.61, HALF, well_top)
-    box(cell, "psd", -HALF, top_b - 0.48, HALF, top_b + 0.18)
+    box(cell, "nwell", -HALF, y_gate, HALF, well_top)
+    box(cell, "psd", -HALF, bottom_b - 0.18, HALF, top_i + 0.3)
     for side in (-1, 1):
         def x(value):
             return side * value
 
-        box(cell, "m1", x(0.84), y_gate - 0.13, x(1.0), bottom_i + 0.3)
-        box(cell, "poly", x(0.19), y_gate - 0.065, x(1.06), y_gate + 0.065)
-        box(cell, "poly", x(0.19), top_bn + 0.07, x(0.35), top_b - 0.37)
-        poly_contact(cell, x(0.91), y_gate, metal=(0.08, 0.13))
-        box(cell, "m1", x(0.43), bottom_bn, x(0.65), top_b - 0.02)
+        strip(cell, x(1.0) if side < 0 else 0.19, bottom_bn, SENSE["XNBL"][1], "cgc")
+        box(cell, "m1", x(0.86), y_gate - 0.13, x(1.02), bottom_i)
+        box(cell, "poly", x(0.19), y_gate - 0.065, x(1.09), y_gate + 0.065)
+        box(cell, "poly", x(0.19), y_gate - 0.065, x(0.32), bottom_b)
+        box(cell, "poly", x(0.53), top_bn + 0.07, x(1.09), y_gate + 0.065)
+        poly_contact(cell, x(0.94), y_gate, metal=(0.08, 0.13))
+        box(cell, "m1", x(0.765), y_gate - 0.145, x(1.02), y_gate + 0.145)
+        via(cell, 1, x(0.87), y_gate, below=None, above=None)
+        box(cell, "m1", x(0.26), bottom_b - 0.08, x(0.59), bottom_b + 0.08)
+        box(cell, "m1", x(0.26), top_bn - 0.1, x(0.42), bottom_b)
+        box(cell, "m1", x(0.77), bottom_bn + 0.03, x(SHIELD_X + 0.105), bottom_bn + 0.5)
+        via(cell, 1, x(SHIELD_X), bottom_bn + 0.3, below=None, above=None)
+    sense_lines["SN"] = (cell, y_gate + 0.145)
+    return bottom_bn - 1.0
 
-    # the rest is drawn as first laid out, from the buffers' NMOS down
-    def old(y):
-        return y + top_bn + 16.17
 
-    # substrate tie
-    box(cell, "activ", -0.33, old(-17.3), 0.33, old(-17))
-    box(cell, "psd", -0.36, old(-17.33), 0.36, old(-16.97))
-    cont(cell, 0, old(-17.15))
-    box(cell, "m1", -0.2, old(-17.255), 0.2, old(-17.045))
-    box(cell, "m1", -0.08, old(-17.63), 0.08, old(-16.67))
-    centre_supply(cell, old(-17.15), "VSS")
+def strip(cell, x0, y, w, pattern, l=0.13):
+    """Devices on one diffusion from x0 rightwards, drawn without the kit cells.
 
-    # output latch strip: O, SNI, NRO, SAE, VSS, SAE, NSO, SNBI, OB
-    for name, x, flip in (("XNRO", -1.17, False), ("XNRE", -0.66, False), ("XNSE", -0.15, True),
-                          ("XNSO", 0.36, True)):
-        device(cell, name, x, old(-18.23), flip=flip)
-    for side in (-1, 1):
-        def x(value):
-            return side * value
-        poly_contact(cell, x(0.765), old(-17.37), metal=(0.08, 0.08))
-        box(cell, "m1", x(0.59), old(-17.45), x(0.43), bottom_bn)
-        box(cell, "m1", x(0.895), old(-17.45), x(0.43), old(-17.29))
-    box(cell, "poly", -0.32, old(-18.54), 0.32, old(-18.4))
-    sae_stack(cell, old(-18.67), m2=(0.19, 0.19))
+    In the pattern 'c' is a column of contacts with its Metal1 and 'g' a gate; two gates side by
+    side share a bare node. Returns the centre of each item.
+    """
+    x = x0
+    centres = []
+    previous = None
+    count = max(1, int((w - 0.3) // 0.34) + 1)
+    span = count * 0.16 + (count - 1) * 0.18
+    for item in pattern:
+        if item == "c":
+            left = x + (0.07 if previous is None else 0.11)
+            for k in range(count):
+                cont(cell, left + 0.08, y + (w - span) / 2 + 0.08 + k * 0.34)
+            box(cell, "m1", left, y + (w - span) / 2 - 0.05, left + 0.16, y + (w + span) / 2 + 0.05)
+            x = left + 0.16
+        else:
+            left = x + (0.11 if previous == "c" else 0.18)
+            box(cell, "poly", left, y - 0.18, left + l, y + w + 0.18)
+            x = left + l
+        centres.append(x - (0.08 if item == "c" else l / 2))
+        previous = item
+    box(cell, "activ", x0, y, x + 0.07, y + w)
+    return centres
 
-    # output keepers
-    mirrored(cell, "XNKO", "XNKB", old(-19.45))
-    box(cell, "m1", -0.175, old(-19.43), 0.175, old(-19.17))
-    centre_supply(cell, old(-19.3), "VSS")
-    mirrored(cell, "XPKO", "XPKB", old(-20.73))
-    box(cell, "psd", -HALF, old(-20.955), HALF, old(-20.205))
-    cross_couple(cell, old(-19.45), (0.22, 0.61), (0.75, 0.91))
-    for side in (-1, 1):
-        box(cell, "m1", side * 0.91, old(-20.71), side * 0.75, old(-18.39))
-        box(cell, "m1", side * 1.10, old(-18.55), side * 0.75, old(-18.39))
-        box(cell, "m1", side * 1.10, old(-18.55), side * 0.94, old(-18.23))
-    box(cell, "nwell", -HALF, old(-22.53), HALF, old(-19.93))
 
-    # well tie
-    box(cell, "activ", -0.35, old(-21.29), 0.35, old(-20.99))
-    for x in (-0.2, 0.2):
-        cont(cell, x, old(-21.14))
-    box(cell, "m1", -0.38, old(-21.25), 0.38, old(-21.03))
-    box(cell, "m1", -0.08, old(-21.62), 0.08, old(-20.71))
-    centre_supply(cell, old(-21.14), "VDD")
+sense_lines = {}
 
-    # Q driver, each device as two halves mirrored about the centre line; Q down to the bottom edge
-    for name, y in (("XPQ", old(-22.22)), ("XNQ", old(-23.14))):
-        kind, w, l = SENSE[name]
-        pair(cell, kind, w / 2, l, y)
-    for side in (-1, 1):
-        box(cell, "poly", side * 0.19, old(-22.86), side * 0.32, old(-22.2))
-        box(cell, "m1", side * 0.59, old(-22.84), side * 0.43, old(-22.22))
-    box(cell, "m1", -1.015, old(-22.53) - 0.105, 0.59, old(-22.53) + 0.105)
-    via(cell, 1, PIN_X["Q"], old(-22.53), below=(0.145, 0.105), above=(0.1, 0.145))
-    pin_tops["Q"] = (cell, old(-22.53))
-    box(cell, "poly", -0.32, old(-23.47), 0.55, old(-23.32))
-    poly_contact(cell, 0.55, old(-23.5), metal=(0.08, 0.08))
-    box(cell, "m1", 0.42, old(-23.58), 0.95, old(-23.42))
-    box(cell, "m1", 0.79, old(-23.58), 0.95, old(-20.45))
-    box(cell, "m1", -0.08, old(-23.87), 0.08, old(-23.14))
-    y_tie = old(-23.87)
-    box(cell, "activ", -0.6, y_tie - 0.15, 0.6, y_tie + 0.15)
-    box(cell, "psd", -0.7, y_tie - 0.18, 0.7, y_tie + 0.18)
-    for x in (-0.45, 0, 0.45):
-        cont(cell, x, y_tie)
-    box(cell, "m1", -0.59, y_tie - 0.105, 0.59, y_tie + 0.105)
-    centre_supply(cell, y_tie, "VSS")
-    pin_tops["CLR"] = (cell, y_tie + 0.5)
-    return y_tie - 0.4
+
+def stack(cell, x, y, levels, m1=(0.105, 0.145)):
+    """Vias from Metal1 at (x, y) up through the given levels, each with its landing pad."""
+    pads = {1: m1, 2: (0.1, 0.145), 3: (0.1, 0.145), 4: (0.1, 0.145)}
+    for level in levels:
+        via(cell, level, x, y, below=pads[level], above=pads[level + 1])
+
+
+centre_points = {}
 
 
 def pair(cell, kind, w, l, y):
@@ -640,28 +628,29 @@ def centre_supply(cell, y, rail):
     split_supply(cell, y, rail, pads=0.145)
 
 
-def sae_stack(cell, y, m1=(0.215, 0.105), m2=(0.1, 0.36)):
-    """A poly contact on the centre line up to the SAE line on Metal3."""
+def sen_stack(cell, y, m1=(0.215, 0.105), m2=(0.1, 0.36)):
+    """A poly contact on the centre line up to the SEN line on Metal3."""
     poly_contact(cell, 0, y, metal=m1)
     via(cell, 1, 0, y, below=None, above=m2)
     via(cell, 2, 0, y, below=None, above=(0.1, 0.145))
-    sae_points.append((cell, y))
+    sen_points.append((cell, y))
 
 
-sae_points = []
+sen_points = []
 
 
-def split_supply(cell, y, rail, pads=None):
-    """Supply vias on both sides of the centre line and a Metal3 line broken for the SAE line.
+def split_supply(cell, y, rail, pads=None, reach=(0.575, 0.145)):
+    """Supply vias on both sides of the centre line and a Metal3 line broken for the SEN line.
 
-    The VSS line also takes the shields at the column edges.
+    The Metal2 pads reach the given distances below and above the line. The VSS line also
+    takes the shields at the column edges.
     """
     for side in (-1, 1):
         if pads:
             box(cell, "m2", side * 0.34, y - pads, side * 0.54, y + pads)
         else:
             via(cell, 1, side * 0.44, y, below=None, above=None)
-            box(cell, "m2", side * 0.34, y - 0.575, side * 0.54, y + 0.145)
+            box(cell, "m2", side * 0.34, y - reach[0], side * 0.54, y + reach[1])
         via(cell, 2, side * 0.44, y, below=None, above=None)
         if rail == "VSS":
             box(cell, "m3", side * 0.31, y - SUPPLY, side * (SHIELD_X + 0.1), y + SUPPLY)
@@ -708,8 +697,8 @@ def column(sense_amp=None):
         box(periphery, "m4", TRACK_X[net] - 0.1, bottom, TRACK_X[net] + 0.1, y + offsets[cell.cell_index()])
 
     # SAE down the centre line on Metal3 to a line along the bottom edge, Q and CLR on Metal2
-    if sae_points:
-        top = max(y + offsets[cell.cell_index()] for cell, y in sae_points) + 0.145
+    if sen_points:
+        top = max(y + offsets[cell.cell_index()] for cell, y in sen_points) + 0.145
         box(periphery, "m3", -0.1, bottom, 0.1, top)
         line(periphery, bottom + LINE)
     for net, (cell, y) in pin_tops.items():
