@@ -527,10 +527,26 @@ def sense_amp(cell):
     centre_points["ISO"] = (cell, y_iso + 0.1)
     box(cell, "m1", -0.08, y_iso, 0.08, y_well)
 
+    # sense node pull-ups, CLRB down two Metal3 lines from the clear logic below
+    top_u = y_iso - 0.51
+    bottom_u = top_u - SENSE["XPCL"][1]
+    mirrored(cell, "XPCL", "XPCR", bottom_u)
+    y_cl = bottom_u - 0.33
+    box(cell, "poly", -0.65, y_cl + 0.02, 0.65, bottom_u - 0.18)
+    for side in (-1, 1):
+        def x(value):
+            return side * value
+
+        box(cell, "m1", x(0.43), bottom_u, x(1.02), top_u)
+        poly_contact(cell, x(0.5), y_cl, metal=(0.16, 0.145))
+        stack(cell, x(0.5), y_cl, (1, 2), m1=None)
+        box(cell, "m3", x(0.4), y_cl - 0.1, x(1.0), y_cl + 0.1)
+    sense_lines["CLRB"] = (cell, y_cl + 0.1)
+
     # Sense node buffers, SN and SNB into their gates from the outside on poly. The NMOS halves
     # take VSS on their outer contacts, out to the shields at the column edges, and SN and SNB
     # go on down on Metal2 from here.
-    top_b = y_iso - 0.51
+    top_b = y_cl - 0.51
     mirrored(cell, "XPBL", "XPBR", top_b - SENSE["XPBL"][1])
     bottom_b = top_b - SENSE["XPBL"][1]
     box(cell, "m1", -0.08, bottom_b, 0.08, y_iso)
@@ -556,7 +572,78 @@ def sense_amp(cell):
         box(cell, "m1", x(0.77), bottom_bn + 0.03, x(SHIELD_X + 0.105), bottom_bn + 0.5)
         via(cell, 1, x(SHIELD_X), bottom_bn + 0.3, below=None, above=None)
     sense_lines["SN"] = (cell, y_gate + 0.145)
-    return bottom_bn - 1.0
+
+    # Output latch NMOS: OB, SNBI, NSO, SEN, VSS, SEN, NRO, SNI, O, with OB and O on the same
+    # sides as in the PMOS below. SNI crosses to its gate on a poly jumper under SNBI's Metal1.
+    y_j = bottom_bn - 0.51
+    y_k = y_j - 0.46
+    top_o = y_k - 0.22
+    bottom_o = top_o - SENSE["XNRO"][1]
+    strip(cell, -0.97, bottom_o, SENSE["XNRO"][1], "cggcggc")
+    box(cell, "m1", -0.42, y_j - 0.08, -0.04, y_j + 0.08)
+    box(cell, "m1", -0.42, y_j - 0.08, -0.26, top_bn)
+    poly_contact(cell, -0.17, y_j, metal=(0.08, 0.08))
+    box(cell, "poly", -0.17, y_j - 0.065, 0.63, y_j + 0.065)
+    box(cell, "poly", 0.50, top_o, 0.63, y_j + 0.065)
+    box(cell, "m1", 0.26, y_k - 0.08, 0.42, top_bn)
+    box(cell, "m1", -0.79, y_k - 0.08, 0.42, y_k + 0.08)
+    poly_contact(cell, -0.66, y_k, metal=(0.13, 0.08))
+    box(cell, "poly", -0.63, top_o, -0.50, y_k)
+
+    # SEN on the right, VSS down the centre to a tie and its vias on the left
+    y_s = bottom_o - 0.51
+    box(cell, "poly", -0.32, bottom_o - 0.49, 0.45, bottom_o - 0.36)
+    for side in (-1, 1):
+        box(cell, "poly", side * 0.19, bottom_o - 0.49, side * 0.32, bottom_o)
+    poly_contact(cell, 0.45, y_s, metal=(0.105, 0.215))
+    stack(cell, 0.45, y_s, (1, 2), m1=None)
+    box(cell, "m3", -0.1, y_s - 0.1, 0.55, y_s + 0.1)
+    sen_points.append((cell, y_s))
+    y_tie = y_s - 0.55
+    box(cell, "m1", -0.08, y_tie, 0.08, bottom_o + 0.1)
+    box(cell, "activ", -0.32, y_tie - 0.15, 0.32, y_tie + 0.15)
+    box(cell, "psd", -0.42, y_tie - 0.18, 0.42, y_tie + 0.18)
+    for x in (-0.17, 0.17):
+        cont(cell, x, y_tie)
+    box(cell, "m1", -0.555, y_tie - 0.105, 0.30, y_tie + 0.105)
+    supply_stack(cell, -0.41, y_tie, "VSS")
+
+    # output latch PMOS: OB, SN, PSO, SENB, VDD, SENB, PRO, SNB, O, with SN, SNB and SENB taken
+    # below it
+    well_c = y_tie - 0.39
+    top_p = well_c - 0.31
+    bottom_p2 = top_p - SENSE["XPSO"][1]
+    strip(cell, -0.97, bottom_p2, SENSE["XPSO"][1], "cggcggc")
+    for side in (-1, 1):
+        box(cell, "m1", side * 0.90, top_p - 0.3, side * 0.74, bottom_o + 0.1)
+    y_v = bottom_p2 + 0.1
+    box(cell, "m1", -0.08, y_v - 0.105, 0.555, y_v + 0.105)
+    supply_stack(cell, 0.41, y_v, "VDD")
+    y_sc = bottom_p2 - 0.35
+    y_sb = y_sc - 0.4
+    for side in (-1, 1):
+        def x(value):
+            return side * value
+
+        box(cell, "poly", x(0.50), y_sc, x(0.63), bottom_p2)
+        poly_contact(cell, x(0.65), y_sc, metal=(0.13, 0.08))
+        box(cell, "m1", x(1.02), y_sc - 0.105, x(0.52), y_sc + 0.105)
+        via(cell, 1, x(0.87), y_sc, below=None, above=(0.1, 0.145))
+        box(cell, "m2", x(0.77), y_sc - 0.145, x(0.97), y_gate + 0.145)
+        box(cell, "poly", x(0.19), y_sb, x(0.32), bottom_p2)
+    box(cell, "poly", -0.32, y_sb - 0.15, 0.32, y_sb + 0.15)
+    poly_contact(cell, 0, y_sb, metal=(0.13, 0.08))
+    box(cell, "psd", -HALF, y_sb - 0.3, HALF, y_tie)
+    return y_sb - 1.0
+
+
+def supply_stack(cell, x, y, rail):
+    """Vias from Metal1 at (x, y) up to the rail's Metal4 strap."""
+    outward = -1 if rail == "VSS" else 1
+    via(cell, 1, x, y, below=None, above=(0.1, 0.36))
+    via(cell, 2, x, y, below=None, above=None)
+    box(cell, "m3", min(x - 0.1, x + outward * 0.15), y - 0.29, max(x + 0.1, x + outward * 0.15), y + 0.29)
+    via(cell, 3, x + outward * 0.05, y, below=None, above=None)
 
 
 def strip(cell, x0, y, w, pattern, l=0.13):
@@ -592,7 +679,7 @@ sense_lines = {}
 
 def stack(cell, x, y, levels, m1=(0.105, 0.145)):
     """Vias from Metal1 at (x, y) up through the given levels, each with its landing pad."""
-    pads = {1: m1, 2: (0.1, 0.145), 3: (0.1, 0.145), 4: (0.1, 0.145)}
+    pads = {1: m1, 2: (0.1, 0.36), 3: (0.1, 0.145), 4: (0.1, 0.145)}
     for level in levels:
         via(cell, level, x, y, below=pads[level], above=pads[level + 1])
 
