@@ -2,8 +2,8 @@
 .subckt sram_sense BL BLB SAE CLR Q VDD VSS
 * local sense enable, SAE with the clear taken out; the SAE and clear lines carry one small
 * gate a column
-XPCB CLRB CLR VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XNCB CLRB CLR VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPCB CLRB CLR VDD VDD sg13_lv_pmos w=1u l=0.13u
+XNCB CLRB CLR VSS VSS sg13_lv_nmos w=1.6u l=0.13u
 XPSB SENB SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XPSC SENB CLRB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XNSB SENB SAE NSB VSS sg13_lv_nmos w=0.8u l=0.13u
@@ -24,9 +24,10 @@ XNLL SN SNB TAIL VSS sg13_lv_nmos w=1.2u l=0.26u
 XNLR SNB SN TAIL VSS sg13_lv_nmos w=1.2u l=0.26u
 XPLL SN SNB VDD VDD sg13_lv_pmos w=0.6u l=0.26u
 XPLR SNB SN VDD VDD sg13_lv_pmos w=0.6u l=0.26u
-XNT TAIL SEN VSS VSS sg13_lv_nmos w=2.0u l=0.13u
+XNT TAIL SEN NT VSS sg13_lv_nmos w=3u l=0.13u
+XNTC NT CLRB VSS VSS sg13_lv_nmos w=3u l=0.13u
 
-* sense node restore through the clear, which takes the tail off two gates later
+* sense node restore through the clear, which takes the tail off in the same gate delay
 XPCL SN CLRB VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XPCR SNB CLRB VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 
