@@ -240,7 +240,8 @@ def up_to_track(cell, net, y):
 
 track_tops = {}
 pin_tops = {}
-PIN_X = {"Q": -0.87, "CLR": 0.87}
+PIN_X = {"Q": -0.87}
+SENB_X = 1.115
 
 
 def supply_via(cell, x, y, rail):
@@ -251,15 +252,20 @@ def supply_via(cell, x, y, rail):
     via(cell, 3, STRAP_X[rail], y, below=None, above=None)
 
 
-def tie_row(cell, y, rail):
-    """A tie across the column under an M1 rail, taken up to the M3 line and the strap."""
-    box(cell, "activ", -1.1, y - 0.15, 1.1, y + 0.15)
-    if rail == "VSS":
+def tie_row(cell, y, rail, reach=1.1):
+    """A tie across the column under an M1 rail, taken up to the M3 line and the strap, or with no
+    rail out to the shields at the column edges."""
+    box(cell, "activ", -reach, y - 0.15, reach, y + 0.15)
+    if rail != "VDD":
         box(cell, "psd", -HALF, y - 0.18, HALF, y + 0.18)
     for step in range(-2, 3):
-        cont(cell, step * 0.45, y)
+        cont(cell, step * (reach - 0.17) / 2, y)
     box(cell, "m1", -HALF, y - 0.105, HALF, y + 0.105)
-    supply_via(cell, 0, y, rail)
+    if rail:
+        supply_via(cell, 0, y, rail)
+    else:
+        for side in (-1, 1):
+            via(cell, 1, side * SHIELD_X, y, below=(0.105, 0.145), above=None)
 
 
 def shield_tie(cell, y):
@@ -471,25 +477,51 @@ def sense_amp(cell):
     via(cell, 2, 0.41, y_a, below=None, above=None)
     box(cell, "m3", 0.31, y_a - 0.145, 0.51, y_a + 0.575)
 
-    # tail under the latch, TAIL on the centre line, SEN from below
+    # Tail under the latch: XNT with TAIL on the centre line and NT outside, XNTC below it with
+    # NT outside and VSS on the centre line. SEN joins the upper gates between the two, CLRB the
+    # lower ones below them and goes up on Metal2 beside XNTC to the Metal3 lines at the sides.
+    kind, w, l = SENSE["XNT"]
+    finger = w / 2
     top_t = bottom_n - 0.54
-    bottom_t = top_t - SENSE["XNT"][1] / 2
-    device(cell, "XNT", -0.66, bottom_t, ng=2)
-    box(cell, "m1", -0.08, top_t, 0.08, bottom_n)
+    bottom_t = top_t - finger
+    strip(cell, -0.66, bottom_t, finger, "cgcgc", l=l)
+    box(cell, "m1", -0.08, top_t - 0.2, 0.08, bottom_n)
+    for side in (-1, 1):
+        via(cell, 1, side * 0.45, bottom_t + finger / 2, below=(0.105, 0.145), above=None)
+    box(cell, "m2", -0.55, bottom_t + finger / 2 - 0.145, 0.55, bottom_t + finger / 2 + 0.145)
     box(cell, "poly", -0.32, bottom_t - 0.31, 0.32, bottom_t - 0.18)
     y_sen = bottom_t - 0.33
     sen_stack(cell, y_sen)
+    kind, w, l = SENSE["XNTC"]
+    top_c = y_sen - 0.51
+    bottom_c = top_c - w / 2
+    strip(cell, -0.66, bottom_c, w / 2, "cgcgc", l=l)
+    for side in (-1, 1):
+        box(cell, "m1", side * 0.43, bottom_c + 0.3, side * 0.59, bottom_t + 0.3)
+    box(cell, "poly", -0.32, bottom_c - 0.31, 0.32, bottom_c - 0.18)
+    y_clt = bottom_c - 0.33
+    for side in (-1, 1):
+        poly_contact(cell, side * 0.45, y_clt, metal=(0.105, 0.215))
+        via(cell, 1, side * 0.45, y_clt, below=None, above=None)
+        box(cell, "m2", side * 0.35, y_clt - 0.145, side * 0.55, y_clt + 0.575)
+        via(cell, 2, side * 0.45, y_clt, below=None, above=(0.1, 0.145))
+        box(cell, "m3", side * 0.35, y_clt - 0.1, side * 1.1, y_clt + 0.1)
+    clrb_top = y_clt + 0.1
 
-    # substrate tie, its supply vias clear of the SEN line
-    y_tie = y_sen - 0.41
+    # substrate tie under the tail, its vias clear of the CLRB pads
+    y_tie = y_clt - 0.6
     box(cell, "activ", -0.6, y_tie - 0.15, 0.6, y_tie + 0.15)
     box(cell, "psd", -0.75, y_tie - 0.18, 0.75, y_tie + 0.18)
     for x in (-0.45, 0, 0.45):
         cont(cell, x, y_tie)
     box(cell, "m1", -0.59, y_tie - 0.105, 0.59, y_tie + 0.105)
+    box(cell, "m1", -0.08, y_tie, 0.08, bottom_c + 0.3)
     for side in (-1, 1):
-        box(cell, "m1", side * 0.43, y_tie, side * 0.59, bottom_t)
-    split_supply(cell, y_tie, "VSS", reach=(0.145, 0.575))
+        via(cell, 1, side * 0.41, y_tie, below=None, above=None)
+        box(cell, "m2", side * 0.2, y_tie - 0.21, side * 0.55, y_tie + 0.21)
+        via(cell, 2, side * 0.41, y_tie, below=None, above=None)
+        box(cell, "m3", side * 0.31, y_tie - SUPPLY, side * 0.69, y_tie + SUPPLY)
+    via(cell, 3, STRAP_X["VSS"], y_tie, below=None, above=None)
 
     # well tie of the isolation's well
     well_top = y_tie - 0.39
@@ -498,7 +530,7 @@ def sense_amp(cell):
     for x in (-0.34, 0, 0.34):
         cont(cell, x, y_well)
     box(cell, "m1", -0.59, y_well - 0.105, 0.59, y_well + 0.105)
-    split_supply(cell, y_well, "VDD", reach=(0.36, 0.36))
+    split_supply(cell, y_well, "VDD", reach=(0.36, 0.36), edge=0.69)
 
     # Isolation. SN and SNB take the outer contacts, so that their columns run straight down to
     # the buffers, and the bitlines turn in on Metal2 to the inner ones. ISO comes up the centre
@@ -608,33 +640,270 @@ def sense_amp(cell):
     box(cell, "m1", -0.555, y_tie - 0.105, 0.30, y_tie + 0.105)
     supply_stack(cell, -0.41, y_tie, "VSS")
 
-    # output latch PMOS: OB, SN, PSO, SENB, VDD, SENB, PRO, SNB, O, with SN, SNB and SENB taken
-    # below it
-    well_c = y_tie - 0.39
-    top_p = well_c - 0.31
+    # Output latch PMOS: OB, SN, PSO, SENB, VDD, SENB, PRO, SNB, O. SN and SNB come down on Metal2
+    # and step in to their gates above it, SENB leaves below it.
+    top_p = y_tie - 1.225
     bottom_p2 = top_p - SENSE["XPSO"][1]
     strip(cell, -0.97, bottom_p2, SENSE["XPSO"][1], "cggcggc")
-    for side in (-1, 1):
-        box(cell, "m1", side * 0.90, top_p - 0.3, side * 0.74, bottom_o + 0.1)
-    y_v = bottom_p2 + 0.1
-    box(cell, "m1", -0.08, y_v - 0.105, 0.555, y_v + 0.105)
-    supply_stack(cell, 0.41, y_v, "VDD")
-    y_sc = bottom_p2 - 0.35
-    y_sb = y_sc - 0.4
+    y_j = top_p + 0.51
     for side in (-1, 1):
         def x(value):
             return side * value
 
-        box(cell, "poly", x(0.50), y_sc, x(0.63), bottom_p2)
-        poly_contact(cell, x(0.65), y_sc, metal=(0.13, 0.08))
-        box(cell, "m1", x(1.02), y_sc - 0.105, x(0.52), y_sc + 0.105)
-        via(cell, 1, x(0.87), y_sc, below=None, above=(0.1, 0.145))
-        box(cell, "m2", x(0.77), y_sc - 0.145, x(0.97), y_gate + 0.145)
-        box(cell, "poly", x(0.19), y_sb, x(0.32), bottom_p2)
-    box(cell, "poly", -0.32, y_sb - 0.15, 0.32, y_sb + 0.15)
-    poly_contact(cell, 0, y_sb, metal=(0.13, 0.08))
-    box(cell, "psd", -HALF, y_sb - 0.3, HALF, y_tie)
-    return y_sb - 1.0
+        box(cell, "m1", x(0.90), top_p - 0.3, x(0.74), bottom_o + 0.1)
+        box(cell, "poly", x(0.50), top_p, x(0.63), y_j)
+        poly_contact(cell, x(0.45), y_j, metal=(0.105, 0.215))
+        via(cell, 1, x(0.45), y_j, below=None, above=(0.1, 0.145))
+        box(cell, "m2", x(0.97), y_j - 0.1, x(0.35), y_j + 0.1)
+        box(cell, "m2", x(0.77), y_j - 0.1, x(0.97), y_gate + 0.145)
+    # O and OB leave the latch PMOS on Metal2 at the edges, VDD runs down the centre to a well
+    # tie, SENB comes up the right side on poly from the clear logic below
+    for side in (-1, 1):
+        y = bottom_p2 + 0.35
+        box(cell, "m1", side * 0.715, y - 0.145, side * 0.925, y + 0.145)
+        via(cell, 1, side * 0.82, y, below=None, above=None)
+        box(cell, "m2", side * 0.72, y + 0.145, side * 0.92, y - 0.145)
+    sense_lines["O"] = (cell, bottom_p2 + 0.495)
+    y_sb = bottom_p2 - 0.425
+    for side in (-1, 1):
+        box(cell, "poly", side * 0.19, y_sb, side * 0.32, bottom_p2)
+    box(cell, "poly", -SENB_X - 0.065, y_sb - 0.065, SENB_X + 0.065, y_sb + 0.065)
+    y_nt = y_sb - 0.35
+    box(cell, "activ", -0.3, y_nt - 0.15, 0.3, y_nt + 0.15)
+    cont(cell, 0, y_nt)
+    box(cell, "m1", -0.08, y_nt - 0.13, 0.08, bottom_p2 + 0.2)
+    box(cell, "m1", -0.08, y_nt - 0.105, 0.555, y_nt + 0.105)
+    supply_stack(cell, 0.41, y_nt, "VDD")
+    box(cell, "psd", -HALF, y_sb - 0.1, HALF, y_tie)
+
+    # Q driver, each device as two halves mirrored about the centre line, Q down on Metal2
+    kind, w, l = SENSE["XPQ"]
+    top_q = y_sb - 0.83
+    bottom_q = top_q - w / 2
+    pair(cell, kind, w / 2, l, bottom_q)
+    box(cell, "m1", -0.08, bottom_q, 0.08, y_nt)
+    box(cell, "nwell", -HALF, bottom_q - 0.31, HALF, top_p + 0.31)
+    kind, w, l = SENSE["XNQ"]
+    top_qn = bottom_q - 0.62
+    bottom_qn = top_qn - w / 2
+    pair(cell, kind, w / 2, l, bottom_qn)
+    y_q = (bottom_q + top_qn) / 2
+    for side in (-1, 1):
+        box(cell, "poly", side * 0.19, top_qn, side * 0.32, bottom_q)
+        box(cell, "m1", side * 0.43, top_qn, side * 0.59, bottom_q)
+    box(cell, "m1", -0.59, y_q - 0.08, 0.59, y_q + 0.08)
+    via(cell, 1, -0.41, y_q, below=(0.105, 0.145), above=(0.1, 0.145))
+    box(cell, "poly", -0.32, bottom_qn - 0.31, 0.32, bottom_qn - 0.18)
+    poly_contact(cell, -0.45, bottom_qn - 0.33, metal=(0.13, 0.08))
+    box(cell, "m1", -0.97, bottom_qn - 0.435, -0.45, bottom_qn - 0.225)
+    via(cell, 1, -0.82, bottom_qn - 0.33, below=None, above=(0.1, 0.145))
+
+    # substrate tie, out to the shields at the edges
+    y_vt = bottom_qn - 0.75
+    tie_row(cell, y_vt, None, reach=0.97)
+    box(cell, "m1", -0.08, y_vt, 0.08, bottom_qn)
+
+    # keepers, NMOS over PMOS with their gates crossed between them
+    top_kn = y_vt - 0.48
+    bottom_kn = top_kn - 0.3
+    mirrored(cell, "XNKB", "XNKO", bottom_kn)
+    box(cell, "m1", -0.08, bottom_kn, 0.08, y_vt)
+    bottom_kp = bottom_kn - 1.28
+    mirrored(cell, "XPKB", "XPKO", bottom_kp)
+    cross_couple(cell, bottom_kn, (0.22, 0.61), (0.75, 0.91))
+    for side in (-1, 1):
+        box(cell, "m1", side * 0.91, bottom_kp + 0.02, side * 0.75, bottom_kn + 0.28)
+        box(cell, "m1", side * 0.715, bottom_kn + 0.005, side * 0.925, bottom_kn + 0.295)
+        via(cell, 1, side * 0.82, bottom_kn + 0.15, below=None, above=(0.1, 0.145))
+        box(cell, "m2", side * 0.72, bottom_kn + 0.005, side * 0.92, bottom_p2 + 0.495)
+    well_d = bottom_kn - 0.5
+    y_wd = bottom_kp - 0.5
+    box(cell, "activ", -0.49, y_wd - 0.15, 0.49, y_wd + 0.15)
+    for x in (-0.34, 0, 0.34):
+        cont(cell, x, y_wd)
+    box(cell, "m1", -0.555, y_wd - 0.105, 0.555, y_wd + 0.105)
+    box(cell, "m1", -0.08, y_wd, 0.08, bottom_kp + 0.02)
+    supply_stack(cell, 0.41, y_wd, "VDD")
+    box(cell, "psd", -HALF, bottom_kp - 0.23, HALF, bottom_kp + 0.53)
+    box(cell, "nwell", -HALF, y_wd - 0.5, HALF, well_d)
+
+    # Q leaves the driver on Metal2 and steps out past the keepers to its track at the edge
+    y_step = bottom_kn - 0.45
+    box(cell, "m2", PIN_X["Q"] - 0.1, y_step - 0.1, -0.31, y_step + 0.1)
+    box(cell, "m2", -0.51, y_step - 0.1, -0.31, y_q)
+    pin_tops["Q"] = (cell, y_step)
+
+    ends = clear_logic(cell, y_wd)
+
+    # lines between the parts: SEN and ISO down the centre line, CLRB up the sides, SENB on poly
+    box(cell, "m3", -0.1, ends["SEN"], 0.1, max(y for _, y in sen_points) + 0.145)
+    box(cell, "m2", -0.1, ends["ISO"], 0.1, y_iso + 0.1)
+    box(cell, "m3", 0.9, ends["CLRB"], 1.1, clrb_top)
+    box(cell, "m3", -1.1, y_cl - 0.1, -0.9, clrb_top)
+    box(cell, "poly", SENB_X - 0.065, ends["SENB"], SENB_X + 0.065, y_sb + 0.065)
+    return ends["bottom"]
+
+
+def row(cell, x0, edge, widths, gaps, top=True):
+    """Contacts and gates alternating on one diffusion from x0 rightwards, one width per gate,
+    the Activ aligned at its top or bottom edge. Returns the x of each contact and gate.
+
+    The gaps between neighbours are given in order. A gate next to a contact column taller than
+    itself needs 0.14 um there, so that its poly end stays clear of the taller Activ.
+    """
+    sign = -1 if top else 1
+    heights = []
+    for index in range(len(widths) + 1):
+        heights.append(max(widths[max(index - 1, 0):index + 1]))
+    x = x0 + 0.07
+    centres = []
+    for index, height in enumerate(heights):
+        count = max(1, int((height - 0.3) // 0.34) + 1)
+        span = count * 0.16 + (count - 1) * 0.18
+        first = edge + sign * (height - span) / 2
+        for k in range(count):
+            cont(cell, x + 0.08, first + sign * (0.08 + k * 0.34))
+        box(cell, "m1", x, first - sign * 0.05, x + 0.16, first + sign * (span + 0.05))
+        centres.append(x + 0.08)
+        if index == len(widths):
+            break
+        w = widths[index]
+        left = x - 0.07 if index else x0
+        x += 0.16 + gaps[2 * index]
+        box(cell, "poly", x, edge - sign * 0.18, x + 0.13, edge + sign * (w + 0.18))
+        centres.append(x + 0.065)
+        x += 0.13 + gaps[2 * index + 1]
+        box(cell, "activ", left, edge, x + 0.23, edge + sign * w)
+    return centres
+
+
+def clear_logic(cell, y_wd):
+    """CLRB, SENB, SEN and ISO from CLR and SAE, in two pairs of rows on shared gates.
+
+    The upper pair holds ISO's NAND and the CLR inverter, the lower pair SENB's NAND and the SEN
+    inverter. The SENB and CLRB gates run straight through both pairs.
+    """
+    def size(name):
+        return SENSE[name][1]
+
+    ends = {}
+    x0 = -0.97
+    gaps = (0.11, 0.14, 0.14, 0.14, 0.11, 0.11)
+
+    # SENB over the upper PMOS row, from the poly line at the right
+    top_pb = y_wd - 0.71
+    xs = row(cell, x0, top_pb, [size("XPIA"), size("XPIB"), size("XPCB")], gaps)
+    c1, g1, c2, g2, c3, g3, c4 = xs
+    box(cell, "poly", g1 - 0.065, y_wd - 0.35, SENB_X + 0.065, y_wd - 0.22)
+    box(cell, "m1", c1 - 0.08, y_wd - 0.105, -0.3, y_wd + 0.105)
+
+    # upper PMOS: VDD, SENB, ISO, CLRB, VDD, CLR, CLRB
+    box(cell, "poly", g1 - 0.065, top_pb, g1 + 0.065, y_wd - 0.22)
+    for x in (c1, c3):
+        box(cell, "m1", x - 0.08, top_pb - 0.2, x + 0.08, y_wd)
+    y_iso = y_wd - 0.5
+    box(cell, "m1", c2 - 0.08, top_pb - 0.2, c2 + 0.08, y_iso)
+    via(cell, 1, c2, y_iso, below=(0.105, 0.145), above=(0.145, 0.1))
+    box(cell, "m2", c2 - 0.1, y_iso - 0.1, 0.1, y_iso + 0.1)
+    ends["ISO"] = y_iso - 0.1
+    well_pb = top_pb - size("XPCB") - 0.31
+
+    # lower NMOS of the upper pair: ISO, SENB, NI, CLRB, VSS, CLR, CLRB
+    bottom_nb = top_pb - size("XPCB") - 0.62 - size("XNCB")
+    row(cell, x0, bottom_nb, [size("XNIA"), size("XNIB"), size("XNCB")], gaps, top=False)
+    y_i = top_pb - 0.75
+    box(cell, "m1", c2 - 0.08, y_i - 0.08, c2 + 0.08, top_pb - 0.2)
+    box(cell, "m1", c1 - 0.08, y_i - 0.08, c2 + 0.08, y_i + 0.08)
+    box(cell, "m1", c1 - 0.08, bottom_nb + 0.2, c1 + 0.08, y_i + 0.08)
+    y_g = top_pb - 1.31
+    poly_contact(cell, g2, y_g, metal=(0.13, 0.08))
+    box(cell, "m1", g2, y_g - 0.08, c4 + 0.08, y_g + 0.08)
+    box(cell, "m1", c4 - 0.08, bottom_nb + 0.2, c4 + 0.08, top_pb - 0.2)
+    box(cell, "poly", g2 - 0.065, bottom_nb, g2 + 0.065, top_pb)
+    box(cell, "poly", g1 - 0.065, bottom_nb, g1 + 0.065, top_pb)
+    box(cell, "poly", g3 - 0.065, bottom_nb, g3 + 0.065, top_pb)
+    y_cb = bottom_nb + 1.0
+    via(cell, 1, c4, y_cb, below=(0.105, 0.145), above=(0.1, 0.36))
+    via(cell, 2, c4, y_cb, below=None, above=None)
+    box(cell, "m3", c4 - 0.145, y_cb - 0.1, 1.1, y_cb + 0.1)
+    ends["CLRB"] = y_cb - 0.1
+    box(cell, "nwell", -HALF, well_pb, HALF, y_wd)
+    box(cell, "psd", -HALF, top_pb - size("XPCB") - 0.3, HALF, top_pb + 0.3)
+    box(cell, "m1", c2 - 0.08, bottom_nb + 0.07, c2 + 0.08, bottom_nb + 0.65)
+
+    # CLR in from below to its gate, VSS of both NMOS rows to the strap
+    y_v = bottom_nb - 0.22
+    poly_contact(cell, 0.68, y_v, metal=(0.13, 0.175))
+    box(cell, "poly", g3 - 0.065, y_v, g3 + 0.065, bottom_nb)
+    via(cell, 1, 0.68, y_v, below=None, above=(0.145, 0.1))
+    box(cell, "m2", -0.1, y_v - 0.1, 0.68, y_v + 0.1)
+    clr_top = y_v + 0.1
+    top_na = bottom_nb - 0.73
+    box(cell, "m1", c3 - 0.08, y_v, c3 + 0.08, bottom_nb + 0.2)
+    box(cell, "m1", -0.59, y_v - 0.105, c3 + 0.08, y_v + 0.105)
+    box(cell, "m1", c2 - 0.08, top_na - 0.2, c2 + 0.08, y_v)
+    supply_stack(cell, -0.44, y_v, "VSS")
+    for x in (g1, g2):
+        box(cell, "poly", x - 0.065, top_na, x + 0.065, bottom_nb)
+
+    # upper NMOS of the lower pair: SEN, SENB, VSS, CLRB, NSB, SAE, SENB
+    row(cell, x0, top_na, [size("XNSN"), size("XNSC"), size("XNSB")], gaps)
+    bottom_pa = top_na - 3.42
+    row(cell, x0, bottom_pa, [size("XPSN"), size("XPSC"), size("XPSB")], gaps, top=False)
+    y_we = bottom_pa - 0.52
+    box(cell, "nwell", -HALF, y_we - 0.4, HALF, bottom_pa + size("XPSN") + 0.31)
+    box(cell, "psd", -HALF, bottom_pa - 0.3, HALF, bottom_pa + size("XPSN") + 0.3)
+    for x in (g1, g2, g3):
+        box(cell, "poly", x - 0.065, bottom_pa + 0.6, x + 0.065, top_na)
+
+    # SEN from both rows to the centre line
+    y_s = top_na - 1.02
+    box(cell, "m1", c1 - 0.08, bottom_pa + 1.8, c1 + 0.08, top_na - 0.2)
+    box(cell, "m1", c1 - 0.08, y_s - 0.105, -0.44, y_s + 0.105)
+    via(cell, 1, -0.44, y_s, below=(0.145, 0.105), above=(0.1, 0.36))
+    via(cell, 2, -0.44, y_s, below=None, above=(0.145, 0.1))
+    box(cell, "m3", -0.585, y_s - 0.1, 0.1, y_s + 0.1)
+    ends["SEN"] = y_s - 0.1
+
+    # SENB from both rows to the poly line
+    y_r = top_na - 1.1
+    box(cell, "m1", c3 - 0.08, bottom_pa + 0.4, c3 + 0.08, y_r + 0.08)
+    box(cell, "m1", c4 - 0.08, y_r - 0.08, c4 + 0.08, top_na - 0.2)
+    box(cell, "m1", c3 - 0.08, y_r - 0.08, 1.12, y_r + 0.08)
+    box(cell, "m1", 0.96, y_r - 0.08, 1.17, y_r + 0.08)
+    poly_contact(cell, 1.04, y_r, metal=(0.08, 0.08))
+    ends["SENB"] = y_r
+
+    # SAE up the centre line to its gates
+    y_a = top_na - 1.62
+    poly_contact(cell, 0.66, y_a, metal=(0.105, 0.215))
+    via(cell, 1, 0.66, y_a, below=None, above=(0.1, 0.36))
+    via(cell, 2, 0.66, y_a, below=None, above=(0.145, 0.1))
+    box(cell, "m3", -0.1, y_a - 0.1, 0.76, y_a + 0.1)
+
+    # well tie under the lower PMOS, VDD from both rows
+    box(cell, "activ", -0.9, y_we - 0.15, 0.9, y_we + 0.15)
+    for step in range(-2, 3):
+        cont(cell, step * 0.36, y_we)
+    box(cell, "m1", -0.92, y_we - 0.105, 0.92, y_we + 0.105)
+    for x in (c2, c4):
+        box(cell, "m1", x - 0.08, y_we, x + 0.08, bottom_pa + 0.2)
+    supply_stack(cell, 0.41, y_we, "VDD")
+
+    # SAE and CLR along the bottom edge, joining the next column's
+    y_sae = y_we - 0.62
+    y_clr = y_sae - 0.45
+    line(cell, y_sae)
+    line(cell, y_clr)
+    box(cell, "m3", -0.1, y_sae, 0.1, y_a)
+    via(cell, 2, 0, y_clr, below=(0.1, 0.145), above=None)
+    box(cell, "m2", -0.1, y_clr, 0.1, clr_top)
+    bottom_lines.update(SAE=(cell, y_sae), CLR=(cell, y_clr))
+    ends["bottom"] = y_clr - LINE
+    return ends
+
+
+bottom_lines = {}
 
 
 def supply_stack(cell, x, y, rail):
@@ -726,7 +995,7 @@ def sen_stack(cell, y, m1=(0.215, 0.105), m2=(0.1, 0.36)):
 sen_points = []
 
 
-def split_supply(cell, y, rail, pads=None, reach=(0.575, 0.145)):
+def split_supply(cell, y, rail, pads=None, reach=(0.575, 0.145), edge=None):
     """Supply vias on both sides of the centre line and a Metal3 line broken for the SEN line.
 
     The Metal2 pads reach the given distances below and above the line. The VSS line also
@@ -739,7 +1008,9 @@ def split_supply(cell, y, rail, pads=None, reach=(0.575, 0.145)):
             via(cell, 1, side * 0.44, y, below=None, above=None)
             box(cell, "m2", side * 0.34, y - reach[0], side * 0.54, y + reach[1])
         via(cell, 2, side * 0.44, y, below=None, above=None)
-        if rail == "VSS":
+        if edge:
+            box(cell, "m3", side * 0.31, y - SUPPLY, side * edge, y + SUPPLY)
+        elif rail == "VSS":
             box(cell, "m3", side * 0.31, y - SUPPLY, side * (SHIELD_X + 0.1), y + SUPPLY)
             via(cell, 2, side * SHIELD_X, y, below=None, above=None)
         else:
@@ -770,7 +1041,8 @@ def column(sense_amp=None):
     bottom = block(periphery, "sram_column_write", write_driver, -0.1)
     if sense_amp:
         bottom = block(periphery, "sram_column_sense", sense_amp, bottom)
-    bottom -= 0.3
+    else:
+        bottom -= 0.3
 
     # bitlines, shields, straps and tracks down the periphery
     end = min(y + offsets[cell.cell_index()] for cell, y in bitline_ends)
@@ -783,11 +1055,7 @@ def column(sense_amp=None):
     for net, (cell, y) in track_tops.items():
         box(periphery, "m4", TRACK_X[net] - 0.1, bottom, TRACK_X[net] + 0.1, y + offsets[cell.cell_index()])
 
-    # SAE down the centre line on Metal3 to a line along the bottom edge, Q and CLR on Metal2
-    if sen_points:
-        top = max(y + offsets[cell.cell_index()] for cell, y in sen_points) + 0.145
-        box(periphery, "m3", -0.1, bottom, 0.1, top)
-        line(periphery, bottom + LINE)
+    # Q to the bottom edge on Metal2
     for net, (cell, y) in pin_tops.items():
         x = PIN_X[net]
         box(periphery, "m2", x - 0.1, bottom, x + 0.1, y + offsets[cell.cell_index()] + 0.145)
@@ -800,7 +1068,8 @@ def bottom_pins(bottom):
     pins = {net: ("m4", x, bottom + 0.1) for net, x in TRACK_X.items()}
     pins.update({net: ("m4", x, bottom + 0.1) for net, x in STRAP_X.items()})
     pins.update({net: ("m2", x, bottom + 0.1) for net, x in PIN_X.items()})
-    pins["SAE"] = ("m3", 0, bottom + 0.1)
+    for net, (cell, y) in bottom_lines.items():
+        pins[net] = ("m3", 0, y + offsets[cell.cell_index()])
     return pins
 
 
