@@ -420,7 +420,8 @@ def mirrored(cell, left, right, y):
 
 
 def sense_amp(cell):
-    """Latch, tail, isolation and buffers, then the output latch, its keepers and the Q driver.
+    """Latch, tail, isolation, pull-ups and buffers, then the output latch, the Q driver, the
+    keepers and the clear logic.
 
     Every pair is mirrored about the centre line with SN on the left. Devices are placed by hand
     and sized from spice/sram_sense.spice.

@@ -150,17 +150,20 @@ scripts beside them and say so in their first line.
 | Replica column | `sram_replica RWL PCH_B RBL VDD VSS` | `scripts/gen_arrays.py` |
 | Macro | `isasram16x16` | `scripts/gen_arrays.py` |
 
-The column is drawn by `layout/column.py` from the kit's transistor cells, 2.56 um wide and
-73.6 um tall, with a 2.56 um by 3.065 um bitcell (7.85 um²). `make layout` writes
-`build/gds/sram_column.gds` and the picture `doc/column_layout.png`. Every bench of the macro
+The column is drawn by `layout/column.py` as a tile at a 2.56 um pitch, 98.2 um tall, with a
+2.56 um by 3.135 um bitcell (8.03 um²). VSS shields on Metal2 lie on the column edges, the
+wordlines are Metal3 straps contacted in every cell, and every control line reaches the bottom
+edge. `make layout` writes `build/gds/sram_column.gds`, three abutted columns in
+`build/gds/sram_column_tile.gds` and the picture `doc/column_layout.png`. Every bench of the macro
 simulates the column's extraction (wiring capacitance only), so the column's schematic carries no
 wire estimates. The wordlines, PCH_B, WEN and SAE keep an estimated resistance across the array,
 and their capacitance is that of the drawn columns. The clock wire and the replica column are
 estimates, written as the kit's `Rparasitic` and `cparasitic` devices, and the replica's RWL and
 bitline capacitance is taken from the extracted column.
 
-`signoff/column.toml` (kind analog) holds the column's DRC, LVS, area, the match of its extracted
-bitline and sense-node capacitance, and a write and read of its extracted netlist at tt, ss and ff
+`signoff/column.toml` (kind analog) holds the DRC and LVS of the column and of the three-column
+tile, the column's area, the match of its extracted bitline and sense-node capacitance, the match
+of the tile's middle column, and a write and read of its extracted netlist at tt, ss and ff
 (bench `column`). `make rules` measures LU.b and the wide-line spacing rule on its GDS with
 `layout/rules.py`, and fails where either is broken.
 

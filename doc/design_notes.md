@@ -245,6 +245,93 @@ The first drawn column, and its redraw for the resized bitcell (pull-down 0.84/0
 | M1.b at the wordline contact | the 0.14 um pass gate brought its drain strip 0.16 um lower, 0.095 um from the wordline's Metal1 pad | contact moved 0.035 um inwards and 0.125 um down on a tall narrow pad, the pull-downs raised 0.055 um so their gates clear its poly, and the bitline pad's side tab replaced by a taller pad |
 | M1.b, M1.d and LVS at the pull-up drain | the shorter pull-up, still sharing the VDD contact, left its drain strip as a small island 0.105 um from the storage-node line | a Metal1 bridge from the drain strip to the storage-node line |
 
+## Column as an array tile
+
+The column is drawn as a tile that abuts its neighbours at a 2.56 um pitch. The bitcell is
+2.56 um by 3.135 um (8.03 um²) with its device sizes unchanged (pull-down 0.84/0.13, pass gate
+0.30/0.14, pull-up 0.15/0.25). A VSS shield on Metal2, 0.2 um wide and centred on each column
+edge, stands between one column's bitlines and the next one's. The wordline is a 0.3 um Metal3
+strap across every cell, 0.24 um from the 0.4 um VSS rail, and is contacted to both pass gates of
+every cell. The bitlines step in to 0.48 um from the shields away from the wordline contact. The
+pitch was settled first on a pair of shielded columns, four rows tall, which was DRC clean at
+2.56 um, so the pitch did not grow.
+
+The periphery below the array holds the precharge, the write driver and the sense amplifier. The
+Metal4 straps (VSS at -0.55 um, VDD at +0.55 um) and the tracks of PCH_B (0), WEN (-1.05 um) and
+D (+1.05 um) run to the bottom edge, where SAE and CLR are two Metal3 lines that join the next
+column's, and Q comes down on Metal2 at -0.87 um. The sense amplifier's pairs, isolation,
+pull-ups, buffers and output latch are mirror images about the centre line. SN and SNB cross once
+on the centre line, SN over Metal3 and SNB on Metal1, with a Metal3 stub on SNB in place of SN's
+crossing. SEN runs down the centre line on Metal3, ISO on Metal2. The clear logic (CLRB, SENB,
+SEN and ISO from CLR and SAE) sits at the bottom in two pairs of rows whose SENB and CLRB gates run
+straight through both pairs. CLRB goes up to the pull-ups and the tail on Metal3 at the right edge
+and, from the pull-ups to the tail, also at the left edge, and SENB goes up to the output latch on
+a poly line at the right edge.
+
+| Figure | Value |
+|---|---|
+| column, bounding box | 2.77 um x 98.23 um, 272.6 um² (design budget at most 240 um², unmet) |
+| array, periphery | 50.9 um, 47.7 um (sense amplifier 39.0 um, of which clear logic 9.8 um) |
+| bitline match, sense-node match | 0.31%, 0.43% |
+| tile, middle column's BL against BLB | 0.27% |
+| tile, middle column against the column alone | 0.41% |
+| column bench, dv_sae at tt, ss, ff | 567, 295, 910 mV, no wrong decision |
+| LU.b tie distance, wide-line spacing (`layout/rules.py`) | 7.87 um, 0, on the column and on the tile |
+
+The figures are from `signoff run signoff/column.toml -j 2` on commit 77bac30, which failed only
+the area row. The same drawing with the sense amplifier on the earlier schematic (20 devices,
+commit d3908d3) was 217.0 um². The amplifier with the clear input has 43 devices. Its clear logic
+takes 9.8 um of height, and the clear device in series with the tail 3.0 um, so the column is
+19.9 um taller. The clear logic depends only on SAE and CLR, which every column shares.
+
+### Wiring capacitance
+
+Each figure is the sum of the capacitors on the net in
+`build/extracted/sram_column.spice` (`signoff extract signoff/column.toml sram_column` on 77bac30,
+read with `python3 scripts/column_match.py --report`), and for the middle column of the tile in
+`build/extracted/sram_column_tile.spice`.
+
+| Net | Column alone (fF) | Middle of three columns (fF) |
+|---|---|---|
+| BL | 25.01 | 25.11 |
+| BLB | 25.09 | 25.18 |
+| WL (any row) | 1.80 | 1.78 per column |
+| PCH_B | 20.08 | 20.05 per column |
+| WEN | 12.94 | 17.34 per column |
+| SAE | 2.12 | 2.05 per column |
+| CLR | 2.52 | 2.52 per column |
+| SN | 7.20 | 7.55 |
+| SNB | 7.23 | 7.55 |
+
+PCH_B and WEN are Metal4 tracks that run the length of the periphery, over SEN on the centre
+line and beside the straps, so they now carry most of their load below the array. In the tile WEN
+also sees the neighbour's D track.
+
+### Wordline resistance
+
+The Metal3 strap is 0.3 um wide, so one column is 8.53 squares. From the kit's layer tables
+(`parasitics/itf/sg13g2_typ.itf`, and the high corner of `magic/ihp-sg13g2-extract.tech`), Metal3
+is 0.088 ohm per square (0.103 at the high corner), Via1 and Via2 9 ohm each (20 ohm), and a
+contact on poly 15 ohm (20 ohm). Across 16 data columns and the replica (43.5 um, 145 squares) the
+strap comes to 12.8 ohm (14.9 ohm). Each pass gate hangs off the strap through its own Via2,
+Via1 and poly contact, 33 ohm (60 ohm), and about 1.9 squares of poly (13 ohm) to the middle of
+its gate. These branches do not add along the row, so the far cell's pass gate sees 12.8 ohm of
+strap and 46 ohm of its own (14.9 and 73 ohm at the high corner).
+
+### Failures met on the tile
+
+| Failure | Cause | Fix |
+|---|---|---|
+| 0.36 fF between one column's BL and the next one's BLB | the write driver's bitline contacts sat at the column edges | the NMOS stacks redrawn with the bitline contacts inside and VSS at the edges, 0.06 fF |
+| Gat.b at the write driver | the precharge's equaliser came within 0.18 um of a gate contact | the write driver placed 0.1 um lower |
+| Cnt.b and M1.b between abutted columns | VSS contacts on both sides of the edge | the gates moved 0.02 um inwards so that the edge contacts merge |
+| SN and SNB 9.2% apart | SN crossed to its gate over the tail and SNB did not | one crossing on the centre line with a Metal3 stub on SNB, 0.5% |
+| LVS, SN shorted to SENB | the SENB poly bar under the output latch touched the end cap of the SNB gate | the bar 0.18 um lower and drawn to both sides |
+| LVS, two NT nets | the stacked tail joined its upper and lower halves on each side only | a Metal2 bar across the tail joins both sides |
+| LVS, the output latch's well floating | its well tie had no via to the VDD strap | a via stack from the tie to the strap |
+| NW.c at the clear logic | the rows' Activ came 0.18 um from the well edge at the column edge | rows moved in, with 0.11 um between contact and gate except beside a taller contact column (0.14 um) |
+| pSD.b between tiled columns at the keepers | the transistor cells' pSD reached 0.045 um past the drawn pSD | the drawn pSD widened to cover it |
+
 ## Column schematic without its blocks
 
 With the bitcell, precharge, write driver and sense amplifier off the macro's list of cells, the
