@@ -9,11 +9,17 @@ Vpch pchsrc 0 pwl(0 0 2n 0 {2n+tr} {vdd} 3.6n {vdd} {3.6n+tr} 0 12n 0 {12n+tr} {
 Vwl wlsrc 0 pwl(0 0 2.2n 0 {2.2n+tr} {vdd} 3.2n {vdd} {3.2n+tr} 0 12.2n 0 {12.2n+tr} {vdd} 12.5n {vdd} {12.5n+tr} 0
 + 22.2n 0 {22.2n+tr} {vdd} 23.2n {vdd} {23.2n+tr} 0 32.2n 0 {32.2n+tr} {vdd} 32.5n {vdd} {32.5n+tr} 0)
 Vwen wensrc 0 pwl(0 0 2.2n 0 {2.2n+tr} {vdd} 3.2n {vdd} {3.2n+tr} 0 22.2n 0 {22.2n+tr} {vdd} 23.2n {vdd} {23.2n+tr} 0)
-Vsae saesrc 0 pwl(0 0 12.5n 0 {12.5n+tr} {vdd} 20n {vdd} {20n+tr} 0 32.5n 0 {32.5n+tr} {vdd} 40n {vdd} {40n+tr} 0)
-* clear line high for 0.5 ns from each 10 ns edge, as the control's clear pulse, which also clears SAE
-Vclr clrsrc 0 pwl(0 {vdd} 0.5n {vdd} {0.5n+tr} 0 10n 0 {10n+tr} {vdd} 10.5n {vdd} {10.5n+tr} 0
-+ 20n 0 {20n+tr} {vdd} 20.5n {vdd} {20.5n+tr} 0 30n 0 {30n+tr} {vdd} 30.5n {vdd} {30.5n+tr} 0
-+ 40n 0 {40n+tr} {vdd} 40.5n {vdd} {40.5n+tr} 0)
+* Each 10 ns edge opens with ISO high and SAE low, then CLRB low for 0.5 ns restores the sense
+* nodes, and ISO falls 1.3 ns before the wordline. A read raises SAE and ISO together, SAEB after.
+Vsae saesrc 0 pwl(0 0 12.5n 0 {12.5n+tr} {vdd} 20.1n {vdd} {20.1n+tr} 0 32.5n 0 {32.5n+tr} {vdd} 40.1n {vdd} {40.1n+tr} 0)
+Vsaeb saebsrc 0 pwl(0 {vdd} 12.6n {vdd} {12.6n+tr} 0 20.2n 0 {20.2n+tr} {vdd} 32.6n {vdd} {32.6n+tr} 0
++ 40.2n 0 {40.2n+tr} {vdd})
+Viso isosrc 0 pwl(0 {vdd} 0.9n {vdd} {0.9n+tr} 0 10n 0 {10n+tr} {vdd} 10.9n {vdd} {10.9n+tr} 0
++ 12.5n 0 {12.5n+tr} {vdd} 20.9n {vdd} {20.9n+tr} 0 30n 0 {30n+tr} {vdd} 30.9n {vdd} {30.9n+tr} 0
++ 32.5n 0 {32.5n+tr} {vdd} 40.9n {vdd} {40.9n+tr} 0)
+Vclrb clrbsrc 0 pwl(0 0 0.8n 0 {0.8n+tr} {vdd} 10.3n {vdd} {10.3n+tr} 0 10.8n 0 {10.8n+tr} {vdd}
++ 20.3n {vdd} {20.3n+tr} 0 20.8n 0 {20.8n+tr} {vdd} 30.3n {vdd} {30.3n+tr} 0 30.8n 0 {30.8n+tr} {vdd}
++ 40.3n {vdd} {40.3n+tr} 0 40.8n 0 {40.8n+tr} {vdd})
 Vd dsrc 0 pwl(0 0 21n 0 {21n+tr} {vdd})
 
 * kit buffers between the sources and the column, a kit buffer as the Q load
@@ -21,9 +27,11 @@ xbpch pch_b pchsrc vdd 0 sg13g2_buf_1
 xbwl wl0 wlsrc vdd 0 sg13g2_buf_1
 xbwen wen wensrc vdd 0 sg13g2_buf_1
 xbsae sae saesrc vdd 0 sg13g2_buf_1
-xbclr clr clrsrc vdd 0 sg13g2_buf_1
+xbsaeb saeb saebsrc vdd 0 sg13g2_buf_1
+xbiso iso isosrc vdd 0 sg13g2_buf_1
+xbclrb clrb clrbsrc vdd 0 sg13g2_buf_1
 xbd d dsrc vdd 0 sg13g2_buf_1
-xdut wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pch_b wen sae clr d q vdd 0 sram_column
+xdut wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pch_b wen sae saeb iso clrb d q vdd 0 sram_column
 xload qload q vdd 0 sg13g2_buf_1
 
 * every cell holds 1, so the first write flips row 0; Q starts at 1, so both reads must move it

@@ -55,14 +55,14 @@ def column():
     wordlines = " ".join(f"WL{row}" for row in range(ROWS))
     # the blocks inside, so that the column's file alone holds its whole schematic for LVS
     lines = [BANNER] + [f".include {block}.spice" for block in ("sram_bitcell", "sram_precharge", "sram_wdrv", "sram_sense")]
-    lines += [f".subckt sram_column {wordlines} PCH_B WEN SAE CLR D Q VDD VSS",
+    lines += [f".subckt sram_column {wordlines} PCH_B WEN SAE SAEB ISO CLRB D Q VDD VSS",
              "* cells, row 0 at the far end of the bitlines; the wire comes from the layout's extraction"]
     for row in range(ROWS):
         lines.append(f"XCELL{row} BL BLB WL{row} VDD VSS sram_bitcell")
     lines += ["", "* periphery at the near end",
               "XPRECHARGE BL BLB PCH_B VDD sram_precharge",
               "XWRITE BL BLB D WEN VDD VSS sram_wdrv",
-              "XSENSE BL BLB SAE CLR Q VDD VSS sram_sense",
+              "XSENSE BL BLB SAE SAEB ISO CLRB Q VDD VSS sram_sense",
               ".ends sram_column", ""]
     return lines
 
