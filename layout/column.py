@@ -241,7 +241,8 @@ def up_to_track(cell, net, y):
 track_tops = {}
 pin_tops = {}
 PIN_X = {"Q": -0.87}
-SENB_X = 1.115
+SAEB_X = -0.41
+CLRB_X = 1.0
 
 
 def supply_via(cell, x, y, rail):
@@ -420,8 +421,8 @@ def mirrored(cell, left, right, y):
 
 
 def sense_amp(cell):
-    """Latch, tail, isolation, pull-ups and buffers, then the output latch, the Q driver, the
-    keepers and the clear logic.
+    """Latch, tail, isolation, restore pull-ups and buffers, then the output latch, the Q driver
+    and the keepers, with SAE, ISO, CLRB and SAEB taken to the bottom edge.
 
     Every pair is mirrored about the centre line with SN on the left. Devices are placed by hand
     and sized from spice/sram_sense.spice.
@@ -478,64 +479,45 @@ def sense_amp(cell):
     via(cell, 2, 0.41, y_a, below=None, above=None)
     box(cell, "m3", 0.31, y_a - 0.145, 0.51, y_a + 0.575)
 
-    # Tail under the latch: XNT with TAIL on the centre line and NT outside, XNTC below it with
-    # NT outside and VSS on the centre line. SEN joins the upper gates between the two, CLRB the
-    # lower ones below them and goes up on Metal2 beside XNTC to the Metal3 lines at the sides.
+    # Tail under the latch, TAIL on the centre line and VSS outside. The two VSS columns are
+    # joined on Metal2 and taken up to the VSS strap on the left.
     kind, w, l = SENSE["XNT"]
     finger = w / 2
     top_t = bottom_n - 0.54
     bottom_t = top_t - finger
     strip(cell, -0.66, bottom_t, finger, "cgcgc", l=l)
     box(cell, "m1", -0.08, top_t - 0.2, 0.08, bottom_n)
+    y_vss = bottom_t + finger / 2
     for side in (-1, 1):
-        via(cell, 1, side * 0.45, bottom_t + finger / 2, below=(0.105, 0.145), above=None)
-    box(cell, "m2", -0.55, bottom_t + finger / 2 - 0.145, 0.55, bottom_t + finger / 2 + 0.145)
+        via(cell, 1, side * 0.45, y_vss, below=(0.105, 0.145), above=None)
+    box(cell, "m2", -0.55, y_vss - 0.145, 0.55, y_vss + 0.145)
+    via(cell, 2, -0.45, y_vss, below=None, above=None)
+    box(cell, "m3", -0.65, y_vss - 0.24, -0.35, y_vss + 0.24)
+    via(cell, 3, STRAP_X["VSS"], y_vss, below=None, above=None)
+
+    # SAE across the column under the tail, and on down the centre line to the bottom edge
     box(cell, "poly", -0.32, bottom_t - 0.31, 0.32, bottom_t - 0.18)
     y_sen = bottom_t - 0.33
     sen_stack(cell, y_sen)
-    kind, w, l = SENSE["XNTC"]
-    top_c = y_sen - 0.51
-    bottom_c = top_c - w / 2
-    strip(cell, -0.66, bottom_c, w / 2, "cgcgc", l=l)
-    for side in (-1, 1):
-        box(cell, "m1", side * 0.43, bottom_c + 0.3, side * 0.59, bottom_t + 0.3)
-    box(cell, "poly", -0.32, bottom_c - 0.31, 0.32, bottom_c - 0.18)
-    y_clt = bottom_c - 0.33
-    for side in (-1, 1):
-        poly_contact(cell, side * 0.45, y_clt, metal=(0.105, 0.215))
-        via(cell, 1, side * 0.45, y_clt, below=None, above=None)
-        box(cell, "m2", side * 0.35, y_clt - 0.145, side * 0.55, y_clt + 0.575)
-        via(cell, 2, side * 0.45, y_clt, below=None, above=(0.1, 0.145))
-        box(cell, "m3", side * 0.35, y_clt - 0.1, side * 1.1, y_clt + 0.1)
-    clrb_top = y_clt + 0.1
+    line(cell, y_sen, 0.1)
 
-    # substrate tie under the tail, its vias clear of the CLRB pads
-    y_tie = y_clt - 0.6
-    box(cell, "activ", -0.6, y_tie - 0.15, 0.6, y_tie + 0.15)
-    box(cell, "psd", -0.75, y_tie - 0.18, 0.75, y_tie + 0.18)
-    for x in (-0.45, 0, 0.45):
-        cont(cell, x, y_tie)
-    box(cell, "m1", -0.59, y_tie - 0.105, 0.59, y_tie + 0.105)
-    box(cell, "m1", -0.08, y_tie, 0.08, bottom_c + 0.3)
-    for side in (-1, 1):
-        via(cell, 1, side * 0.41, y_tie, below=None, above=None)
-        box(cell, "m2", side * 0.2, y_tie - 0.21, side * 0.55, y_tie + 0.21)
-        via(cell, 2, side * 0.41, y_tie, below=None, above=None)
-        box(cell, "m3", side * 0.31, y_tie - SUPPLY, side * 0.69, y_tie + SUPPLY)
-    via(cell, 3, STRAP_X["VSS"], y_tie, below=None, above=None)
-
-    # well tie of the isolation's well
-    well_top = y_tie - 0.39
-    y_well = well_top - 0.39
+    # The tail's substrate tie is the write driver's tie row above, 6.5 um from its far end, so
+    # the isolation's well can start 0.32 um below the tail.
+    well_top = bottom_t - 0.32
+    y_well = y_sen - 0.41
     box(cell, "activ", -0.49, y_well - 0.15, 0.49, y_well + 0.15)
     for x in (-0.34, 0, 0.34):
         cont(cell, x, y_well)
     box(cell, "m1", -0.59, y_well - 0.105, 0.59, y_well + 0.105)
-    split_supply(cell, y_well, "VDD", reach=(0.36, 0.36), edge=0.69)
+    for side in (-1, 1):
+        via(cell, 1, side * 0.44, y_well, below=None, above=(0.1, 0.36))
+        via(cell, 2, side * 0.44, y_well - 0.1, below=None, above=None)
+        box(cell, "m3", side * 0.31, y_well - 0.3, side * 0.695, y_well + 0.1)
+    via(cell, 3, STRAP_X["VDD"], y_well - 0.1, below=None, above=None)
 
     # Isolation. SN and SNB take the outer contacts, so that their columns run straight down to
     # the buffers, and the bitlines turn in on Metal2 to the inner ones. ISO comes up the centre
-    # line on Metal2 to a contact on each gate.
+    # line on Metal2 to a contact on each gate, and joins the next column's on Metal3.
     top_i = y_well - 0.5
     bottom_i = top_i - SENSE["XPIL"][1]
     middle_i = (top_i + bottom_i) / 2
@@ -555,12 +537,13 @@ def sense_amp(cell):
         poly_contact(cell, x(0.5), y_iso, metal=(0.16, 0.145))
         box(cell, "m1", x(0.78), bottom_i, x(1.02), bottom_i + 0.2)
         via(cell, 1, x(0.5), y_iso, below=None, above=None)
+        via(cell, 2, x(0.5), y_iso, below=None, above=None)
+        box(cell, "m3", x(0.355), y_iso - 0.1, x(HALF), y_iso + 0.1)
     bitline_ends.append((cell, middle_i - 0.145))
     box(cell, "m2", -0.645, y_iso - 0.1, 0.645, y_iso + 0.1)
-    centre_points["ISO"] = (cell, y_iso + 0.1)
     box(cell, "m1", -0.08, y_iso, 0.08, y_well)
 
-    # sense node pull-ups, CLRB down two Metal3 lines from the clear logic below
+    # sense node restore, CLRB across the column on Metal3 and down the right side
     top_u = y_iso - 0.51
     bottom_u = top_u - SENSE["XPCL"][1]
     mirrored(cell, "XPCL", "XPCR", bottom_u)
@@ -573,8 +556,7 @@ def sense_amp(cell):
         box(cell, "m1", x(0.43), bottom_u, x(1.02), top_u)
         poly_contact(cell, x(0.5), y_cl, metal=(0.16, 0.145))
         stack(cell, x(0.5), y_cl, (1, 2), m1=None)
-        box(cell, "m3", x(0.4), y_cl - 0.1, x(1.0), y_cl + 0.1)
-    sense_lines["CLRB"] = (cell, y_cl + 0.1)
+        box(cell, "m3", x(0.4), y_cl - 0.1, x(HALF), y_cl + 0.1)
 
     # Sense node buffers, SN and SNB into their gates from the outside on poly. The NMOS halves
     # take VSS on their outer contacts, out to the shields at the column edges, and SN and SNB
@@ -604,9 +586,8 @@ def sense_amp(cell):
         box(cell, "m1", x(0.26), top_bn - 0.1, x(0.42), bottom_b)
         box(cell, "m1", x(0.77), bottom_bn + 0.03, x(SHIELD_X + 0.105), bottom_bn + 0.5)
         via(cell, 1, x(SHIELD_X), bottom_bn + 0.3, below=None, above=None)
-    sense_lines["SN"] = (cell, y_gate + 0.145)
 
-    # Output latch NMOS: OB, SNBI, NSO, SEN, VSS, SEN, NRO, SNI, O, with OB and O on the same
+    # Output latch NMOS: OB, SNBI, NSO, SAE, VSS, SAE, NRO, SNI, O, with OB and O on the same
     # sides as in the PMOS below. SNI crosses to its gate on a poly jumper under SNBI's Metal1.
     y_j = bottom_bn - 0.51
     y_k = y_j - 0.46
@@ -623,7 +604,7 @@ def sense_amp(cell):
     poly_contact(cell, -0.66, y_k, metal=(0.13, 0.08))
     box(cell, "poly", -0.63, top_o, -0.50, y_k)
 
-    # SEN on the right, VSS down the centre to a tie and its vias on the left
+    # SAE on the right, VSS down the centre to a tie and its vias on the left
     y_s = bottom_o - 0.51
     box(cell, "poly", -0.32, bottom_o - 0.49, 0.45, bottom_o - 0.36)
     for side in (-1, 1):
@@ -631,7 +612,6 @@ def sense_amp(cell):
     poly_contact(cell, 0.45, y_s, metal=(0.105, 0.215))
     stack(cell, 0.45, y_s, (1, 2), m1=None)
     box(cell, "m3", -0.1, y_s - 0.1, 0.55, y_s + 0.1)
-    sen_points.append((cell, y_s))
     y_tie = y_s - 0.55
     box(cell, "m1", -0.08, y_tie, 0.08, bottom_o + 0.1)
     box(cell, "activ", -0.32, y_tie - 0.15, 0.32, y_tie + 0.15)
@@ -641,8 +621,8 @@ def sense_amp(cell):
     box(cell, "m1", -0.555, y_tie - 0.105, 0.30, y_tie + 0.105)
     supply_stack(cell, -0.41, y_tie, "VSS")
 
-    # Output latch PMOS: OB, SN, PSO, SENB, VDD, SENB, PRO, SNB, O. SN and SNB come down on Metal2
-    # and step in to their gates above it, SENB leaves below it.
+    # Output latch PMOS: OB, SN, PSO, SAEB, VDD, SAEB, PRO, SNB, O. SN and SNB come down on Metal2
+    # and step in to their gates above it, SAEB leaves below it.
     top_p = y_tie - 1.225
     bottom_p2 = top_p - SENSE["XPSO"][1]
     strip(cell, -0.97, bottom_p2, SENSE["XPSO"][1], "cggcggc")
@@ -657,18 +637,23 @@ def sense_amp(cell):
         via(cell, 1, x(0.45), y_j, below=None, above=(0.1, 0.145))
         box(cell, "m2", x(0.97), y_j - 0.1, x(0.35), y_j + 0.1)
         box(cell, "m2", x(0.77), y_j - 0.1, x(0.97), y_gate + 0.145)
-    # O and OB leave the latch PMOS on Metal2 at the edges, VDD runs down the centre to a well
-    # tie, SENB comes up the right side on poly from the clear logic below
+    # O and OB leave the latch PMOS on Metal2 at the edges, VDD runs down the centre to a well tie
     for side in (-1, 1):
         y = bottom_p2 + 0.35
         box(cell, "m1", side * 0.715, y - 0.145, side * 0.925, y + 0.145)
         via(cell, 1, side * 0.82, y, below=None, above=None)
         box(cell, "m2", side * 0.72, y + 0.145, side * 0.92, y - 0.145)
-    sense_lines["O"] = (cell, bottom_p2 + 0.495)
+
+    # SAEB on a poly bar that joins the next column's, contacted at the left end and taken in on
+    # Metal1 to the only free Metal2 place beside ISO, then down on Metal3
     y_sb = bottom_p2 - 0.425
     for side in (-1, 1):
         box(cell, "poly", side * 0.19, y_sb, side * 0.32, bottom_p2)
-    box(cell, "poly", -SENB_X - 0.065, y_sb - 0.065, SENB_X + 0.065, y_sb + 0.065)
+    box(cell, "poly", -HALF, y_sb - 0.065, HALF, y_sb + 0.065)
+    poly_contact(cell, -1.05, y_sb, metal=(0.13, 0.08))
+    box(cell, "m1", -1.05, y_sb - 0.08, -0.41, y_sb + 0.08)
+    via(cell, 1, SAEB_X, y_sb, below=(0.145, 0.105), above=(0.1, 0.36))
+    via(cell, 2, SAEB_X, y_sb, below=None, above=(0.1, 0.145))
     y_nt = y_sb - 0.35
     box(cell, "activ", -0.3, y_nt - 0.15, 0.3, y_nt + 0.15)
     cont(cell, 0, y_nt)
@@ -726,7 +711,8 @@ def sense_amp(cell):
     box(cell, "m1", -0.08, y_wd, 0.08, bottom_kp + 0.02)
     supply_stack(cell, 0.41, y_wd, "VDD")
     box(cell, "psd", -HALF, bottom_kp - 0.23, HALF, bottom_kp + 0.53)
-    box(cell, "nwell", -HALF, y_wd - 0.5, HALF, well_d)
+    bottom = y_wd - 0.39
+    box(cell, "nwell", -HALF, bottom, HALF, well_d)
 
     # Q leaves the driver on Metal2 and steps out past the keepers to its track at the edge
     y_step = bottom_kn - 0.45
@@ -734,174 +720,13 @@ def sense_amp(cell):
     box(cell, "m2", -0.51, y_step - 0.1, -0.31, y_q)
     pin_tops["Q"] = (cell, y_step)
 
-    ends = clear_logic(cell, y_wd)
-
-    # lines between the parts: SEN and ISO down the centre line, CLRB up the sides, SENB on poly
-    box(cell, "m3", -0.1, ends["SEN"], 0.1, max(y for _, y in sen_points) + 0.145)
-    box(cell, "m2", -0.1, ends["ISO"], 0.1, y_iso + 0.1)
-    box(cell, "m3", 0.9, ends["CLRB"], 1.1, clrb_top)
-    box(cell, "m3", -1.1, y_cl - 0.1, -0.9, clrb_top)
-    box(cell, "poly", SENB_X - 0.065, ends["SENB"], SENB_X + 0.065, y_sb + 0.065)
-    return ends["bottom"]
-
-
-def row(cell, x0, edge, widths, gaps, top=True):
-    """Contacts and gates alternating on one diffusion from x0 rightwards, one width per gate,
-    the Activ aligned at its top or bottom edge. Returns the x of each contact and gate.
-
-    The gaps between neighbours are given in order. A gate next to a contact column taller than
-    itself needs 0.14 um there, so that its poly end stays clear of the taller Activ.
-    """
-    sign = -1 if top else 1
-    heights = []
-    for index in range(len(widths) + 1):
-        heights.append(max(widths[max(index - 1, 0):index + 1]))
-    x = x0 + 0.07
-    centres = []
-    for index, height in enumerate(heights):
-        count = max(1, int((height - 0.3) // 0.34) + 1)
-        span = count * 0.16 + (count - 1) * 0.18
-        first = edge + sign * (height - span) / 2
-        for k in range(count):
-            cont(cell, x + 0.08, first + sign * (0.08 + k * 0.34))
-        box(cell, "m1", x, first - sign * 0.05, x + 0.16, first + sign * (span + 0.05))
-        centres.append(x + 0.08)
-        if index == len(widths):
-            break
-        w = widths[index]
-        left = x - 0.07 if index else x0
-        x += 0.16 + gaps[2 * index]
-        box(cell, "poly", x, edge - sign * 0.18, x + 0.13, edge + sign * (w + 0.18))
-        centres.append(x + 0.065)
-        x += 0.13 + gaps[2 * index + 1]
-        box(cell, "activ", left, edge, x + 0.23, edge + sign * w)
-    return centres
-
-
-def clear_logic(cell, y_wd):
-    """CLRB, SENB, SEN and ISO from CLR and SAE, in two pairs of rows on shared gates.
-
-    The upper pair holds ISO's NAND and the CLR inverter, the lower pair SENB's NAND and the SEN
-    inverter. The SENB and CLRB gates run straight through both pairs.
-    """
-    def size(name):
-        return SENSE[name][1]
-
-    ends = {}
-    x0 = -0.97
-    gaps = (0.11, 0.14, 0.14, 0.14, 0.11, 0.11)
-
-    # SENB over the upper PMOS row, from the poly line at the right
-    top_pb = y_wd - 0.71
-    xs = row(cell, x0, top_pb, [size("XPIA"), size("XPIB"), size("XPCB")], gaps)
-    c1, g1, c2, g2, c3, g3, c4 = xs
-    box(cell, "poly", g1 - 0.065, y_wd - 0.35, SENB_X + 0.065, y_wd - 0.22)
-    box(cell, "m1", c1 - 0.08, y_wd - 0.105, -0.3, y_wd + 0.105)
-
-    # upper PMOS: VDD, SENB, ISO, CLRB, VDD, CLR, CLRB
-    box(cell, "poly", g1 - 0.065, top_pb, g1 + 0.065, y_wd - 0.22)
-    for x in (c1, c3):
-        box(cell, "m1", x - 0.08, top_pb - 0.2, x + 0.08, y_wd)
-    y_iso = y_wd - 0.5
-    box(cell, "m1", c2 - 0.08, top_pb - 0.2, c2 + 0.08, y_iso)
-    via(cell, 1, c2, y_iso, below=(0.105, 0.145), above=(0.145, 0.1))
-    box(cell, "m2", c2 - 0.1, y_iso - 0.1, 0.1, y_iso + 0.1)
-    ends["ISO"] = y_iso - 0.1
-    well_pb = top_pb - size("XPCB") - 0.31
-
-    # lower NMOS of the upper pair: ISO, SENB, NI, CLRB, VSS, CLR, CLRB
-    bottom_nb = top_pb - size("XPCB") - 0.62 - size("XNCB")
-    row(cell, x0, bottom_nb, [size("XNIA"), size("XNIB"), size("XNCB")], gaps, top=False)
-    y_i = top_pb - 0.75
-    box(cell, "m1", c2 - 0.08, y_i - 0.08, c2 + 0.08, top_pb - 0.2)
-    box(cell, "m1", c1 - 0.08, y_i - 0.08, c2 + 0.08, y_i + 0.08)
-    box(cell, "m1", c1 - 0.08, bottom_nb + 0.2, c1 + 0.08, y_i + 0.08)
-    y_g = top_pb - 1.31
-    poly_contact(cell, g2, y_g, metal=(0.13, 0.08))
-    box(cell, "m1", g2, y_g - 0.08, c4 + 0.08, y_g + 0.08)
-    box(cell, "m1", c4 - 0.08, bottom_nb + 0.2, c4 + 0.08, top_pb - 0.2)
-    box(cell, "poly", g2 - 0.065, bottom_nb, g2 + 0.065, top_pb)
-    box(cell, "poly", g1 - 0.065, bottom_nb, g1 + 0.065, top_pb)
-    box(cell, "poly", g3 - 0.065, bottom_nb, g3 + 0.065, top_pb)
-    y_cb = bottom_nb + 1.0
-    via(cell, 1, c4, y_cb, below=(0.105, 0.145), above=(0.1, 0.36))
-    via(cell, 2, c4, y_cb, below=None, above=None)
-    box(cell, "m3", c4 - 0.145, y_cb - 0.1, 1.1, y_cb + 0.1)
-    ends["CLRB"] = y_cb - 0.1
-    box(cell, "nwell", -HALF, well_pb, HALF, y_wd)
-    box(cell, "psd", -HALF, top_pb - size("XPCB") - 0.3, HALF, top_pb + 0.3)
-    box(cell, "m1", c2 - 0.08, bottom_nb + 0.07, c2 + 0.08, bottom_nb + 0.65)
-
-    # CLR in from below to its gate, VSS of both NMOS rows to the strap
-    y_v = bottom_nb - 0.22
-    poly_contact(cell, 0.68, y_v, metal=(0.13, 0.175))
-    box(cell, "poly", g3 - 0.065, y_v, g3 + 0.065, bottom_nb)
-    via(cell, 1, 0.68, y_v, below=None, above=(0.145, 0.1))
-    box(cell, "m2", -0.1, y_v - 0.1, 0.68, y_v + 0.1)
-    clr_top = y_v + 0.1
-    top_na = bottom_nb - 0.73
-    box(cell, "m1", c3 - 0.08, y_v, c3 + 0.08, bottom_nb + 0.2)
-    box(cell, "m1", -0.59, y_v - 0.105, c3 + 0.08, y_v + 0.105)
-    box(cell, "m1", c2 - 0.08, top_na - 0.2, c2 + 0.08, y_v)
-    supply_stack(cell, -0.44, y_v, "VSS")
-    for x in (g1, g2):
-        box(cell, "poly", x - 0.065, top_na, x + 0.065, bottom_nb)
-
-    # upper NMOS of the lower pair: SEN, SENB, VSS, CLRB, NSB, SAE, SENB
-    row(cell, x0, top_na, [size("XNSN"), size("XNSC"), size("XNSB")], gaps)
-    bottom_pa = top_na - 3.42
-    row(cell, x0, bottom_pa, [size("XPSN"), size("XPSC"), size("XPSB")], gaps, top=False)
-    y_we = bottom_pa - 0.52
-    box(cell, "nwell", -HALF, y_we - 0.4, HALF, bottom_pa + size("XPSN") + 0.31)
-    box(cell, "psd", -HALF, bottom_pa - 0.3, HALF, bottom_pa + size("XPSN") + 0.3)
-    for x in (g1, g2, g3):
-        box(cell, "poly", x - 0.065, bottom_pa + 0.6, x + 0.065, top_na)
-
-    # SEN from both rows to the centre line
-    y_s = top_na - 1.02
-    box(cell, "m1", c1 - 0.08, bottom_pa + 1.8, c1 + 0.08, top_na - 0.2)
-    box(cell, "m1", c1 - 0.08, y_s - 0.105, -0.44, y_s + 0.105)
-    via(cell, 1, -0.44, y_s, below=(0.145, 0.105), above=(0.1, 0.36))
-    via(cell, 2, -0.44, y_s, below=None, above=(0.145, 0.1))
-    box(cell, "m3", -0.585, y_s - 0.1, 0.1, y_s + 0.1)
-    ends["SEN"] = y_s - 0.1
-
-    # SENB from both rows to the poly line
-    y_r = top_na - 1.1
-    box(cell, "m1", c3 - 0.08, bottom_pa + 0.4, c3 + 0.08, y_r + 0.08)
-    box(cell, "m1", c4 - 0.08, y_r - 0.08, c4 + 0.08, top_na - 0.2)
-    box(cell, "m1", c3 - 0.08, y_r - 0.08, 1.12, y_r + 0.08)
-    box(cell, "m1", 0.96, y_r - 0.08, 1.17, y_r + 0.08)
-    poly_contact(cell, 1.04, y_r, metal=(0.08, 0.08))
-    ends["SENB"] = y_r
-
-    # SAE up the centre line to its gates
-    y_a = top_na - 1.62
-    poly_contact(cell, 0.66, y_a, metal=(0.105, 0.215))
-    via(cell, 1, 0.66, y_a, below=None, above=(0.1, 0.36))
-    via(cell, 2, 0.66, y_a, below=None, above=(0.145, 0.1))
-    box(cell, "m3", -0.1, y_a - 0.1, 0.76, y_a + 0.1)
-
-    # well tie under the lower PMOS, VDD from both rows
-    box(cell, "activ", -0.9, y_we - 0.15, 0.9, y_we + 0.15)
-    for step in range(-2, 3):
-        cont(cell, step * 0.36, y_we)
-    box(cell, "m1", -0.92, y_we - 0.105, 0.92, y_we + 0.105)
-    for x in (c2, c4):
-        box(cell, "m1", x - 0.08, y_we, x + 0.08, bottom_pa + 0.2)
-    supply_stack(cell, 0.41, y_we, "VDD")
-
-    # SAE and CLR along the bottom edge, joining the next column's
-    y_sae = y_we - 0.62
-    y_clr = y_sae - 0.45
-    line(cell, y_sae)
-    line(cell, y_clr)
-    box(cell, "m3", -0.1, y_sae, 0.1, y_a)
-    via(cell, 2, 0, y_clr, below=(0.1, 0.145), above=None)
-    box(cell, "m2", -0.1, y_clr, 0.1, clr_top)
-    bottom_lines.update(SAE=(cell, y_sae), CLR=(cell, y_clr))
-    ends["bottom"] = y_clr - LINE
-    return ends
+    # control lines down to the bottom edge
+    box(cell, "m3", -0.1, bottom, 0.1, y_sen)
+    box(cell, "m2", -0.1, bottom, 0.1, y_iso + 0.1)
+    box(cell, "m3", CLRB_X - 0.1, bottom, CLRB_X + 0.1, y_cl + 0.1)
+    box(cell, "m3", SAEB_X - 0.1, bottom, SAEB_X + 0.1, y_sb)
+    bottom_lines.update(SAE=("m3", 0), ISO=("m2", 0), CLRB=("m3", CLRB_X), SAEB=("m3", SAEB_X))
+    return bottom
 
 
 bottom_lines = {}
@@ -944,17 +769,11 @@ def strip(cell, x0, y, w, pattern, l=0.13):
     return centres
 
 
-sense_lines = {}
-
-
 def stack(cell, x, y, levels, m1=(0.105, 0.145)):
     """Vias from Metal1 at (x, y) up through the given levels, each with its landing pad."""
     pads = {1: m1, 2: (0.1, 0.36), 3: (0.1, 0.145), 4: (0.1, 0.145)}
     for level in levels:
         via(cell, level, x, y, below=pads[level], above=pads[level + 1])
-
-
-centre_points = {}
 
 
 def pair(cell, kind, w, l, y):
@@ -978,45 +797,11 @@ def cross_couple(cell, upper, gate, outer):
     box(cell, "m1", -inner - 0.28, y2 - 0.08, outer[1], y2 + 0.08)
 
 
-def centre_supply(cell, y, rail):
-    """A supply contact on the centre line, taken aside on Metal2 to the broken Metal3 line."""
-    via(cell, 1, 0, y, below=None, above=None)
-    box(cell, "m2", -0.54, y - 0.1, 0.54, y + 0.1)
-    split_supply(cell, y, rail, pads=0.145)
-
-
 def sen_stack(cell, y, m1=(0.215, 0.105), m2=(0.1, 0.36)):
-    """A poly contact on the centre line up to the SEN line on Metal3."""
+    """A poly contact on the centre line up to the SAE line on Metal3."""
     poly_contact(cell, 0, y, metal=m1)
     via(cell, 1, 0, y, below=None, above=m2)
     via(cell, 2, 0, y, below=None, above=(0.1, 0.145))
-    sen_points.append((cell, y))
-
-
-sen_points = []
-
-
-def split_supply(cell, y, rail, pads=None, reach=(0.575, 0.145), edge=None):
-    """Supply vias on both sides of the centre line and a Metal3 line broken for the SEN line.
-
-    The Metal2 pads reach the given distances below and above the line. The VSS line also
-    takes the shields at the column edges.
-    """
-    for side in (-1, 1):
-        if pads:
-            box(cell, "m2", side * 0.34, y - pads, side * 0.54, y + pads)
-        else:
-            via(cell, 1, side * 0.44, y, below=None, above=None)
-            box(cell, "m2", side * 0.34, y - reach[0], side * 0.54, y + reach[1])
-        via(cell, 2, side * 0.44, y, below=None, above=None)
-        if edge:
-            box(cell, "m3", side * 0.31, y - SUPPLY, side * edge, y + SUPPLY)
-        elif rail == "VSS":
-            box(cell, "m3", side * 0.31, y - SUPPLY, side * (SHIELD_X + 0.1), y + SUPPLY)
-            via(cell, 2, side * SHIELD_X, y, below=None, above=None)
-        else:
-            box(cell, "m3", side * 0.31, y - SUPPLY, side * HALF, y + SUPPLY)
-    via(cell, 3, STRAP_X[rail], y, below=None, above=None)
 
 
 def block(parent, name, draw, dy):
@@ -1069,8 +854,8 @@ def bottom_pins(bottom):
     pins = {net: ("m4", x, bottom + 0.1) for net, x in TRACK_X.items()}
     pins.update({net: ("m4", x, bottom + 0.1) for net, x in STRAP_X.items()})
     pins.update({net: ("m2", x, bottom + 0.1) for net, x in PIN_X.items()})
-    for net, (cell, y) in bottom_lines.items():
-        pins[net] = ("m3", 0, y + offsets[cell.cell_index()])
+    for net, (metal, x) in bottom_lines.items():
+        pins[net] = (metal, x, bottom + 0.1)
     return pins
 
 
