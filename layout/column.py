@@ -37,7 +37,11 @@ SUPPLY = 0.19
 
 # Metal4: supply straps, and the tracks that take PCH_B, WEN and D to the bottom edge
 STRAP_X = {"VSS": -0.55, "VDD": 0.55}
-TRACK_X = {"PCH_B": 0.0, "WEN": -1.05, "D": 1.05}
+TRACK_X = {"PCH_B": 0.0, "WEN": -1.0, "D": 1.0}
+
+# The straps narrow to 0.2 um below the array, so that PCH_B runs 0.35 um and WEN 0.25 um from
+# them down the periphery.
+PERIPHERY_STRAP = 0.1
 
 
 # shapes
@@ -738,7 +742,7 @@ def supply_stack(cell, x, y, rail):
     via(cell, 1, x, y, below=None, above=(0.1, 0.36))
     via(cell, 2, x, y, below=None, above=None)
     box(cell, "m3", min(x - 0.1, x + outward * 0.15), y - 0.29, max(x + 0.1, x + outward * 0.15), y + 0.29)
-    via(cell, 3, x + outward * 0.05, y, below=None, above=None)
+    via(cell, 3, x + outward * 0.05, y, below=None, above=(0.145, 0.1))
 
 
 def strip(cell, x0, y, w, pattern, l=0.13):
@@ -837,7 +841,7 @@ def column(sense_amp=None):
         box(periphery, "m2", side * 0.50, -0.2, side * (BITLINE_X + 0.1), 0)
         box(periphery, "m2", side * (SHIELD_X - 0.1), bottom, side * (SHIELD_X + 0.1), 0)
     for net, x in STRAP_X.items():
-        box(periphery, "m4", x - 0.19, bottom, x + 0.19, 0)
+        box(periphery, "m4", x - PERIPHERY_STRAP, bottom, x + PERIPHERY_STRAP, 0)
     for net, (cell, y) in track_tops.items():
         box(periphery, "m4", TRACK_X[net] - 0.1, bottom, TRACK_X[net] + 0.1, y + offsets[cell.cell_index()])
 
