@@ -31,9 +31,11 @@ netlists:
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/column.py
 
-# LU.b and the wide-line spacing rule on the column, measured by the project's own script
+# LU.b and the wide-line spacing rule on the column and the three-column tile, measured by the
+# project's own script
 rules: layout
 	$(PYTHON) layout/rules.py build/gds/sram_column.gds --check
+	$(PYTHON) layout/rules.py build/gds/sram_column_tile.gds --check
 
 sim: macro
 
