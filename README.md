@@ -150,10 +150,11 @@ scripts beside them and say so in their first line.
 | Replica column | `sram_replica RWL PCH_B RBL VDD VSS` | `scripts/gen_arrays.py` |
 | Macro | `isasram16x16` | `scripts/gen_arrays.py` |
 
-The column is drawn by `layout/column.py` as a tile at a 2.56 um pitch, 98.2 um tall, with a
-2.56 um by 3.135 um bitcell (8.03 um²). VSS shields on Metal2 lie on the column edges, the
-wordlines are Metal3 straps contacted in every cell, and every control line reaches the bottom
-edge. `make layout` writes `build/gds/sram_column.gds`, three abutted columns in
+The column is drawn by `layout/column.py` as a tile at a 2.56 um pitch, 85.2 um tall (235.9 um²
+with its wells), with a 2.56 um by 3.135 um bitcell (8.03 um²). VSS shields on Metal2 lie on the
+column edges, the wordlines are Metal3 straps contacted in every cell, and every control line
+(PCH_B, WEN and the sense amplifier's SAE, SAEB, ISO and CLRB) joins the next column's and reaches
+the bottom edge. `make layout` writes `build/gds/sram_column.gds`, three abutted columns in
 `build/gds/sram_column_tile.gds` and the picture `doc/column_layout.png`. Every bench of the macro
 simulates the column's extraction (wiring capacitance only), so the column's schematic carries no
 wire estimates. The wordlines, PCH_B, WEN and SAE keep an estimated resistance across the array,
@@ -164,8 +165,8 @@ bitline capacitance is taken from the extracted column.
 `signoff/column.toml` (kind analog) holds the DRC and LVS of the column and of the three-column
 tile, the column's area, the match of its extracted bitline and sense-node capacitance, the match
 of the tile's middle column, and a write and read of its extracted netlist at tt, ss and ff
-(bench `column`). `make rules` measures LU.b and the wide-line spacing rule on its GDS with
-`layout/rules.py`, and fails where either is broken.
+(bench `column`). `make rules` measures LU.b and the wide-line spacing rule on the column and on
+the tile with `layout/rules.py`, and fails where either is broken.
 
 ![column layout](doc/column_layout.png)
 

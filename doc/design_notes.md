@@ -257,55 +257,81 @@ pitch was settled first on a pair of shielded columns, four rows tall, which was
 2.56 um, so the pitch did not grow.
 
 The periphery below the array holds the precharge, the write driver and the sense amplifier. The
-Metal4 straps (VSS at -0.55 um, VDD at +0.55 um) and the tracks of PCH_B (0), WEN (-1.05 um) and
-D (+1.05 um) run to the bottom edge, where SAE and CLR are two Metal3 lines that join the next
-column's, and Q comes down on Metal2 at -0.87 um. The sense amplifier's pairs, isolation,
-pull-ups, buffers and output latch are mirror images about the centre line. SN and SNB cross once
-on the centre line, SN over Metal3 and SNB on Metal1, with a Metal3 stub on SNB in place of SN's
-crossing. SEN runs down the centre line on Metal3, ISO on Metal2. The clear logic (CLRB, SENB,
-SEN and ISO from CLR and SAE) sits at the bottom in two pairs of rows whose SENB and CLRB gates run
-straight through both pairs. CLRB goes up to the pull-ups and the tail on Metal3 at the right edge
-and, from the pull-ups to the tail, also at the left edge, and SENB goes up to the output latch on
-a poly line at the right edge.
+Metal4 straps (VSS at -0.55 um, VDD at +0.55 um) narrow from 0.38 um to 0.2 um below the array and
+run to the bottom edge with the tracks of PCH_B (0), WEN (-1.0 um) and D (+1.0 um). The sense
+amplifier (`sram_sense BL BLB SAE SAEB ISO CLRB Q VDD VSS`, 27 devices) takes its four control
+lines from the control and holds no gates of its own for them. Its pairs, isolation devices,
+restore pull-ups, buffers and output latch are mirror images about the centre line. SN and SNB
+cross once on the centre line, SN over Metal3 and SNB on Metal1, with a Metal3 stub on SNB in place
+of SN's crossing. The tail is one strip of two 1 um fingers with TAIL on the centre line. Its
+substrate tie is the write driver's tie row, within 6.5 um of the tail's far end, so no tie lies
+between the tail and the isolation's well, which starts 0.32 um below the tail.
+
+Each control line is joined to the next column's where its gates are and goes down to the bottom
+edge on a line of its own.
+
+| Net | Across the column | To the bottom edge |
+|---|---|---|
+| SAE | Metal3 under the tail | Metal3 on the centre line, also to the output latch's NMOS enables |
+| ISO | Metal3 from both isolation gate contacts to the edges | Metal2 on the centre line |
+| CLRB | Metal3 from both pull-up gate contacts to the edges | Metal3 at +1.0 um |
+| SAEB | the poly bar of the output latch's PMOS enables, edge to edge | Metal3 at -0.41 um, from a contact at the bar's left end |
+| Q | none | Metal2 at -0.87 um |
 
 | Figure | Value |
 |---|---|
-| column, bounding box | 2.77 um x 98.23 um, 272.6 um² (design budget at most 240 um², unmet) |
-| array, periphery | 50.9 um, 47.7 um (sense amplifier 39.0 um, of which clear logic 9.8 um) |
-| bitline match, sense-node match | 0.31%, 0.43% |
+| column, bounding box | 2.77 um x 85.17 um, 235.9 um² (at most 240 um²) |
+| array, periphery | 50.9 um, 34.6 um (sense amplifier 25.6 um) |
+| bitline match, sense-node match | 0.31%, 0.60% |
 | tile, middle column's BL against BLB | 0.27% |
-| tile, middle column against the column alone | 0.41% |
-| column bench, dv_sae at tt, ss, ff | 567, 295, 910 mV, no wrong decision |
-| LU.b tie distance, wide-line spacing (`layout/rules.py`) | 7.87 um, 0, on the column and on the tile |
+| tile, middle column against the column alone | 0.43% |
+| column bench, dv_sae at tt, ss, ff | 608, 318, 965 mV, no wrong decision |
+| LU.b tie distance, wide-line spacing (`layout/rules.py`) | 6.38 um, 0, on the column and on the tile |
 
-The figures are from `signoff run signoff/column.toml -j 2` on commit 77bac30, which failed only
-the area row. The same drawing with the sense amplifier on the earlier schematic (20 devices,
-commit d3908d3) was 217.0 um². The amplifier with the clear input has 43 devices. Its clear logic
-takes 9.8 um of height, and the clear device in series with the tail 3.0 um, so the column is
-19.9 um taller. The clear logic depends only on SAE and CLR, which every column shares.
+The figures are from `signoff run signoff/column.toml -j 2` on commit b48fb44, which passed. The
+column bench drives SAE, SAEB, ISO and CLRB from kit buffers. At each 10 ns edge ISO rises, SAE
+falls and SAEB rises, CLRB is low for 0.5 ns, and ISO falls 1.3 ns before the wordline. A read
+raises SAE and ISO together at 12.5 ns, and SAEB falls 0.1 ns later.
+
+The area took two attempts.
+
+| Attempt | Sense amplifier | Column | Area |
+|---|---|---|---|
+| commit 77bac30 | 43 devices, with CLRB, SENB, SEN and ISO made in the column from CLR and SAE, and a clear device in series with the tail | 2.77 um x 98.41 um | 272.6 um², over the limit |
+| commit b48fb44 | 27 devices on four control lines | 2.77 um x 85.17 um | 235.9 um² |
+
+In the first attempt the clear logic took 9.8 um of height and the clear device in series with the
+tail 3.0 um. The same drawing with the sense amplifier on the earlier schematic (20 devices,
+commit d3908d3) was 217.0 um².
 
 ### Wiring capacitance
 
-Each figure is the sum of the capacitors on the net in
-`build/extracted/sram_column.spice` (`signoff extract signoff/column.toml sram_column` on 77bac30,
-read with `python3 scripts/column_match.py --report`), and for the middle column of the tile in
-`build/extracted/sram_column_tile.spice`.
+Each figure is the sum of the capacitors on the net in `build/extracted/sram_column.spice`
+(`signoff extract signoff/column.toml sram_column` on b48fb44, read with
+`python3 scripts/column_match.py --report`), and for the middle column of the tile in
+`build/extracted/sram_column_tile.spice`, where a shared net's total is divided by three.
 
 | Net | Column alone (fF) | Middle of three columns (fF) |
 |---|---|---|
-| BL | 25.01 | 25.11 |
-| BLB | 25.09 | 25.18 |
+| BL | 23.64 | 23.74 |
+| BLB | 23.71 | 23.80 |
 | WL (any row) | 1.80 | 1.78 per column |
-| PCH_B | 20.08 | 20.05 per column |
-| WEN | 12.94 | 17.34 per column |
-| SAE | 2.12 | 2.05 per column |
-| CLR | 2.52 | 2.52 per column |
-| SN | 7.20 | 7.55 |
-| SNB | 7.23 | 7.55 |
+| PCH_B | 11.66 | 11.63 per column |
+| WEN | 8.27 | 10.28 per column |
+| SAE | 6.30 | 6.23 per column |
+| SAEB | 3.22 | 3.28 per column |
+| ISO | 5.31 | 5.29 per column |
+| CLRB | 3.53 | 3.74 per column |
+| SN | 6.18 | 6.47 |
+| SNB | 6.22 | 6.47 |
 
-PCH_B and WEN are Metal4 tracks that run the length of the periphery, over SEN on the centre
-line and beside the straps, so they now carry most of their load below the array. In the tile WEN
-also sees the neighbour's D track.
+PCH_B and WEN are Metal4 tracks from their gates to the bottom edge, 33.4 um and 26.8 um long, and
+carry most of their load below the array. In the first attempt they ran 46.6 um and 40.0 um and
+carried 20.08 and 12.94 fF. The shorter periphery brought them to 14.84 and 9.30 fF (extraction on
+commit ac345c7), and the narrower straps with WEN and D moved in to 11.66 and 8.27 fF. In the tile
+WEN also sees the neighbour's D track. The tracks can be no shorter while PCH_B and WEN have their
+pins at the bottom edge. Both nets also cross the column on Metal3 at their gates, so pins at the
+column's edge on those lines would take the tracks away.
 
 ### Wordline resistance
 
@@ -331,6 +357,8 @@ strap and 46 ohm of its own (14.9 and 73 ohm at the high corner).
 | LVS, the output latch's well floating | its well tie had no via to the VDD strap | a via stack from the tie to the strap |
 | NW.c at the clear logic | the rows' Activ came 0.18 um from the well edge at the column edge | rows moved in, with 0.11 um between contact and gate except beside a taller contact column (0.14 um) |
 | pSD.b between tiled columns at the keepers | the transistor cells' pSD reached 0.045 um past the drawn pSD | the drawn pSD widened to cover it |
+| M3.b and M3.d at the isolation's well tie | its Metal3 pads lay 0.195 um from SAE on the centre line and were 0.06 um² | pads from 0.31 um outwards and 0.4 um tall, with the Via2 and Via3 0.1 um below the tie |
+| V1.c1 at the isolation's well tie | its Via1 at 0.45 um left 0.045 um of Metal1 at the tie's ends | the vias at 0.44 um |
 
 ## Column schematic without its blocks
 
