@@ -616,6 +616,13 @@ def sense_amp(cell):
     poly_contact(cell, 0.45, y_s, metal=(0.105, 0.215))
     stack(cell, 0.45, y_s, (1, 2), m1=None)
     box(cell, "m3", -0.1, y_s - 0.1, 0.55, y_s + 0.1)
+
+    # SAE's Metal2 pad at the contact faces SNB, so a Metal2 stub on SAE faces SN across the centre
+    # line to keep their coupling to SAE alike
+    box(cell, "m2", -0.55, y_s + 0.02, -0.35, y_s + 0.74)
+    via(cell, 2, -0.45, y_s + 0.5, below=None, above=None)
+    box(cell, "m3", -0.6, y_s + 0.4, 0.1, y_s + 0.6)
+
     y_tie = y_s - 0.55
     box(cell, "m1", -0.08, y_tie, 0.08, bottom_o + 0.1)
     box(cell, "activ", -0.32, y_tie - 0.15, 0.32, y_tie + 0.15)
@@ -655,7 +662,7 @@ def sense_amp(cell):
         box(cell, "poly", side * 0.19, y_sb, side * 0.32, bottom_p2)
     box(cell, "poly", -HALF, y_sb - 0.065, HALF, y_sb + 0.065)
     poly_contact(cell, -1.05, y_sb, metal=(0.13, 0.08))
-    box(cell, "m1", -1.05, y_sb - 0.08, -0.41, y_sb + 0.08)
+    box(cell, "m1", -1.05, y_sb - 0.08, SAEB_X, y_sb + 0.08)
     via(cell, 1, SAEB_X, y_sb, below=(0.145, 0.105), above=(0.1, 0.36))
     via(cell, 2, SAEB_X, y_sb, below=None, above=(0.1, 0.145))
     y_nt = y_sb - 0.35
