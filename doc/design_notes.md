@@ -282,13 +282,13 @@ edge on a line of its own.
 |---|---|
 | column, bounding box | 2.77 um x 85.17 um, 235.9 um² (at most 240 um²) |
 | array, periphery | 50.9 um, 34.6 um (sense amplifier 25.6 um) |
-| bitline match, sense-node match | 0.31%, 0.60% |
+| bitline match, sense-node match | 0.31%, 1.14% |
 | tile, middle column's BL against BLB | 0.27% |
 | tile, middle column against the column alone | 0.43% |
-| column bench, dv_sae at tt, ss, ff | 608, 318, 965 mV, no wrong decision |
+| column bench, dv_sae at tt, ss, ff | 609, 319, 966 mV, no wrong decision |
 | LU.b tie distance, wide-line spacing (`layout/rules.py`) | 6.38 um, 0, on the column and on the tile |
 
-The figures are from `signoff run signoff/column.toml -j 2` on commit b48fb44, which passed. The
+The figures are from `signoff run signoff/column.toml -j 2` on commit 7d6432b, which passed. The
 column bench drives SAE, SAEB, ISO and CLRB from kit buffers. At each 10 ns edge ISO rises, SAE
 falls and SAEB rises, CLRB is low for 0.5 ns, and ISO falls 1.3 ns before the wordline. A read
 raises SAE and ISO together at 12.5 ns, and SAEB falls 0.1 ns later.
@@ -298,7 +298,7 @@ The area took two attempts.
 | Attempt | Sense amplifier | Column | Area |
 |---|---|---|---|
 | commit 77bac30 | 43 devices, with CLRB, SENB, SEN and ISO made in the column from CLR and SAE, and a clear device in series with the tail | 2.77 um x 98.41 um | 272.6 um², over the limit |
-| commit b48fb44 | 27 devices on four control lines | 2.77 um x 85.17 um | 235.9 um² |
+| commit 7d6432b | 27 devices on four control lines | 2.77 um x 85.17 um | 235.9 um² |
 
 In the first attempt the clear logic took 9.8 um of height and the clear device in series with the
 tail 3.0 um. The same drawing with the sense amplifier on the earlier schematic (20 devices,
@@ -307,7 +307,7 @@ commit d3908d3) was 217.0 um².
 ### Wiring capacitance
 
 Each figure is the sum of the capacitors on the net in `build/extracted/sram_column.spice`
-(`signoff extract signoff/column.toml sram_column` on b48fb44, read with
+(`signoff extract signoff/column.toml sram_column` on 7d6432b, read with
 `python3 scripts/column_match.py --report`), and for the middle column of the tile in
 `build/extracted/sram_column_tile.spice`, where a shared net's total is divided by three.
 
@@ -318,11 +318,11 @@ Each figure is the sum of the capacitors on the net in `build/extracted/sram_col
 | WL (any row) | 1.80 | 1.78 per column |
 | PCH_B | 11.66 | 11.63 per column |
 | WEN | 8.27 | 10.28 per column |
-| SAE | 6.30 | 6.23 per column |
+| SAE | 6.72 | 6.65 per column |
 | SAEB | 3.22 | 3.28 per column |
-| ISO | 5.31 | 5.29 per column |
+| ISO | 5.40 | 5.38 per column |
 | CLRB | 3.53 | 3.74 per column |
-| SN | 6.18 | 6.47 |
+| SN | 6.29 | 6.58 |
 | SNB | 6.22 | 6.47 |
 
 PCH_B and WEN are Metal4 tracks from their gates to the bottom edge, 33.4 um and 26.8 um long, and
@@ -332,6 +332,11 @@ commit ac345c7), and the narrower straps with WEN and D moved in to 11.66 and 8.
 WEN also sees the neighbour's D track. The tracks can be no shorter while PCH_B and WEN have their
 pins at the bottom edge. Both nets also cross the column on Metal3 at their gates, so pins at the
 column's edge on those lines would take the tracks away.
+
+SAE's contact pad at the output latch's NMOS enables faces SNB on Metal2, and a Metal2 stub on SAE
+faces SN across the centre line. SAE rises as sensing starts, and with the stub SN and SNB couple
+0.24 and 0.25 fF to it, where they coupled 0.08 and 0.25 fF without it (extraction on commit
+b48fb44). The stub adds 0.07 fF to SN, which took the sense-node match from 0.60% to 1.14%.
 
 ### Wordline resistance
 
@@ -359,6 +364,7 @@ strap and 46 ohm of its own (14.9 and 73 ohm at the high corner).
 | pSD.b between tiled columns at the keepers | the transistor cells' pSD reached 0.045 um past the drawn pSD | the drawn pSD widened to cover it |
 | M3.b and M3.d at the isolation's well tie | its Metal3 pads lay 0.195 um from SAE on the centre line and were 0.06 um² | pads from 0.31 um outwards and 0.4 um tall, with the Via2 and Via3 0.1 um below the tie |
 | V1.c1 at the isolation's well tie | its Via1 at 0.45 um left 0.045 um of Metal1 at the tie's ends | the vias at 0.44 um |
+| M3.c1 at SAE's stub facing SN | the Via2 had 0.005 um of Metal3 on every side | the Metal3 drawn 0.05 um past it |
 
 ## Column schematic without its blocks
 
