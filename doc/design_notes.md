@@ -245,6 +245,127 @@ The first drawn column, and its redraw for the resized bitcell (pull-down 0.84/0
 | M1.b at the wordline contact | the 0.14 um pass gate brought its drain strip 0.16 um lower, 0.095 um from the wordline's Metal1 pad | contact moved 0.035 um inwards and 0.125 um down on a tall narrow pad, the pull-downs raised 0.055 um so their gates clear its poly, and the bitline pad's side tab replaced by a taller pad |
 | M1.b, M1.d and LVS at the pull-up drain | the shorter pull-up, still sharing the VDD contact, left its drain strip as a small island 0.105 um from the storage-node line | a Metal1 bridge from the drain strip to the storage-node line |
 
+## Column as an array tile
+
+The column is drawn as a tile that abuts its neighbours at a 2.56 um pitch. The bitcell is
+2.56 um by 3.135 um (8.03 um²) with its device sizes unchanged (pull-down 0.84/0.13, pass gate
+0.30/0.14, pull-up 0.15/0.25). A VSS shield on Metal2, 0.2 um wide and centred on each column
+edge, stands between one column's bitlines and the next one's. The wordline is a 0.3 um Metal3
+strap across every cell, 0.24 um from the 0.4 um VSS rail, and is contacted to both pass gates of
+every cell. The bitlines step in to 0.48 um from the shields away from the wordline contact. The
+pitch was settled first on a pair of shielded columns, four rows tall, which was DRC clean at
+2.56 um, so the pitch did not grow.
+
+The periphery below the array holds the precharge, the write driver and the sense amplifier. The
+Metal4 straps (VSS at -0.55 um, VDD at +0.55 um) narrow from 0.38 um to 0.2 um below the array and
+run to the bottom edge with the tracks of PCH_B (0), WEN (-1.0 um) and D (+1.0 um). The sense
+amplifier (`sram_sense BL BLB SAE SAEB ISO CLRB Q VDD VSS`, 27 devices) takes its four control
+lines from the control and holds no gates of its own for them. Its pairs, isolation devices,
+restore pull-ups, buffers and output latch are mirror images about the centre line. SN and SNB
+cross once on the centre line, SN over Metal3 and SNB on Metal1, with a Metal3 stub on SNB in place
+of SN's crossing. The tail is one strip of two 1 um fingers with TAIL on the centre line. Its
+substrate tie is the write driver's tie row, within 6.5 um of the tail's far end, so no tie lies
+between the tail and the isolation's well, which starts 0.32 um below the tail.
+
+Each control line is joined to the next column's where its gates are and goes down to the bottom
+edge on a line of its own.
+
+| Net | Across the column | To the bottom edge |
+|---|---|---|
+| SAE | Metal3 under the tail | Metal3 on the centre line, also to the output latch's NMOS enables |
+| ISO | Metal3 from both isolation gate contacts to the edges | Metal2 on the centre line |
+| CLRB | Metal3 from both pull-up gate contacts to the edges | Metal3 at +1.0 um |
+| SAEB | the poly bar of the output latch's PMOS enables, edge to edge | Metal3 at -0.41 um, from a contact at the bar's left end |
+| Q | none | Metal2 at -0.87 um |
+
+| Figure | Value |
+|---|---|
+| column, bounding box | 2.77 um x 85.17 um, 235.9 um² (at most 240 um²) |
+| array, periphery | 50.9 um, 34.6 um (sense amplifier 25.6 um) |
+| bitline match, sense-node match | 0.31%, 1.14% |
+| tile, middle column's BL against BLB | 0.27% |
+| tile, middle column against the column alone | 0.43% |
+| column bench, dv_sae at tt, ss, ff | 609, 319, 966 mV, no wrong decision |
+| LU.b tie distance, wide-line spacing (`layout/rules.py`) | 6.38 um, 0, on the column and on the tile |
+
+The figures are from `signoff run signoff/column.toml -j 2` on commit 7d6432b, which passed. The
+column bench drives SAE, SAEB, ISO and CLRB from kit buffers. At each 10 ns edge ISO rises, SAE
+falls and SAEB rises, CLRB is low for 0.5 ns, and ISO falls 1.3 ns before the wordline. A read
+raises SAE and ISO together at 12.5 ns, and SAEB falls 0.1 ns later.
+
+The area took two attempts.
+
+| Attempt | Sense amplifier | Column | Area |
+|---|---|---|---|
+| commit 77bac30 | 43 devices, with CLRB, SENB, SEN and ISO made in the column from CLR and SAE, and a clear device in series with the tail | 2.77 um x 98.41 um | 272.6 um², over the limit |
+| commit 7d6432b | 27 devices on four control lines | 2.77 um x 85.17 um | 235.9 um² |
+
+In the first attempt the clear logic took 9.8 um of height and the clear device in series with the
+tail 3.0 um. The same drawing with the sense amplifier on the earlier schematic (20 devices,
+commit d3908d3) was 217.0 um².
+
+### Wiring capacitance
+
+Each figure is the sum of the capacitors on the net in `build/extracted/sram_column.spice`
+(`signoff extract signoff/column.toml sram_column` on 7d6432b, read with
+`python3 scripts/column_match.py --report`), and for the middle column of the tile in
+`build/extracted/sram_column_tile.spice`, where a shared net's total is divided by three.
+
+| Net | Column alone (fF) | Middle of three columns (fF) |
+|---|---|---|
+| BL | 23.64 | 23.74 |
+| BLB | 23.71 | 23.80 |
+| WL (any row) | 1.80 | 1.78 per column |
+| PCH_B | 11.66 | 11.63 per column |
+| WEN | 8.27 | 10.28 per column |
+| SAE | 6.72 | 6.65 per column |
+| SAEB | 3.22 | 3.28 per column |
+| ISO | 5.40 | 5.38 per column |
+| CLRB | 3.53 | 3.74 per column |
+| SN | 6.29 | 6.58 |
+| SNB | 6.22 | 6.47 |
+
+PCH_B and WEN are Metal4 tracks from their gates to the bottom edge, 33.4 um and 26.8 um long, and
+carry most of their load below the array. In the first attempt they ran 46.6 um and 40.0 um and
+carried 20.08 and 12.94 fF. The shorter periphery brought them to 14.84 and 9.30 fF (extraction on
+commit ac345c7), and the narrower straps with WEN and D moved in to 11.66 and 8.27 fF. In the tile
+WEN also sees the neighbour's D track. The tracks can be no shorter while PCH_B and WEN have their
+pins at the bottom edge. Both nets also cross the column on Metal3 at their gates, so pins at the
+column's edge on those lines would take the tracks away.
+
+SAE's contact pad at the output latch's NMOS enables faces SNB on Metal2, and a Metal2 stub on SAE
+faces SN across the centre line. SAE rises as sensing starts, and with the stub SN and SNB couple
+0.24 and 0.25 fF to it, where they coupled 0.08 and 0.25 fF without it (extraction on commit
+b48fb44). The stub adds 0.07 fF to SN, which took the sense-node match from 0.60% to 1.14%.
+
+### Wordline resistance
+
+The Metal3 strap is 0.3 um wide, so one column is 8.53 squares. From the kit's layer tables
+(`parasitics/itf/sg13g2_typ.itf`, and the high corner of `magic/ihp-sg13g2-extract.tech`), Metal3
+is 0.088 ohm per square (0.103 at the high corner), Via1 and Via2 9 ohm each (20 ohm), and a
+contact on poly 15 ohm (20 ohm). Across 16 data columns and the replica (43.5 um, 145 squares) the
+strap comes to 12.8 ohm (14.9 ohm). Each pass gate hangs off the strap through its own Via2,
+Via1 and poly contact, 33 ohm (60 ohm), and about 1.9 squares of poly (13 ohm) to the middle of
+its gate. These branches do not add along the row, so the far cell's pass gate sees 12.8 ohm of
+strap and 46 ohm of its own (14.9 and 73 ohm at the high corner).
+
+### Failures met on the tile
+
+| Failure | Cause | Fix |
+|---|---|---|
+| 0.36 fF between one column's BL and the next one's BLB | the write driver's bitline contacts sat at the column edges | the NMOS stacks redrawn with the bitline contacts inside and VSS at the edges, 0.06 fF |
+| Gat.b at the write driver | the precharge's equaliser came within 0.18 um of a gate contact | the write driver placed 0.1 um lower |
+| Cnt.b and M1.b between abutted columns | VSS contacts on both sides of the edge | the gates moved 0.02 um inwards so that the edge contacts merge |
+| SN and SNB 9.2% apart | SN crossed to its gate over the tail and SNB did not | one crossing on the centre line with a Metal3 stub on SNB, 0.5% |
+| LVS, SN shorted to SENB | the SENB poly bar under the output latch touched the end cap of the SNB gate | the bar 0.18 um lower and drawn to both sides |
+| LVS, two NT nets | the stacked tail joined its upper and lower halves on each side only | a Metal2 bar across the tail joins both sides |
+| LVS, the output latch's well floating | its well tie had no via to the VDD strap | a via stack from the tie to the strap |
+| NW.c at the clear logic | the rows' Activ came 0.18 um from the well edge at the column edge | rows moved in, with 0.11 um between contact and gate except beside a taller contact column (0.14 um) |
+| pSD.b between tiled columns at the keepers | the transistor cells' pSD reached 0.045 um past the drawn pSD | the drawn pSD widened to cover it |
+| M3.b and M3.d at the isolation's well tie | its Metal3 pads lay 0.195 um from SAE on the centre line and were 0.06 um² | pads from 0.31 um outwards and 0.4 um tall, with the Via2 and Via3 0.1 um below the tie |
+| V1.c1 at the isolation's well tie | its Via1 at 0.45 um left 0.045 um of Metal1 at the tie's ends | the vias at 0.44 um |
+| M3.c1 at SAE's stub facing SN | the Via2 had 0.005 um of Metal3 on every side | the Metal3 drawn 0.05 um past it |
+
 ## Column schematic without its blocks
 
 With the bitcell, precharge, write driver and sense amplifier off the macro's list of cells, the
