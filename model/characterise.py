@@ -322,7 +322,8 @@ def main(arguments):
     print(f"t_clk_q_readpath = {figures['clk_q_ns']:.4f}")
     print(f"swing_model = {figures['swing_mv']:.1f}")
     print(f"offset_model = {figures['offset_mv']:.2f}")
-    print(f"systematic_offset = {figures['systematic_offset_mv']:.2f}")
+    print(f"systematic_offset = {abs(figures['systematic_offset_mv']):.2f}")
+    print(f"systematic_offset_signed = {figures['systematic_offset_mv']:.2f}")
     print(f"leak_model = {figures['leak_ua']:.4f}")
     if options.params_only:
         print(f"params = {params}")

@@ -71,10 +71,10 @@ def row(name, wordline, first, second, notes=False):
     lines = [f"* {name}"]
     lines += nor3(f"G{name.upper()}", select, first, second, "wlenb", 0.3, 1.0,
                   "wide pmos stack, it sets the wordline rise" if notes else None)
-    lines += inverter(f"I{name.upper()}", drive, select, 0.5, 0.8,
+    lines += inverter(f"I{name.upper()}", drive, select, 0.6, 1.0,
                       "fanout of about 3" if notes else None)
-    lines += inverter(f"D{name.upper()}", wordline, drive, 1.2, 2.4,
-                      "16 cells and 50 um of wire" if notes else None)
+    lines += inverter(f"D{name.upper()}", wordline, drive, 1.6, 3.2,
+                      "16 cells and their Metal3 strap, about 30 fF" if notes else None)
     return lines
 
 

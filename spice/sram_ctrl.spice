@@ -53,7 +53,18 @@ XNR2 NR1 CK5 VSS VSS sg13_lv_nmos w=0.9u l=0.13u
 XPCL1 CLR1 RSTB VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 XNCL1 CLR1 RSTB VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 XPCL2 CLR2 CLR1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-XNCL2 CLR2 CLR1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XPCL4 CLR2 RDONE VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XNCL2 CLR2 CLR1 NCL2 VSS sg13_lv_nmos w=1.2u l=0.13u
+XNCL4 NCL2 RDONE VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+* read flag, set while SAE is high and held through the clear pulse that follows
+XPF1 PF1 SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPF2 RDONEB RDONE PF1 VDD sg13_lv_pmos w=0.6u l=0.13u
+XPF3 RDONEB CLR1 PF1 VDD sg13_lv_pmos w=0.6u l=0.13u
+XNF1 RDONEB SAE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XNF2 RDONEB RDONE NF2 VSS sg13_lv_nmos w=0.3u l=0.13u
+XNF3 NF2 CLR1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPF4 RDONE RDONEB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNF4 RDONE RDONEB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPCL3 CLR3 CLR2 VDD VDD sg13_lv_pmos w=2.4u l=0.13u
 XNCL3 CLR3 CLR2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 * CLRB driver for 32 pull-up gates of 1.2 um and a narrow line a column
@@ -70,7 +81,7 @@ XNS3 NS2 CS VSS VSS sg13_lv_nmos w=0.9u l=0.13u
 
 * replica detector, PMOS-heavy so it trips early on the falling RBL
 XPDET DONE RBL VDD VDD sg13_lv_pmos w=2.4u l=0.13u
-XNDET DONE RBL VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XNDET DONE RBL VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 XPDB DONEB DONE VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XNDB DONEB DONE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
@@ -141,9 +152,9 @@ XNSAB SAEB SAEH VSS VSS sg13_lv_nmos w=3u l=0.13u
 * isolation line, high while SAE is on and through the clear pulse; taken from RSTB directly so
 * the isolation is off before SAE falls and the resolved node cannot reach its bitline
 XPIS1 ISO SAEB VDD VDD sg13_lv_pmos w=4u l=0.13u
-XPIS2 ISO RSTB VDD VDD sg13_lv_pmos w=4u l=0.13u
+XPIS2 ISO CLR2 VDD VDD sg13_lv_pmos w=4u l=0.13u
 XNIS1 ISO SAEB NIS VSS sg13_lv_nmos w=3u l=0.13u
-XNIS2 NIS RSTB VSS VSS sg13_lv_nmos w=3u l=0.13u
+XNIS2 NIS CLR2 VSS VSS sg13_lv_nmos w=3u l=0.13u
 
 * SAE sensed with a high threshold, so the precharge waits for SAE near its rail
 XPSS SAES SAE VDD VDD sg13_lv_pmos w=1.0u l=0.13u
@@ -163,32 +174,32 @@ XNX3 NX2 WEB NX3 VSS sg13_lv_nmos w=1.2u l=0.13u
 XNX4 NX3 SAES VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 
 * precharge release: latch set, RWL up, or a read waiting for SAE
-XPP6 PP CLR1 VDD VDD sg13_lv_pmos w=1.8u l=0.13u
-XPP1 PCH1 LATB PP VDD sg13_lv_pmos w=0.6u l=0.13u
-XPP2 PCH1 RWLB PP VDD sg13_lv_pmos w=0.6u l=0.13u
-XPP3 PCH1 XB PP VDD sg13_lv_pmos w=0.6u l=0.13u
+XPP6 PP CLR1 VDD VDD sg13_lv_pmos w=4u l=0.13u
+XPP1 PCH1 LATB PP VDD sg13_lv_pmos w=2u l=0.13u
+XPP2 PCH1 RWLB PP VDD sg13_lv_pmos w=1.2u l=0.13u
+XPP3 PCH1 XB PP VDD sg13_lv_pmos w=1.2u l=0.13u
 XNP1 PCH1 LATB NP1 VSS sg13_lv_nmos w=0.9u l=0.13u
 XNP2 NP1 RWLB NP2 VSS sg13_lv_nmos w=0.9u l=0.13u
 XNP3 NP2 XB VSS VSS sg13_lv_nmos w=0.9u l=0.13u
 * the clear pulse turns the precharge on as well, so a pulse that only the edge ended still
 * gets its bitlines restored before the next wordline
 XNP6 PCH1 CLR1 VSS VSS sg13_lv_nmos w=0.9u l=0.13u
-XPP4 PCH2 PCH1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-XNP4 PCH2 PCH1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-* PCH_B driver for 17 precharges and wire, about 35 fF
-XPP5 PCH_B PCH2 VDD VDD sg13_lv_pmos w=3u l=0.13u
-XNP5 PCH_B PCH2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XPP4 PCH2 PCH1 VDD VDD sg13_lv_pmos w=3u l=0.13u
+XNP4 PCH2 PCH1 VSS VSS sg13_lv_nmos w=2u l=0.13u
+* PCH_B driver for 17 precharges and about 200 fF of the drawn columns' wire
+XPP5 PCH_B PCH2 VDD VDD sg13_lv_pmos w=12u l=0.13u
+XNP5 PCH_B PCH2 VSS VSS sg13_lv_nmos w=4u l=0.13u
 
 * write enable from the latch until RWL has fallen
 XPE1 O LATB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XPE2 O RWLB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XNE1 O LATB NE1 VSS sg13_lv_nmos w=0.6u l=0.13u
 XNE2 NE1 RWLB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XPE3 WENB O VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-XPE4 WENB WE VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-XNE3 WENB O NE3 VSS sg13_lv_nmos w=1.2u l=0.13u
-XNE4 NE3 WE VSS VSS sg13_lv_nmos w=1.2u l=0.13u
-* WEN driver for 32 um of write-driver gates and wire
-XPEN WEN WENB VDD VDD sg13_lv_pmos w=4u l=0.13u
-XNEN WEN WENB VSS VSS sg13_lv_nmos w=2u l=0.13u
+XPE3 WENB O VDD VDD sg13_lv_pmos w=2u l=0.13u
+XPE4 WENB WE VDD VDD sg13_lv_pmos w=2u l=0.13u
+XNE3 WENB O NE3 VSS sg13_lv_nmos w=2u l=0.13u
+XNE4 NE3 WE VSS VSS sg13_lv_nmos w=2u l=0.13u
+* WEN driver for 32 um of write-driver gates and about 150 fF of the drawn columns' wire
+XPEN WEN WENB VDD VDD sg13_lv_pmos w=8u l=0.13u
+XNEN WEN WENB VSS VSS sg13_lv_nmos w=4u l=0.13u
 .ends sram_ctrl

@@ -8,8 +8,8 @@ XNC2 clkp clkn VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ four gates and one inverter
 XPC2 clkp clkn VDD VDD sg13_lv_pmos w=0.7u l=0.13u
 
 * input delay
-XND1 dn D VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, light data pin
-XPD1 dn D VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XND1 dn D VSS VSS sg13_lv_nmos w=0.15u l=0.5u $ long, matches the clock buffer for the pin hold
+XPD1 dn D VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 XND2 dp dn VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ drives the master gate
 XPD2 dp dn VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
