@@ -246,16 +246,16 @@ def initial_state(memory):
     return lines
 
 
-def deck(title, name, control, options=DECK_OPTIONS, stimulus=None, initial=()):
-    """A macro deck: the macro on VDD, kit drivers and output loads on the bench's own VIO."""
-    lines = [title, BANNER,
-             ".include spice/isasram16x16.spice",
-             ".include spice/sram_replica.spice",
-             ".include spice/sram_precharge.spice",
-             ".include spice/sram_wdrv.spice",
-             ".include spice/sram_sense.spice",
-             f".include benches/{stimulus or name}_stimulus.inc",
-             "",
+SPICE_INCLUDES = [".include spice/isasram16x16.spice",
+                  ".include spice/sram_replica.spice",
+                  ".include spice/sram_precharge.spice",
+                  ".include spice/sram_wdrv.spice",
+                  ".include spice/sram_sense.spice"]
+
+
+def harness():
+    """The macro on VDD, and the output loads on the bench's own VIO, for every macro deck."""
+    lines = [BANNER,
              "VDD VDD 0 {vdd}",
              "VIO VIO 0 {vdd}",
              f"XDUT CLK CS WE A0 A1 A2 A3 {INPUTS} {OUTPUTS} VDD 0 isasram16x16",
@@ -263,8 +263,22 @@ def deck(title, name, control, options=DECK_OPTIONS, stimulus=None, initial=()):
              "* output loads"]
     for bit in range(BITS):
         lines += [f"XLOAD{bit} QL{bit} Q{bit} VIO 0 sg13g2_buf_1", f"XWIRE{bit} Q{bit} 0 cparasitic c=10f"]
-    if initial:
-        lines += [""] + list(initial)
+    return lines
+
+
+def write_state(name, memory):
+    (ROOT / "benches" / f"{name}_state.inc").write_text("\n".join([BANNER] + initial_state(memory)) + "\n")
+
+
+def deck(title, name, control, options=DECK_OPTIONS, stimulus=None, state=None):
+    """A macro deck: the netlists, the shared harness, its own stimulus and stored state, and its
+    analysis. The harness comes after the stimulus, so every deck keeps the element order that
+    it had with the harness typed out in full."""
+    lines = [title, BANNER, *SPICE_INCLUDES,
+             f".include benches/{stimulus or name}_stimulus.inc",
+             ".include benches/macro_harness.inc"]
+    if state:
+        lines.append(f".include benches/{state}_state.inc")
     # the deck's .options line overrides the configuration's, which comes first
     lines += ["", options, ".control"] + control + [".endc", ".end", ""]
     (ROOT / "benches" / f"{name}.sp").write_text("\n".join(lines))
@@ -377,6 +391,11 @@ def energy_measures(cycles):
 
 
 def main():
+    (ROOT / "benches" / "macro_harness.inc").write_text("\n".join(harness()) + "\n")
+    write_state("cleared", [0] * WORDS)
+    write_state("one_hot", one_hot_words())
+    write_state("checkerboard", stored_checkerboard())
+
     cycles = macro_cycles()
     write_stimulus("macro", cycles, len(cycles))
     stop = edge_ns(len(cycles)) + 0.5
@@ -395,14 +414,14 @@ def main():
          ["* the cells are kept for the last nanosecond only",
           f"save {cells}",
           f"tran 10p {stop:g}n {stop - 1:g}n 50p",
-          f"wrdata address_write.dat {cells}"], initial=initial_state([0] * WORDS))
+          f"wrdata address_write.dat {cells}"], state="cleared")
     cycles = address_read_cycles()
     write_stimulus("address_read", cycles, len(cycles))
     stop = edge_ns(len(cycles)) + 0.5
     deck("isasram16x16 address bench, one bit a word read at 100 MHz", "address_read",
          [f"save v(clk) {SAVED_OUTPUTS}",
           f"tran 10p {stop:g}n 0 50p",
-          f"wrdata address_read.dat v(clk) {SAVED_OUTPUTS}"], initial=initial_state(one_hot_words()))
+          f"wrdata address_read.dat v(clk) {SAVED_OUTPUTS}"], state="one_hot")
 
     # the step check: the macro deck's 50 ps cap and reltol 2e-4 against a 9.9 ps cap at the
     # configuration's reltol 1e-4, on the first 24 cycles, which hold 5 reads that change Q
@@ -419,7 +438,6 @@ def main():
               f"wrdata {name}.dat v(clk) {SAVED_OUTPUTS}"] + comparison(cycles), options, "step")
 
     # power and leak start from stored words by initial conditions and read once before they measure
-    initial = initial_state(stored_checkerboard())
     cycles = power_cycles()
     write_stimulus("power", cycles, len(cycles))
     start, stop = edge_ns(len(cycles) - 16), edge_ns(len(cycles))
@@ -430,7 +448,7 @@ def main():
           f"meas tran supply avg i(vdd) from={start:g}n to={stop:g}n",
           f"meas tran rail avg v(vdd) from={start:g}n to={stop:g}n",
           "let p_avg = -supply * rail * 1e6",
-          'echo "p_avg = $&p_avg"'], initial=initial)
+          'echo "p_avg = $&p_avg"'], state="checkerboard")
 
     # the model's transistor reference, from the stored checkerboard
     cycles = model_cycles()
@@ -439,7 +457,7 @@ def main():
     deck("isasram16x16 model reference, a write and a read of the inverse word", "model_ref",
          ["save v(clk) " + SAVED_OUTPUTS,
           f"tran 10p {stop:g}n 0 50p",
-          f"wrdata model_ref.dat v(clk) {SAVED_OUTPUTS}"], initial=initial)
+          f"wrdata model_ref.dat v(clk) {SAVED_OUTPUTS}"], state="checkerboard")
 
     cycles = energy_cycles()
     write_stimulus("energy", cycles, len(cycles))
@@ -447,7 +465,7 @@ def main():
     deck("isasram16x16 energy of read, write and deselected cycles at 100 MHz", "energy",
          ["* energy from VDD in each cycle from its rising edge to the next",
           "save v(vdd) i(vdd)",
-          f"tran 10p {stop + 0.5:g}n 0 50p"] + energy_measures(cycles), initial=initial)
+          f"tran 10p {stop + 0.5:g}n 0 50p"] + energy_measures(cycles), state="checkerboard")
 
     # input charge of one pin of each kind, at the configuration's reltol and a 10 ps cap
     pin_stimulus()
@@ -455,7 +473,7 @@ def main():
     deck("isasram16x16 input capacitance of the pins", "pins",
          ["save v(vdd) " + " ".join(f"v({name.lower()}) i(vm{name.lower()})" for name, _ in MEASURED_PINS),
           f"tran 1p {stop:g}n 0 10p"] + pin_measures(),
-         "* the configuration's reltol 1e-4 and method gear", "pins", initial)
+         "* the configuration's reltol 1e-4 and method gear", "pins", "checkerboard")
 
     # the clock stops low after the read
     cycles = leak_cycles()
@@ -467,7 +485,7 @@ def main():
           f"tran 10p {stopped + 30.5:g}n 0 50p",
           f"meas tran standby avg i(vdd) from={stopped + 20:g}n to={stopped + 30:g}n",
           "let i_standby = -standby * 1e6",
-          'echo "i_standby = $&i_standby"'], initial=initial)
+          'echo "i_standby = $&i_standby"'], state="checkerboard")
 
 
 if __name__ == "__main__":

@@ -203,7 +203,10 @@ worst read point of the ranges.
 
 Every macro deck drives its inputs through kit `sg13g2_buf_2` cells on a supply of their own and
 loads each Q with a kit `sg13g2_buf_1` and 10 fF. The macro, address, model reference, power, energy, pins and leak decks
-and their stimulus are typed out by `scripts/macro_pattern.py`. `scripts/macro_check.py`,
+and their stimulus are typed out by `scripts/macro_pattern.py`. They share one harness,
+`benches/macro_harness.inc` (the supplies, the macro and the output loads), and the decks that
+start from stored words include them as initial conditions from `benches/checkerboard_state.inc`,
+`cleared_state.inc` or `one_hot_state.inc`, so a deck holds only its stimulus and its analysis. `scripts/macro_check.py`,
 `scripts/readpath_check.py` and `scripts/butterfly.py` take the figures from the waveforms, and
 their tests are in `tests/`.
 
