@@ -2,6 +2,7 @@
 """bit_errors and t_access of a macro bench, from the waveforms that its deck writes.
 
 The argument names the bench (macro, address_write, address_read, step50 or step10), which sets the cycle table and the data file.
+The step benches also give the count and the narrowest width of the timing latch's set pulses.
 """
 import os
 import sys
@@ -88,6 +89,27 @@ def check(time, clock, outputs, cycles, vdd, initial=None):
     return errors, access
 
 
+def low_pulses(time, wave, level):
+    """Widths of the pulses in which wave dips below level, each from a falling crossing to the
+    rising crossing after it; a dip still open at the end of the run is left out."""
+    falls = crossings(time, wave, level, rising=False)
+    rises = crossings(time, wave, level, rising=True)
+    widths = []
+    for fall in falls:
+        after = rises[rises > fall]
+        if len(after):
+            widths.append(after[0] - fall)
+    return widths
+
+
+def set_pulses(time, setb, vdd):
+    """Count and narrowest width in ns of the set pulses, active low, at mid-supply."""
+    widths = low_pulses(time, setb, vdd / 2)
+    if not widths:
+        raise MeasureError("the timing latch's set pulse never came")
+    return len(widths), min(widths)
+
+
 def stored_errors(levels, memory, vdd):
     """Cells whose Q is not within RAIL_SHARE of the rail that memory gives, from one level a cell,
     word by word and bit by bit."""
@@ -105,6 +127,8 @@ def stored_errors(levels, memory, vdd):
 BENCHES = {"macro": (pattern.macro_cycles, None),
            "address_read": (pattern.address_read_cycles, pattern.one_hot_words),
            "step50": (pattern.step_cycles, None), "step10": (pattern.step_cycles, None)}
+# benches whose data file carries the set pulse after Q
+SET_PULSE_BENCHES = ("step50", "step10")
 
 
 def main(arguments):
@@ -122,10 +146,16 @@ def main(arguments):
         print(f"bit_errors = {stored_errors(cells[:, -1], memory, vdd)}")
         return
     cycles, stored = BENCHES[name]
-    time, waves = load(run / f"{name}.dat", 1 + pattern.BITS)
-    errors, access = check(time, waves[0], waves[1:], cycles(), vdd, stored() if stored else None)
+    extra = 1 if name in SET_PULSE_BENCHES else 0
+    time, waves = load(run / f"{name}.dat", 1 + pattern.BITS + extra)
+    outputs = waves[1:1 + pattern.BITS]
+    errors, access = check(time, waves[0], outputs, cycles(), vdd, stored() if stored else None)
     print(f"bit_errors = {errors}")
     print(f"t_access = {access:.4f}")
+    if extra:
+        count, width = set_pulses(time, waves[-1], vdd)
+        print(f"set_pulses = {count}")
+        print(f"set_width = {1000 * width:.1f}")
 
 
 if __name__ == "__main__":

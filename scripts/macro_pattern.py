@@ -284,6 +284,9 @@ def deck(title, name, control, options=DECK_OPTIONS, stimulus=None, state=None):
     (ROOT / "benches" / f"{name}.sp").write_text("\n".join(lines))
 
 
+# the timing latch's set pulse, active low, whose width the step check compares at ff
+SET_PULSE = "v(xdut.xctrl.setb)"
+
 # the far column's nets, for the comparison with the readpath bench
 COMPARED = ("v(vdd)", "v(xdut.saef)", "v(xdut.pch_bf)", "v(xdut.xctrl.done)", "v(xdut.xcol15.bl)", "v(xdut.xcol15.blb)")
 
@@ -433,9 +436,9 @@ def main():
                                 # and ngspice stopped with its timestep too small
                                 ("step10", 9.9, "* the configuration's reltol 1e-4 and method gear")):
         deck(f"isasram16x16 step check, first 24 macro cycles at a {step:g} ps maximum step", name,
-             [f"save v(clk) {SAVED_OUTPUTS} {' '.join(COMPARED)}",
+             [f"save v(clk) {SAVED_OUTPUTS} {SET_PULSE} {' '.join(COMPARED)}",
               f"tran 10p {stop:g}n 0 {step:g}p",
-              f"wrdata {name}.dat v(clk) {SAVED_OUTPUTS}"] + comparison(cycles), options, "step")
+              f"wrdata {name}.dat v(clk) {SAVED_OUTPUTS} {SET_PULSE}"] + comparison(cycles), options, "step")
 
     # power and leak start from stored words by initial conditions and read once before they measure
     cycles = power_cycles()

@@ -195,3 +195,55 @@ def test_address_write_run_from_its_data_file(tmp_path, monkeypatch, capsys):
     (tmp_path / "address_write.dat").write_text("0 1.2 x\n")
     with pytest.raises(macro_check.MeasureError):
         macro_check.main(["address_write"])
+
+
+def set_wave(time, pulses):
+    """SETB high, low over each (start, width) pulse, with 20 ps edges."""
+    wave = np.full_like(time, VDD)
+    for start, width in pulses:
+        fall = np.clip((time - start) / 0.02, 0, 1)
+        rise = np.clip((time - start - width) / 0.02, 0, 1)
+        wave -= VDD * (fall - rise)
+    return wave
+
+
+@pytest.mark.parametrize("widths", [(0.12, 0.08), (0.08, 0.12)])
+def test_narrowest_set_pulse_counts(widths):
+    time = np.arange(0, 30, 0.005)
+    wave = set_wave(time, [(5.6, widths[0]), (15.6, widths[1])])
+    count, width = macro_check.set_pulses(time, wave, VDD)
+    assert count == 2
+    assert width == pytest.approx(0.08, abs=0.002)
+
+
+def test_set_pulse_open_at_the_end_is_left_out():
+    time = np.arange(0, 20, 0.005)
+    wave = set_wave(time, [(5.6, 0.1), (19.9, 1.0)])
+    assert macro_check.set_pulses(time, wave, VDD) == (1, pytest.approx(0.1, abs=0.002))
+
+
+def test_missing_set_pulse_fails():
+    time = np.arange(0, 20, 0.005)
+    with pytest.raises(macro_check.MeasureError):
+        macro_check.set_pulses(time, np.full_like(time, VDD), VDD)
+
+
+def test_step_run_gives_its_set_pulse(tmp_path, monkeypatch, capsys):
+    cycles = pattern.step_cycles()
+    time, clock, outputs = waves(cycles, 3.0)
+    setb = set_wave(time, [(pattern.edge_ns(index) + 0.6, 0.1 + 0.01 * index)
+                           for index, cycle in enumerate(cycles) if cycle.cs])
+    columns = [clock, *outputs, setb]
+    np.savetxt(tmp_path / "step50.dat", np.column_stack([value for wave in columns for value in (time * 1e-9, wave)]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    macro_check.main(["step50"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["bit_errors"] == "0"
+    assert float(printed["t_access"]) == pytest.approx(3.0, abs=0.02)
+    assert printed["set_pulses"] == str(sum(1 for cycle in cycles if cycle.cs))
+    assert float(printed["set_width"]) == pytest.approx(100, abs=2)
+    # a data file without the set pulse is refused
+    np.savetxt(tmp_path / "step50.dat", np.column_stack([value for wave in columns[:-1] for value in (time * 1e-9, wave)]))
+    with pytest.raises(macro_check.MeasureError):
+        macro_check.main(["step50"])
