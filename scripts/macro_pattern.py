@@ -215,6 +215,58 @@ SAVED_OUTPUTS = " ".join(f"v(q{bit})" for bit in range(BITS))
 DECK_OPTIONS = ".options method=gear reltol=2e-4"
 
 
+# the macro and step50 decks keep reltol 2e-4 and the 50 ps cap where the circuit switches, and
+# double the truncation error's margin (trtol 7 to 14) and take node voltages to 0.1 mV: with the
+# cap lifted between edges this cut the Newton iterations of the step check by 31% at ss, and put
+# t_access 1.5% above the 9.9 ps reference at ss and the set pulse at ff within 1 ps of it.
+# Trapezoidal integration cut as many and widened the set pulse at ff by 7 ps, so it is not used
+MACRO_OPTIONS = ".options method=gear reltol=2e-4 trtol=14 vntol=1e-4"
+STEP_CAP_PS = 50
+# the cap is lifted from QUIET_AFTER_NS after each rising edge, when the read or write and the
+# precharge's return are over at ss, and from QUIET_AFTER_FALL_NS after each falling edge, when
+# the registers and the pulse chain have settled, until QUIET_MARGIN_NS before the next edge of
+# any source
+QUIET_AFTER_NS = 3.5
+QUIET_AFTER_FALL_NS = 1.75
+QUIET_MARGIN_NS = 0.25
+
+
+def quiet_windows(cycles):
+    """(start, end) in ns of the spans without a step cap, two a cycle: from the end of the rising
+    edge's activity to the falling clock edge, and from the end of the falling edge's activity to
+    the next edge, or to the next cycle's inputs where they change at their setup limit."""
+    windows = []
+    for index in range(len(cycles)):
+        rise = edge_ns(index)
+        fall = rise + PERIOD_NS / 2
+        following = edge_ns(index + 1) - EDGE_NS / 2
+        if index + 1 < len(cycles) and change_ns(cycles, index + 1) > fall:
+            following = min(following, change_ns(cycles, index + 1))
+        for start, end in ((rise + QUIET_AFTER_NS, fall - EDGE_NS / 2), (fall + QUIET_AFTER_FALL_NS, following)):
+            if end - QUIET_MARGIN_NS > start:
+                windows.append((start, end - QUIET_MARGIN_NS))
+    return windows
+
+
+def stepped_tran(stop, windows):
+    """A transient to stop ns at the deck's step cap, with the cap lifted inside each window.
+
+    ngspice takes the cap from TSTEP unless nostepsizelimit is set, and reads it again on every
+    resume, so the run stops at each window's edges and resumes with the variable set or unset.
+    """
+    lines = []
+    for start, end in windows:
+        lines += [f"stop when time = {nanoseconds(start)}", f"stop when time = {nanoseconds(end)}"]
+    lines += [f"tran {STEP_CAP_PS}p {stop:g}n",
+              f"repeat {len(windows)}",
+              "  set nostepsizelimit",
+              "  resume",
+              "  unset nostepsizelimit",
+              "  resume",
+              "end"]
+    return lines
+
+
 def node(instance, net):
     """A net inside the macro, by the instance path below XDUT."""
     return f"v(xdut.{instance}.{net})"
@@ -404,8 +456,8 @@ def main():
     stop = edge_ns(len(cycles)) + 0.5
     deck("isasram16x16 macro bench, checkerboard and inverse at 100 MHz", "macro",
          [f"save v(clk) {SAVED_OUTPUTS}",
-          f"tran 10p {stop:g}n 0 50p",
-          f"wrdata macro.dat v(clk) {SAVED_OUTPUTS}"])
+          *stepped_tran(stop, quiet_windows(cycles)),
+          f"wrdata macro.dat v(clk) {SAVED_OUTPUTS}"], MACRO_OPTIONS)
 
     # the address check in two runs side by side: the writes read back from the cells, the reads
     # from stored words
@@ -426,19 +478,23 @@ def main():
           f"tran 10p {stop:g}n 0 50p",
           f"wrdata address_read.dat v(clk) {SAVED_OUTPUTS}"], state="one_hot")
 
-    # the step check: the macro deck's 50 ps cap and reltol 2e-4 against a 9.9 ps cap at the
-    # configuration's reltol 1e-4, on the first 24 cycles, which hold 5 reads that change Q
+    # the step check: the macro deck's numerics against a 9.9 ps cap at the configuration's
+    # reltol 1e-4 and method gear, on the first 24 cycles, which hold 5 reads that change Q
     cycles = step_cycles()
     stop = edge_ns(len(cycles)) + 0.5
     write_stimulus("step", cycles, len(cycles))
-    for name, step, options in (("step50", 50, DECK_OPTIONS),
-                                # 9.9 ps, as a 10 ps grid met a clock breakpoint 1e-23 s short at ss
-                                # and ngspice stopped with its timestep too small
-                                ("step10", 9.9, "* the configuration's reltol 1e-4 and method gear")):
-        deck(f"isasram16x16 step check, first 24 macro cycles at a {step:g} ps maximum step", name,
-             [f"save v(clk) {SAVED_OUTPUTS} {SET_PULSE} {' '.join(COMPARED)}",
-              f"tran 10p {stop:g}n 0 {step:g}p",
-              f"wrdata {name}.dat v(clk) {SAVED_OUTPUTS} {SET_PULSE}"] + comparison(cycles), options, "step")
+    saved = f"v(clk) {SAVED_OUTPUTS} {SET_PULSE}"
+    deck("isasram16x16 step check, first 24 macro cycles with the macro deck's numerics", "step50",
+         [f"save {saved} {' '.join(COMPARED)}",
+          *stepped_tran(stop, quiet_windows(cycles)),
+          f"wrdata step50.dat {saved}"] + comparison(cycles), MACRO_OPTIONS, "step")
+    # 9.9 ps, as a 10 ps grid met a clock breakpoint 1e-23 s short at ss and ngspice stopped
+    # with its timestep too small
+    deck("isasram16x16 step check, first 24 macro cycles at a 9.9 ps maximum step", "step10",
+         [f"save {saved} {' '.join(COMPARED)}",
+          f"tran 10p {stop:g}n 0 9.9p",
+          f"wrdata step10.dat {saved}"] + comparison(cycles),
+         "* the configuration's reltol 1e-4 and method gear", "step")
 
     # power and leak start from stored words by initial conditions and read once before they measure
     cycles = power_cycles()

@@ -190,10 +190,14 @@ bitline and sense-node capacitance, and a write and read of its extracted netlis
 | `pins` | whole macro, one pin of each kind (CLK, CS, WE, A0, D0) raised and lowered by a kit buffer with CLK and CS low | `cin_clk`, `cin_cs`, `cin_we`, `cin_a`, `cin_d` (fF), the larger charge of a rising and a falling swing, divided by the swing; `clk_rise_ps`, `clk_fall_ps`, the CLK edges at the pin, 10% to 90% |
 | `energy` | whole macro, stored words set by initial conditions, one read, then 4 reads that toggle every Q, 4 writes that flip every cell of their row and 2 deselected cycles | `e_read`, `e_write`, `e_idle` (pJ) from VDD, each cycle from its rising edge to the next |
 | `flow` | the March C- controller through the stock OpenROAD flow, then timed at slow and fast | `route_violations`, `setup_slack` (ns), `hold_slack` (ns) |
-| `step50`, `step10` | whole macro, first 24 cycles of `macro` at the deck's 50 ps step cap and at a 9.9 ps cap with reltol 1e-4, with far-column read timing | `bit_errors`, `t_access`, CLK to SAE, DONE to SAE, SAE to precharge, bitline split, `set_pulses` (22 expected) and `set_width` (narrowest set pulse at mid-supply, ps) |
+| `step50`, `step10` | whole macro, first 24 cycles of `macro` with the `macro` deck's numerics and at a 9.9 ps cap with reltol 1e-4, with far-column read timing | `bit_errors`, `t_access`, CLK to SAE, DONE to SAE, SAE to precharge, bitline split, `set_pulses` (22 expected) and `set_width` (narrowest set pulse at mid-supply, ps) |
 
-The macro decks and `readpath` run at reltol 2e-4 with a 50 ps step cap, which puts `t_access`
-1.5% above a run at a 9.9 ps cap and reltol 1e-4 (the design notes give the study). `step50`,
+The macro decks and `readpath` run at reltol 2e-4 with a 50 ps step cap. The `macro` and `step50`
+decks hold the cap only where the circuit switches, from 0.25 ns before each edge of an input or
+the clock to 3.5 ns after a rising clock edge and 1.75 ns after a falling one, and run between
+those spans on the truncation error alone, with trtol 14 and vntol 0.1 mV. The step check at ss
+puts their `t_access` 1.5% above a run at a 9.9 ps cap and reltol 1e-4, and at ff their set pulse
+within 1 ps of it (the design notes give the study). `step50`,
 `step10`, `rowdec`, `dff`, `replica_load`, `pins` and `energy` have no row of the specification and are not run by
 `signoff run`; `make step50 CORNER=ss` runs one. The own row `cell_sizes` holds the number of
 bitcell sizes that differ from the search's choice at 0, so a cell edited by hand fails, as does

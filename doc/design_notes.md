@@ -449,3 +449,53 @@ minutes, with nothing else on the machine.
 `make model-params` stopped after the five model runs, because `signoff sim` exits non-zero
 while the two stage rows at ss are missed, and the parameter files were never copied. The target
 now goes on past the simulation and fails unless all five parameter files exist.
+
+## Macro deck stepped at the cap only where it switches
+
+One 72-cycle `macro` run at ss took 27.0 minutes beside two to four other simulations
+(`signoff sim signoff/isasram16x16.toml macro --corner ss --samples 0` on ee655fb), with 19,466
+time points. Its first 24 cycles, stopped at each edge and 4 ns after it to read ngspice's
+`rusage`, spent 27,317 Newton iterations and 541 s: about 700 iterations and 16 s a cycle in the
+4 ns after the rising edge, and 410 iterations and 9 s in the 6 ns after them, where the 50 ps cap
+set every step except around the falling clock edge. Device evaluation took 91% of the time and
+the KLU factorisation 4%, so time follows iterations.
+
+ngspice takes the step cap from TSTEP when no TMAX is given, unless the variable
+`nostepsizelimit` is set, and reads it again on every `resume`. The `macro` and `step50` decks
+therefore stop at the edges of each quiet span and resume with the variable set or unset, so the
+cap holds from 0.25 ns before each edge of an input or the clock to 3.5 ns after a rising edge
+and 1.75 ns after a falling one, and the truncation error alone sets the step in between. No
+source or element is added to the circuit. The `option` command between stops did not change the
+running analysis, so tolerances cannot be switched the same way.
+
+The settings below were tried on the step pattern (24 cycles), with iterations from `rusage` on a
+copy of the signoff run deck and the figures from `signoff sim signoff/isasram16x16.toml step50
+--corner ss` and `--corner ff` on the worktree of this change. The reference `step10` gave
+`t_access` 3.1554 ns at ss and 1.2232 ns at ff, and a set pulse of 308.9 ps at ss and 123.1 ps
+at ff, with 22 set pulses and no bit errors at either corner.
+
+| Settings | Iterations at ss | `t_access` at ss | `t_access` at ff | set pulse at ff |
+|---|---|---|---|---|
+| gear, cap throughout (before) | 27,317 | 3.1837 ns (+0.90%) | 1.2271 ns (+0.32%) | 123.7 ps |
+| gear, cap lifted from 4 ns after the rising edge to 0.6 ns before the next, falling edge uncapped | 24,654 | 3.1834 ns | not run | not run |
+| trapezoidal, cap lifted from 3.5 ns, falling edge uncapped | 17,945 | 3.1738 ns (+0.58%) | 1.2276 ns (+0.36%) | 130.3 ps |
+| trapezoidal, cap lifted from 3.5 ns, falling edge capped | 18,380 | not run | not run | not run |
+| gear, cap lifted from 3.5 ns, falling edge capped | 24,779 | 3.1834 ns (+0.89%) | 1.2271 ns (+0.32%) | 123.5 ps |
+| the same with trtol 14 | 19,486 | 3.2029 ns (+1.51%) | 1.2348 ns (+0.95%) | 123.7 ps |
+| the same with vntol 1e-4 | 23,655 | not run | 1.2272 ns (+0.33%) | 123.5 ps |
+| the same with trtol 14 and vntol 1e-4 (kept) | 18,742 | 3.2028 ns (+1.50%) | 1.2348 ns (+0.95%) | 123.7 ps |
+
+Every run had no bit error and 22 set pulses. The set pulse with the cap throughout at ff is from
+a hand-run copy of the `step50` run deck, since the deck of ee655fb did not save SETB.
+Trapezoidal integration lagged the pulse chain at ff: SETB fell 5 ps and rose 14 ps later than in
+the reference, with steps of 17 to 26 ps where the reference took 7 to 10 ps, so the pulse came
+out 7 ps wide of it and the method is not used. The kept settings loosen the truncation error's
+margin only, which moves the slow read at ss (CLK to SAE 1.979 ns against 1.928 ns) more than the
+fast pulse chain.
+
+Screens of the first 6 cycles at ss with the cap throughout gave 7,149 iterations with gear, the
+same with `itl4=30` (no time point had run out of Newton iterations, so the 266 rejected points
+were all rejected on the truncation error) and with `maxord=3` (ngspice raises gear's order to 2
+at most), 5,902 with trtol 14, and 5,663 with trapezoidal integration, which went to 5,317 with
+trtol 14, 5,200 with chgtol 1e-13, 5,344 with vntol 1e-4 and 5,663 with abstol 1e-10. The decks
+already save only CLK, Q and the compared nets, so fewer saved nodes is no lever.
