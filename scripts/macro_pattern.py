@@ -215,6 +215,58 @@ SAVED_OUTPUTS = " ".join(f"v(q{bit})" for bit in range(BITS))
 DECK_OPTIONS = ".options method=gear reltol=2e-4"
 
 
+# the macro and step50 decks keep reltol 2e-4 and the 50 ps cap where the circuit switches, and
+# double the truncation error's margin (trtol 7 to 14) and take node voltages to 0.1 mV: with the
+# cap lifted between edges this cut the Newton iterations of the step check by 31% at ss, and put
+# t_access 1.5% above the 9.9 ps reference at ss and the set pulse at ff within 1 ps of it.
+# Trapezoidal integration cut as many and widened the set pulse at ff by 7 ps, so it is not used
+MACRO_OPTIONS = ".options method=gear reltol=2e-4 trtol=14 vntol=1e-4"
+STEP_CAP_PS = 50
+# the cap is lifted from QUIET_AFTER_NS after each rising edge, when the read or write and the
+# precharge's return are over at ss, and from QUIET_AFTER_FALL_NS after each falling edge, when
+# the registers and the pulse chain have settled, until QUIET_MARGIN_NS before the next edge of
+# any source
+QUIET_AFTER_NS = 3.5
+QUIET_AFTER_FALL_NS = 1.75
+QUIET_MARGIN_NS = 0.25
+
+
+def quiet_windows(cycles):
+    """(start, end) in ns of the spans without a step cap, two a cycle: from the end of the rising
+    edge's activity to the falling clock edge, and from the end of the falling edge's activity to
+    the next edge, or to the next cycle's inputs where they change at their setup limit."""
+    windows = []
+    for index in range(len(cycles)):
+        rise = edge_ns(index)
+        fall = rise + PERIOD_NS / 2
+        following = edge_ns(index + 1) - EDGE_NS / 2
+        if index + 1 < len(cycles) and change_ns(cycles, index + 1) > fall:
+            following = min(following, change_ns(cycles, index + 1))
+        for start, end in ((rise + QUIET_AFTER_NS, fall - EDGE_NS / 2), (fall + QUIET_AFTER_FALL_NS, following)):
+            if end - QUIET_MARGIN_NS > start:
+                windows.append((start, end - QUIET_MARGIN_NS))
+    return windows
+
+
+def stepped_tran(stop, windows):
+    """A transient to stop ns at the deck's step cap, with the cap lifted inside each window.
+
+    ngspice takes the cap from TSTEP unless nostepsizelimit is set, and reads it again on every
+    resume, so the run stops at each window's edges and resumes with the variable set or unset.
+    """
+    lines = []
+    for start, end in windows:
+        lines += [f"stop when time = {nanoseconds(start)}", f"stop when time = {nanoseconds(end)}"]
+    lines += [f"tran {STEP_CAP_PS}p {stop:g}n",
+              f"repeat {len(windows)}",
+              "  set nostepsizelimit",
+              "  resume",
+              "  unset nostepsizelimit",
+              "  resume",
+              "end"]
+    return lines
+
+
 def node(instance, net):
     """A net inside the macro, by the instance path below XDUT."""
     return f"v(xdut.{instance}.{net})"
@@ -246,16 +298,16 @@ def initial_state(memory):
     return lines
 
 
-def deck(title, name, control, options=DECK_OPTIONS, stimulus=None, initial=()):
-    """A macro deck: the macro on VDD, kit drivers and output loads on the bench's own VIO."""
-    lines = [title, BANNER,
-             ".include spice/isasram16x16.spice",
-             ".include spice/sram_replica.spice",
-             ".include spice/sram_precharge.spice",
-             ".include spice/sram_wdrv.spice",
-             ".include spice/sram_sense.spice",
-             f".include benches/{stimulus or name}_stimulus.inc",
-             "",
+SPICE_INCLUDES = [".include spice/isasram16x16.spice",
+                  ".include spice/sram_replica.spice",
+                  ".include spice/sram_precharge.spice",
+                  ".include spice/sram_wdrv.spice",
+                  ".include spice/sram_sense.spice"]
+
+
+def harness():
+    """The macro on VDD, and the output loads on the bench's own VIO, for every macro deck."""
+    lines = [BANNER,
              "VDD VDD 0 {vdd}",
              "VIO VIO 0 {vdd}",
              f"XDUT CLK CS WE A0 A1 A2 A3 {INPUTS} {OUTPUTS} VDD 0 isasram16x16",
@@ -263,12 +315,29 @@ def deck(title, name, control, options=DECK_OPTIONS, stimulus=None, initial=()):
              "* output loads"]
     for bit in range(BITS):
         lines += [f"XLOAD{bit} QL{bit} Q{bit} VIO 0 sg13g2_buf_1", f"XWIRE{bit} Q{bit} 0 cparasitic c=10f"]
-    if initial:
-        lines += [""] + list(initial)
+    return lines
+
+
+def write_state(name, memory):
+    (ROOT / "benches" / f"{name}_state.inc").write_text("\n".join([BANNER] + initial_state(memory)) + "\n")
+
+
+def deck(title, name, control, options=DECK_OPTIONS, stimulus=None, state=None):
+    """A macro deck: the netlists, the shared harness, its own stimulus and stored state, and its
+    analysis. The harness comes after the stimulus, so every deck keeps the element order that
+    it had with the harness typed out in full."""
+    lines = [title, BANNER, *SPICE_INCLUDES,
+             f".include benches/{stimulus or name}_stimulus.inc",
+             ".include benches/macro_harness.inc"]
+    if state:
+        lines.append(f".include benches/{state}_state.inc")
     # the deck's .options line overrides the configuration's, which comes first
     lines += ["", options, ".control"] + control + [".endc", ".end", ""]
     (ROOT / "benches" / f"{name}.sp").write_text("\n".join(lines))
 
+
+# the timing latch's set pulse, active low, whose width the step check compares at ff
+SET_PULSE = "v(xdut.xctrl.setb)"
 
 # the far column's nets, for the comparison with the readpath bench
 COMPARED = ("v(vdd)", "v(xdut.saef)", "v(xdut.pch_bf)", "v(xdut.xctrl.done)", "v(xdut.xcol15.bl)", "v(xdut.xcol15.blb)")
@@ -377,13 +446,18 @@ def energy_measures(cycles):
 
 
 def main():
+    (ROOT / "benches" / "macro_harness.inc").write_text("\n".join(harness()) + "\n")
+    write_state("cleared", [0] * WORDS)
+    write_state("one_hot", one_hot_words())
+    write_state("checkerboard", stored_checkerboard())
+
     cycles = macro_cycles()
     write_stimulus("macro", cycles, len(cycles))
     stop = edge_ns(len(cycles)) + 0.5
     deck("isasram16x16 macro bench, checkerboard and inverse at 100 MHz", "macro",
          [f"save v(clk) {SAVED_OUTPUTS}",
-          f"tran 10p {stop:g}n 0 50p",
-          f"wrdata macro.dat v(clk) {SAVED_OUTPUTS}"])
+          *stepped_tran(stop, quiet_windows(cycles)),
+          f"wrdata macro.dat v(clk) {SAVED_OUTPUTS}"], MACRO_OPTIONS)
 
     # the address check in two runs side by side: the writes read back from the cells, the reads
     # from stored words
@@ -395,31 +469,34 @@ def main():
          ["* the cells are kept for the last nanosecond only",
           f"save {cells}",
           f"tran 10p {stop:g}n {stop - 1:g}n 50p",
-          f"wrdata address_write.dat {cells}"], initial=initial_state([0] * WORDS))
+          f"wrdata address_write.dat {cells}"], state="cleared")
     cycles = address_read_cycles()
     write_stimulus("address_read", cycles, len(cycles))
     stop = edge_ns(len(cycles)) + 0.5
     deck("isasram16x16 address bench, one bit a word read at 100 MHz", "address_read",
          [f"save v(clk) {SAVED_OUTPUTS}",
           f"tran 10p {stop:g}n 0 50p",
-          f"wrdata address_read.dat v(clk) {SAVED_OUTPUTS}"], initial=initial_state(one_hot_words()))
+          f"wrdata address_read.dat v(clk) {SAVED_OUTPUTS}"], state="one_hot")
 
-    # the step check: the macro deck's 50 ps cap and reltol 2e-4 against a 9.9 ps cap at the
-    # configuration's reltol 1e-4, on the first 24 cycles, which hold 5 reads that change Q
+    # the step check: the macro deck's numerics against a 9.9 ps cap at the configuration's
+    # reltol 1e-4 and method gear, on the first 24 cycles, which hold 5 reads that change Q
     cycles = step_cycles()
     stop = edge_ns(len(cycles)) + 0.5
     write_stimulus("step", cycles, len(cycles))
-    for name, step, options in (("step50", 50, DECK_OPTIONS),
-                                # 9.9 ps, as a 10 ps grid met a clock breakpoint 1e-23 s short at ss
-                                # and ngspice stopped with its timestep too small
-                                ("step10", 9.9, "* the configuration's reltol 1e-4 and method gear")):
-        deck(f"isasram16x16 step check, first 24 macro cycles at a {step:g} ps maximum step", name,
-             [f"save v(clk) {SAVED_OUTPUTS} {' '.join(COMPARED)}",
-              f"tran 10p {stop:g}n 0 {step:g}p",
-              f"wrdata {name}.dat v(clk) {SAVED_OUTPUTS}"] + comparison(cycles), options, "step")
+    saved = f"v(clk) {SAVED_OUTPUTS} {SET_PULSE}"
+    deck("isasram16x16 step check, first 24 macro cycles with the macro deck's numerics", "step50",
+         [f"save {saved} {' '.join(COMPARED)}",
+          *stepped_tran(stop, quiet_windows(cycles)),
+          f"wrdata step50.dat {saved}"] + comparison(cycles), MACRO_OPTIONS, "step")
+    # 9.9 ps, as a 10 ps grid met a clock breakpoint 1e-23 s short at ss and ngspice stopped
+    # with its timestep too small
+    deck("isasram16x16 step check, first 24 macro cycles at a 9.9 ps maximum step", "step10",
+         [f"save {saved} {' '.join(COMPARED)}",
+          f"tran 10p {stop:g}n 0 9.9p",
+          f"wrdata step10.dat {saved}"] + comparison(cycles),
+         "* the configuration's reltol 1e-4 and method gear", "step")
 
     # power and leak start from stored words by initial conditions and read once before they measure
-    initial = initial_state(stored_checkerboard())
     cycles = power_cycles()
     write_stimulus("power", cycles, len(cycles))
     start, stop = edge_ns(len(cycles) - 16), edge_ns(len(cycles))
@@ -430,7 +507,7 @@ def main():
           f"meas tran supply avg i(vdd) from={start:g}n to={stop:g}n",
           f"meas tran rail avg v(vdd) from={start:g}n to={stop:g}n",
           "let p_avg = -supply * rail * 1e6",
-          'echo "p_avg = $&p_avg"'], initial=initial)
+          'echo "p_avg = $&p_avg"'], state="checkerboard")
 
     # the model's transistor reference, from the stored checkerboard
     cycles = model_cycles()
@@ -439,7 +516,7 @@ def main():
     deck("isasram16x16 model reference, a write and a read of the inverse word", "model_ref",
          ["save v(clk) " + SAVED_OUTPUTS,
           f"tran 10p {stop:g}n 0 50p",
-          f"wrdata model_ref.dat v(clk) {SAVED_OUTPUTS}"], initial=initial)
+          f"wrdata model_ref.dat v(clk) {SAVED_OUTPUTS}"], state="checkerboard")
 
     cycles = energy_cycles()
     write_stimulus("energy", cycles, len(cycles))
@@ -447,7 +524,7 @@ def main():
     deck("isasram16x16 energy of read, write and deselected cycles at 100 MHz", "energy",
          ["* energy from VDD in each cycle from its rising edge to the next",
           "save v(vdd) i(vdd)",
-          f"tran 10p {stop + 0.5:g}n 0 50p"] + energy_measures(cycles), initial=initial)
+          f"tran 10p {stop + 0.5:g}n 0 50p"] + energy_measures(cycles), state="checkerboard")
 
     # input charge of one pin of each kind, at the configuration's reltol and a 10 ps cap
     pin_stimulus()
@@ -455,7 +532,7 @@ def main():
     deck("isasram16x16 input capacitance of the pins", "pins",
          ["save v(vdd) " + " ".join(f"v({name.lower()}) i(vm{name.lower()})" for name, _ in MEASURED_PINS),
           f"tran 1p {stop:g}n 0 10p"] + pin_measures(),
-         "* the configuration's reltol 1e-4 and method gear", "pins", initial)
+         "* the configuration's reltol 1e-4 and method gear", "pins", "checkerboard")
 
     # the clock stops low after the read
     cycles = leak_cycles()
@@ -467,7 +544,7 @@ def main():
           f"tran 10p {stopped + 30.5:g}n 0 50p",
           f"meas tran standby avg i(vdd) from={stopped + 20:g}n to={stopped + 30:g}n",
           "let i_standby = -standby * 1e6",
-          'echo "i_standby = $&i_standby"'], initial=initial)
+          'echo "i_standby = $&i_standby"'], state="checkerboard")
 
 
 if __name__ == "__main__":
