@@ -11,9 +11,10 @@ PERIOD_NS = 10.0
 FIRST_EDGE_NS = 5.0
 SETUP_NS = 0.4
 HOLD_NS = 0.05
-# the CLK pin, with 22 registers on it, lags its source 75 ps more than a data pin does at tt
-# (145 ps against 70 ps), so the data sources move that much later to meet the limits at the pins
-CLOCK_SKEW_NS = 0.075
+# the CLK pin lags its source a little more than a data pin does, since it carries 8.4 fF behind
+# the clock buffer against 2.5 fF (pins at tt); 75 ps for the 66 fF more that the pin once
+# carried puts the difference near 7 ps, so the data sources move that much later
+CLOCK_SKEW_NS = 0.007
 EDGE_NS = 0.1
 WORDS = 16
 BITS = 16

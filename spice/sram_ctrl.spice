@@ -82,8 +82,18 @@ XNS3 NS2 CS VSS VSS sg13_lv_nmos w=0.9u l=0.13u
 * replica detector, PMOS-heavy so it trips early on the falling RBL
 XPDET DONE RBL VDD VDD sg13_lv_pmos w=2.4u l=0.13u
 XNDET DONE RBL VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+* done side of the latch: DONE itself on a read, DONE two slow stages later on a write, so the
+* far cell of a write gets more time on the wordline without slowing SAE
+XPDD1 DONE1 DONE VDD VDD sg13_lv_pmos w=0.3u l=0.3u
+XNDD1 DONE1 DONE VSS VSS sg13_lv_nmos w=0.15u l=0.3u
+XPDD2 DONE2 DONE1 VDD VDD sg13_lv_pmos w=0.3u l=0.3u
+XNDD2 DONE2 DONE1 VSS VSS sg13_lv_nmos w=0.15u l=0.3u
 XPDB DONEB DONE VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XNDB DONEB DONE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPDW PDW WEB VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XPDW2 DONEB DONE2 PDW VDD sg13_lv_pmos w=1.2u l=0.13u
+XNDB DONEB DONE NDB VSS sg13_lv_nmos w=0.6u l=0.13u
+XNDW NDB WEB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XNDW2 NDB DONE2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
 * timing latch, cross-coupled NANDs, reset-dominant through its done side, which DONEB and
 * the clear pulse both drive, so every edge resets it even when done never came
