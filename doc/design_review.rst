@@ -193,3 +193,121 @@ was simulated in the review itself.
      - The whole ``.ci/run`` on a clean clone of c6ce4ff took 55.1 minutes on 8 cores, with the
        extracted column and the column's configuration in, against the 60-minute cap. It is
        recorded in the README.
+
+Third review: the macro as an array
+-----------------------------------
+
+Held after every row of the specification was met, on the landed netlists, the column's GDS and
+the documented runs, with the kit's DRC on four abutted columns and an extraction of three. The
+plan was then changed, and the changed plan was reviewed once more (U1 to U5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - BL of one column and BLB of the next ran 0.31 um apart on Metal2, 10.1 fF between them, and
+       the column's own extraction left that coupling out.
+     - serious
+     - The column is drawn as a tile with a VSS shield on Metal2 at each edge, so its own
+       extraction carries what it sees in the array (23.7 fF on each bitline).
+     - ``match`` on the tile's middle column: BL against BLB 0.27%, against the column alone
+       0.43%, both at most 2%.
+   * - T2
+     - The wordline ran in poly from column to column, about 1.5 kohm across the row.
+     - serious
+     - A 0.3 um Metal3 strap across every cell, contacted to both pass gates in each cell and
+       continuous at the column edge; 12.8 ohm across 16 columns and the replica, 14.9 ohm at the
+       high corner of the sheet resistance, which the macro and readpath now use (15 ohm).
+     - LVS of the three-column tile with each wordline one net; the resistance is worked out in
+       the design notes.
+   * - T3
+     - D and the control lines had no free track to the column's bottom edge.
+     - serious
+     - D, Q, PCH_B, WEN, SAE, SAEB, ISO and CLRB reach the bottom edge on tracks of their own,
+       and each wordline its strap at the column edges.
+     - DRC and LVS of the three-column tile with D and Q of each column wired to its bottom edge.
+   * - T4
+     - The sense amplifier was not drawn as a mirror image, which gave about 7 mV of systematic
+       offset by estimate.
+     - serious
+     - The pairs, isolation devices, restore pull-ups, straps and their neighbours are mirror
+       images about the centre line.
+     - ``systematic_offset`` at tt, at most 2 mV: 4.22 mV, the same as before the redraw, so its
+       source lies outside the drawing. It is on the open list.
+   * - T5
+     - The CLK pin drove 22 registers and the pulse generator, 68.5 fF.
+     - serious
+     - A clock buffer in ``sram_ctrl`` clocks the 22 registers and the pulse generator from its
+       output CLKBUF, and the register's first data inverter is 0.5 um long to keep the hold at
+       the pins.
+     - ``cin_clk`` at tt, at most 10 fF: 8.41 fF. ``pin_timing`` at ss and ff with CLK edges of
+       50 to 600 ps, in the datasheet.
+   * - T6
+     - The sense nodes were restored through the bitlines and left a residual split.
+     - serious
+     - After a read the clear pulse raises ISO, which holds the isolation off, and lowers CLRB,
+       which pulls both sense nodes up once SAE is down.
+     - readpath rows ``sense_restore``, ``bitline_residual``, ``write_window`` and
+       ``sae_to_pch`` at every corner with 30 samples.
+   * - T7
+     - Only done reset the timing latch, so a late or missing done carried a wordline into the
+       next cycle.
+     - serious
+     - The clear pulse resets the latch through its done side, and turns the precharge on, so the
+       bitlines are restored before the next wordline even after a pulse that only the edge ended.
+     - ``dead_replica`` at tt, ss and ff, 0 cells in error; 1 cell in error at tt and ss on a copy
+       without the edge reset, and 2 at ss with the reset but without the precharge term.
+   * - T8
+     - The output latch's node OB rose only through a keeper, 1.229 ns from SAE to Q at ss.
+     - serious
+     - Both nodes are driven both ways, through NMOS enables on SAE and PMOS enables on SAEB.
+     - ``stage_sae_q`` at ss: 0.470 ns against 0.5 ns on the extracted tile.
+   * - T9
+     - SAE carried 8.2 fF of wire a column, and DONE to SAE took 0.244 ns.
+     - serious
+     - SAE is one line a column with no spine, and the sense amplifier's clear logic moved into
+       the control; the drawn SAE still carries 6.72 fF a column on its run to the bottom edge.
+     - ``stage_done_sae`` at ss: 0.194 ns against 0.15 ns, on the open list with its attempts;
+       ``energy`` before and after in the design notes.
+   * - U1
+     - CI came close to its 60-minute cap.
+     - serious
+     - readpath starts from initial conditions with five cycles, and the ``macro`` and ``step50``
+       decks hold the 50 ps cap only where the circuit switches.
+     - the whole ``.ci/run`` on a clean clone, with the time and core-minutes of each bench in the
+       README.
+   * - U2
+     - A Metal2 shield seemed not to fit the 2.56 um pitch.
+     - serious
+     - The pitch was settled on a shielded pair of columns first and stayed at 2.56 um, with the
+       bitlines stepping in away from the wordline contact; the column is 235.9 um².
+     - the tile's DRC and LVS; ``area``; ``stage_rwl_done`` (0.408 ns with three replica cells);
+       ``power``, which rose with the tile's wire and is on the open list.
+   * - U3
+     - Pull-ups driven from SAE would fight the cells, and the isolation turned on while the tail
+       still held the resolved node low.
+     - serious
+     - ISO rises at the start of the clear pulse, before SAE falls, and CLRB falls four stages
+       later, once SAE is down; both are lines from the control.
+     - ``sense_restore`` and ``bitline_residual`` at every corner with 30 samples.
+   * - U4
+     - The buffered clock had no output to reach the registers.
+     - serious
+     - ``sram_ctrl`` has the output CLKBUF, which clocks the registers in the macro, readpath,
+       powerup, dead_replica and the model's decks alike.
+     - ``stage_clk_latch`` at ss: 0.890 ns against 0.9 ns. The comparison of readpath against the
+       macro was not rerun on the new control and stays on the open list.
+   * - U5
+     - A count of cells changed outside each cycle's word could not fail, and a signed residual
+       passed any maximum.
+     - serious
+     - ``dead_replica`` counts every cell outside the written word after all cycles, with every
+       row holding the opposite bit and a deselected cycle with WE high; ``bitline_residual`` is a
+       magnitude.
+     - ``dead_replica`` on a copy without the edge reset: 1 cell in error at tt and at ss.

@@ -18,7 +18,7 @@ every word and has its own precharge, write driver and sense amplifier.
  | control    |  | row decoder |WL | 16 data columns              |   | replica    |
  | pulse gen, |  | NAND-NOR,   |==>| 16 cells, precharge, write   |==>| dummy row  |
  | latch,     |  | WL drivers, |RWL| driver, sense amplifier and  |RWL| on RWL,    |
- | sequencing |  | RWL driver  |==>| output latch                 |==>| 2 of 16    |
+ | sequencing |  | RWL driver  |==>| output latch                 |==>| 3 of 16    |
  +--+--^---^--+  +------^------+   +------^--------------+--------+   | cells on   |
     |  |   |            |                 |              |            | RBL        |
     |  |   +--- WLEN ---+   PCH_B, SAE, WEN              v            +--+------+--+
@@ -119,24 +119,27 @@ switches its inputs at these limits.
 The CLK pin drives one clock buffer in the control, whose output CLKBUF clocks the 22 registers
 and the pulse generator. A clock edge loads the registers, and the first stage of the pulse
 generator starts the clear pulse while the precharge is still on. The clear pulse clears SAE,
-resets the timing latch through its done side, and raises the clear line CLR, which holds the
-sense amplifiers' isolation devices off, takes their tail off and pulls both sense nodes up by
-their own devices. After a delay chain that covers register and predecoder settling, the clear
-pulse ends, the isolation devices turn on again with the sense nodes at VDD, and a set pulse sets
-the timing latch if CS was registered high. The latch releases the precharge and then
-raises WLEN, so one wordline and the dummy wordline RWL rise through matched decoder paths. The
-selected cells pull one line of each bitline pair down while two replica cells, which hold a fixed
-0, pull down the replica bitline RBL. When RBL crosses the detector threshold the latch is reset,
-which ends the wordlines, and on a read SAE fires. Each sense amplifier takes its own enable from
-SAE through a local gate, resolves, and drives both nodes of its output latch, which drives Q. The
-precharge returns only after SAE has passed 90% and RWL has fallen. SAE stays high until the next
-edge.
+resets the timing latch through its done side and turns the precharge on, so a pulse that only the
+edge ended still gets its bitlines restored. After a read it also raises ISO, which holds the sense
+amplifiers' isolation devices off, and then lowers CLRB, which pulls both sense nodes up by their
+own devices once SAE is down. After a delay chain that covers register and predecoder settling, the
+clear pulse ends, the isolation devices turn on again with the sense nodes at VDD, and a set pulse
+sets the timing latch if CS was registered high. The latch releases the precharge and then raises
+WLEN, so one wordline and the dummy wordline RWL rise through matched decoder paths. The selected
+cells pull one line of each bitline pair down while three replica cells, which hold a fixed 0,
+pull down the replica bitline RBL. When RBL crosses the detector threshold the latch is reset,
+which ends the wordlines, and on a read SAE fires together with ISO. Each sense amplifier resolves
+and drives both nodes of its output latch, through NMOS enables on SAE and PMOS enables on SAEB,
+and the latch drives Q. The precharge returns only after SAE has passed 90% and RWL has fallen. SAE
+stays high until the next edge.
 
 A write uses the same pulse. WEN rises with the latch when WE was registered high and is released
-after RWL has fallen. SAE stays low, and the output latches are set and reset only through devices
-gated by the sense amplifiers' enable, so Q keeps its last read value. A cycle with CS low starts no pulse and leaves the
-cells and Q unchanged. With CLK stopped the macro is in standby, with every wordline low and every
-bitline precharged. A timing latch that powers up set is cleared by the replica within one pulse.
+after RWL has fallen. On a write the latch takes done two slow stages later, so the far cell has
+more time on its wordline. SAE stays low, and the output latches are set and reset only through
+the enabled devices, so Q keeps its last read value. A cycle with CS low starts no pulse and
+leaves the cells and Q unchanged. With CLK stopped the macro is in standby, with every wordline low
+and every bitline precharged. A timing latch that powers up set is cleared by the first edge, or
+by the replica within one pulse.
 
 ## Blocks
 
@@ -148,11 +151,11 @@ scripts beside them and say so in their first line.
 | Bitcell | `sram_bitcell BL BLB WL VDD VSS` | hand-written, sizes from `scripts/sizing.py` |
 | Precharge | `sram_precharge BL BLB PCH_B VDD` | hand-written |
 | Write driver | `sram_wdrv BL BLB D WEN VDD VSS` | hand-written |
-| Sense amplifier | `sram_sense BL BLB SAE CLR Q VDD VSS` | hand-written |
+| Sense amplifier | `sram_sense BL BLB SAE SAEB ISO CLRB Q VDD VSS` | hand-written |
 | Register | `sram_dff D CLK Q VDD VSS` | hand-written |
-| Control | `sram_ctrl CLK CS WE RBL RWL WLEN PCH_B WEN SAE CLR CLKBUF VDD VSS` | hand-written |
+| Control | `sram_ctrl CLK CS WE RBL RWL WLEN PCH_B WEN SAE SAEB ISO CLRB CLKBUF VDD VSS` | hand-written |
 | Row decoder | `sram_rowdec A0 .. A3 WLEN WL0 .. WL15 RWL VDD VSS` | `scripts/gen_rowdec.py` |
-| Column | `sram_column WL0 .. WL15 PCH_B WEN SAE CLR D Q VDD VSS` | `scripts/gen_arrays.py` |
+| Column | `sram_column WL0 .. WL15 PCH_B WEN SAE SAEB ISO CLRB D Q VDD VSS` | `scripts/gen_arrays.py` |
 | Replica column | `sram_replica RWL PCH_B RBL VDD VSS` | `scripts/gen_arrays.py` |
 | Macro | `isasram16x16` | `scripts/gen_arrays.py` |
 
@@ -163,8 +166,9 @@ column edges, the wordlines are Metal3 straps contacted in every cell, and every
 the bottom edge. `make layout` writes `build/gds/sram_column.gds`, three abutted columns in
 `build/gds/sram_column_tile.gds` and the picture `doc/column_layout.png`. Every bench of the macro
 simulates the column's extraction (wiring capacitance only), so the column's schematic carries no
-wire estimates. The wordlines, PCH_B, WEN, SAE and CLR keep an estimated resistance across the array,
-and their capacitance is that of the drawn columns. The clock wire and the replica column are
+wire estimates. The wordlines keep the 15 ohm of their Metal3 strap across 16 columns and the
+replica, PCH_B, WEN, SAE, SAEB, ISO and CLRB an estimated 50 ohm, and their capacitance is that
+of the drawn columns. The clock wire and the replica column are
 estimates, written as the kit's `Rparasitic` and `cparasitic` devices, and the replica's RWL and
 bitline capacitance is taken from the extracted column.
 
@@ -185,7 +189,9 @@ the tile with `layout/rules.py`, and fails where either is broken.
 | `address_read` | whole macro, word i holding bit i alone by initial conditions, every word read, at tt | `bit_errors`, `t_access` (ns) |
 | `power` | whole macro, 16 writes and a read, then 8 writes and 8 reads alternating | `p_avg` (uW) |
 | `leak` | whole macro, every word written and one read, then CLK stopped | `i_standby` (uA) |
-| `readpath` | far column with replica, control, decoder and registers, the other columns' pass-gate and precharge gates, write-driver gates and whole sense amplifiers with their wire on WL, PCH_B, WEN, SAE and CLR, the other data registers on the buffered clock; cells and latches set by initial conditions, a write of 1 to row 15, reads of a 0 (row 0) and a 1 (row 15) each against the Q before it, and a write of 0 to row 9 with Q strobed, under mismatch | `dv_sae` (mV), `sense_errors`, `sae_to_pch` (ps), `bl_dip` (mV), `write_window` (ps), `sense_restore` (lower sense node over VDD as the isolation turns on again after a read), `bitline_residual` (magnitude of BL minus BLB in mV as the wordline passes 10% of VDD, after a read of the opposite value) |
+| `readpath` | far column with replica, control, decoder and registers, the other columns' pass-gate and precharge gates, write-driver gates and whole sense amplifiers with their wire on WL, PCH_B, WEN, SAE, SAEB, ISO and CLRB, the other data registers on the buffered clock; cells and latches set by initial conditions, a write of 1 to row 15, reads of a 0 (row 0) and a 1 (row 15) each against the Q before it, and a write of 0 to row 9 with Q strobed, under mismatch | `dv_sae` (mV), `sense_errors`, `sae_to_pch` (ps), `bl_dip` (mV), `write_window` (ps), `sense_restore` (lower sense node over VDD as the isolation turns on again after a read), `bitline_residual` (magnitude of BL minus BLB in mV as the wordline passes 10% of VDD, after a read of the opposite value) |
+| `dead_replica` | the read-path circuit with the replica's cells cut from RWL in the bench's own copy of the replica (`benches/dead_replica_replica.inc`, typed out by `scripts/gen_arrays.py`), every cell holding 0: a write of 1 to row 15, a read of row 0, a deselected cycle with WE high and row 9 addressed, a read of row 9 and an idle cycle | `cell_errors`, cells outside row 15 that no longer hold 0; `written_errors` |
+| `pin_timing` | the control's clock buffer with all 22 registers and the clock wire, the near and the far register timed from their pins, CLK edges set by `tclk` (10 to 90%) | `setup`, `hold` (ps, data edge against CLK at mid-swing at the pins), `clk_to_q` (ps), `capture_errors` |
 | `powerup` | the read-path circuit with VDD ramped from 0, CLK low and no reset, then a write and read of one word | `bit_errors`, `wordline_high_ns`, `dv_sae` (mV) |
 | `snm` | one bitcell, read butterfly | `read_snm` (mV) |
 | `wm` | one bitcell, DC sweep of the wordline from each stored state | `write_margin` (mV) |
@@ -207,9 +213,9 @@ decks hold the cap only where the circuit switches, from 0.25 ns before each edg
 the clock to 3.5 ns after a rising clock edge and 1.75 ns after a falling one, and run between
 those spans on the truncation error alone, with trtol 14 and vntol 0.1 mV. The step check at ss
 puts their `t_access` 1.5% above a run at a 9.9 ps cap and reltol 1e-4, and at ff their set pulse
-within 1 ps of it (the design notes give the study). `step50`,
-`step10`, `rowdec`, `dff`, `replica_load`, `pins` and `energy` have no row of the specification and are not run by
-`signoff run`; `make step50 CORNER=ss` runs one. The own row `cell_sizes` holds the number of
+within 1 ps of it (the design notes give the study). `step50`, `step10`, `rowdec`, `dff`,
+`replica_load`, `pin_timing` and `energy` have no row and are not run by `signoff run`;
+`make step50 CORNER=ss` runs one. `pins` runs at tt for the own row `cin_clk`. The own row `cell_sizes` holds the number of
 bitcell sizes that differ from the search's choice at 0, so a cell edited by hand fails, as does
 `drawn_cell_sizes` for the drawn cells of the extracted column, and the
 own row `read_snm_ff_hot` holds the specification's read_snm limit at ff, 1.08 V and 125 C, the

@@ -620,3 +620,111 @@ were all rejected on the truncation error) and with `maxord=3` (ngspice raises g
 at most), 5,902 with trtol 14, and 5,663 with trapezoidal integration, which went to 5,317 with
 trtol 14, 5,200 with chgtol 1e-13, 5,344 with vntol 1e-4 and 5,663 with abstol 1e-10. The decks
 already save only CLK, Q and the compared nets, so fewer saved nodes is no lever.
+
+## Sense amplifier on four lines from the control
+
+The clear line first reached each column as one input, CLR, and each sense amplifier made its own
+enable (SAE with the clear taken out), its isolation gate (SAE or the clear) and the pull-ups'
+gate from it, with a clear device in series with the tail. That sense amplifier had 43 devices,
+and the column came to 272.6 um² against its 240 um² row. The control now makes the four lines
+once, and the sense amplifier holds 27 devices. SAE drives the tail and the output latch's NMOS
+enables, SAEB its PMOS enables, ISO the isolation devices and CLRB the restore pull-ups on SN and
+SNB. ISO is a NAND of SAEB and the clear, so the isolation turns off at the start of the clear
+pulse, one stage before SAE falls, and the resolved node never reaches its bitline. CLRB is four
+stages from the clear pulse, so SAE is down before the pull-ups turn on and they never fight the
+tail. A read flag, set while SAE is high and held through the clear pulse that follows, limits
+CLRB and the clear part of ISO to the edge after a read, since a write or a deselected cycle
+leaves the sense nodes with the precharged bitlines.
+
+## Dead replica and the precharge between two pulses
+
+With the timing latch reset by the clear pulse alone, the `dead_replica` bench flipped the two
+read rows at ss (2 cells, schematic column with the drawn wire). The pulse that only the edge
+ended released its wordline 0.75 ns after the edge, and the set pulse of the next access came
+0.15 ns later, so the precharge never turned on between them: BLB was at 0.23 V when the next
+wordline rose. The clear pulse now turns the precharge on as well (an OR term in the precharge
+gate), and the bench counts no cell in error at tt, ss and ff.
+
+Once the clear pulse restored the bitlines, the first pattern of the bench (a write and two reads)
+counted no error with the edge reset removed either, at tt, ss and ff, because a held wordline
+only reads the next rows. The pattern now has a deselected cycle with WE high between the reads:
+a pulse that no edge ends keeps its write enable, and the held wordline writes the 1 into row 9
+there. On a scratch copy of the control without the edge reset (the latch's done side without
+the clear pulse), the bench counted 1 cell in error at tt and at ss
+(`signoff sim signoff/isasram16x16.toml dead_replica --corner tt,ss` on a copy with the schematic
+column and the drawn wire), and 0 with the reset.
+
+## Hold at the pins behind the clock buffer
+
+The clock buffer delays every register's clock against its data pin. With the register as it was,
+the hold at the pins came to 63 ps at ff and 138 ps at ss with 50 ps CLK edges, and 182 ps and
+309 ps with 600 ps edges, against the 0.05 ns of the port table (`pin_timing`, the control's clock
+buffer with all 22 registers on its output and the near and far registers timed). The register's
+first data inverter is now 0.5 um long: at ss with 150 ps edges the hold went from about 170 ps
+to 67 ps and the setup from about 20 ps to 138 ps (0.3 um gave 124 ps and 34 ps). The table in
+the datasheet gives setup and hold at ss and ff for CLK edges of 50 to 600 ps.
+
+## Stages on the drawn tile
+
+The tile's wire moved two read stages past their budgets at ss once its extracted figures were
+put on the schematic column: WLEN to the far wordline 0.453 ns (1.80 fF of wordline a column
+against 0.65 fF) and RWL to DONE 0.529 ns (23.7 fF on each bitline against 9.7 fF). The row
+drivers went from 1.2/2.4 um to 1.6/3.2 um, the replica from two to three cells on RWL and the
+detector from 1.2/0.3 um to 2.4/1.2 um. On the extracted column at ss the stages are then 0.449 ns
+and 0.408 ns.
+
+Three replica cells took the write window at ff to 246 ps against the 300 ps row, because the
+pulse ended earlier while the write drivers need 0.24 ns to pull a 24 fF bitline below 0.1 VDD.
+Sizing the WEN driver (8/4 um) and the PCH_B driver (12/4 um) for the drawn columns' wire gave
+323 ps. The latch's done side now takes DONE two slow stages later on a write only, through a
+complex gate with the registered WE, which gives 458 ps at ff without slowing any read stage
+(`signoff sim signoff/isasram16x16.toml readpath --corner ff --samples 0`).
+
+## SAE on the drawn tile
+
+DONE to SAE was 0.144 ns on the schematic column with a local enable in every sense amplifier
+and 1 fF of SAE wire a column, but that sense amplifier did not fit the column's area. With SAE
+driven from the control to 16 tails and 32 output-latch enables, the stage took 0.185 ns with a
+12/4 um driver and 2.1 fF of wire a column, and 0.160 ns with an 8 um set stack, a 20/5 um
+driver and a 2.4/0.6 um detector; a 12 um stack and a 28/6 um driver gave 0.162 ns. The drawn
+SAE carries 6.72 fF a column, most of it on its run to the column's bottom edge, and the stage
+is 0.194 ns on the extracted column at ss. It stays on the open list. Moving the output latch's
+enables from SAE to ISO made the stage 0.188 ns and SAE to Q 0.645 ns, so it was not kept.
+
+## Systematic offset on the mirrored sense amplifier
+
+The model bench gives a systematic offset of 4.22 mV at tt and at ss on the redrawn column, the
+same as on the column before it, whose sense nodes differed by 0.04 fF towards TAIL. The mirrored
+drawing did not move it, so the offset comes from something the drawing does not set, such as
+the output latch's state at SAE or the order of the isolation and the tail in the bench. It
+stays on the open list.
+
+## Power on the drawn tile
+
+Power at tt rose from 221.5 uW (CI run of 57dc422) to 395.2 uW on the extracted column tile with
+the four sense lines, against the specification's 300 uW (`signoff sim
+signoff/isasram16x16.toml power --corner tt`). The `energy` bench at tt gives the split by cycle.
+
+| Cycle, `energy` at tt | ee655fb | schematic column, local clear logic, 9.7 fF bitlines | extracted tile, clear after a read only |
+|---|---|---|---|
+| read, every Q toggling | 2.49 pJ | 3.96 pJ | 4.43 pJ |
+| write, every cell of the row flipping | 2.17 pJ | 3.15 pJ | 3.75 pJ |
+| deselected | 0.34 pJ | 1.21 pJ | 0.57 pJ |
+
+The deselected cycle now pays for the clock buffer, whose load the bench's pin driver carried
+before, and for the clear pulse. Every access pays for the tile's wire: 23.7 fF on each bitline
+against 9.7 fF, since the bitlines now see their shields (the column alone saw no neighbour), and
+11.7, 8.3, 6.7, 3.2, 5.4 and 3.5 fF a column on PCH_B, WEN, SAE, SAEB, ISO and CLRB, most of it
+on their runs to the column's bottom edge. Three changes were tried on the schematic column with
+the drawn wire put on as estimates, each a `power` run at tt:
+
+| Attempt | Power at tt |
+|---|---|
+| the four lines with the clear pulse on every edge (extracted tile) | 395.2 uW |
+| the same on the schematic column with the drawn wire | 392.2 uW |
+| the clear only after a read (kept) | 375.1 uW |
+| the control lines' wire cut to 3, 2, 3, 2, 5 and 2.5 fF a column, as side-edge pins would leave it (not drawn) | 355.4 uW |
+
+The clear after a read only is kept. Pins at the column's side edges would save about 37 uW but
+would give up the bottom-edge pins of the column tile, and the two together still leave the
+macro near 335 uW, so the row stays on the open list with the figure of the final design.
