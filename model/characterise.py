@@ -35,7 +35,7 @@ STAGES = (
 )
 READS = (("r0", 11, "v(wl0f)", "fall", "split0"), ("r1", 21, "v(wl15f)", "rise", "split1"))
 
-# the plan bounds the sense amplifier's offset sigma at 12 mV; the model reads X below the
+# the design bounds the sense amplifier's offset sigma at 12 mV; the model reads X below the
 # systematic offset plus 4.5 sigma, the worst cell among 272 that the margins are quoted for
 OFFSET_SIGMA_MV = 12.0
 OFFSET_SIGMAS = 4.5

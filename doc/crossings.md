@@ -36,7 +36,7 @@ less 4.5 sigma is 123.0 mV. This point is kept as the own row `read_snm_ff_hot` 
 write margin is least at ss_cold, with a mean of 311.6 mV and a sigma of 11.3 mV (260.6 mV at the
 mean less 4.5 sigma).
 
-The timing figures of the same runs, against the plan's budgets and the pin timing:
+The timing figures of the same runs, against the design budgets and the pin timing:
 
 | Bench | Figure | ss_cold | ff_hot | Bound |
 |---|---|---|---|---|

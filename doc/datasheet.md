@@ -179,7 +179,7 @@ generator.
 | bitcell pass gate | 0.30/0.14 | Narrower pass gates mismatch too much for the read margin. |
 | replica | 2 of 16 replica cells on RWL | The two cells set the fall of RBL. The cell's read current target of 18 uA at ss is what two cells need to pull RBL (19.6 fF) from VDD to the detector's trip at 0.36 V within 0.4 ns, which leaves 0.1 ns of the 0.5 ns from far-end RWL to DONE for the wordline edge. The other 14 cells and a copy of the column's periphery give RBL a data bitline's junction load and leakage. RWL has its own row gate and driver and a full row of gate load, and ends beyond column 15, so the replica starts when the far end of a wordline does. |
 | replica detector | PMOS 1.2/0.13, NMOS 0.3/0.13 | PMOS-heavy, so that it trips early on the falling RBL and keeps DONE to SAE short. |
-| clock delay chain | 6 inverters, stages 2 to 5 at L = 0.22 um | CLK to timing latch set must exceed register and predecoder settling by 30% at every corner, so that no wrong row is selected. Six stages at 0.22 um bring WLEN to the row gates 1.39 times as late after CLK as the predecoder outputs come within 10% of their rails at sf, where the ratio is least, and put CLK to latch set at 0.81 ns at ss against the plan's 0.9 ns budget. |
+| clock delay chain | 6 inverters, stages 2 to 5 at L = 0.22 um | CLK to timing latch set must exceed register and predecoder settling by 30% at every corner, so that no wrong row is selected. Six stages at 0.22 um bring WLEN to the row gates 1.39 times as late after CLK as the predecoder outputs come within 10% of their rails at sf, where the ratio is least, and put CLK to latch set at 0.81 ns at ss against the 0.9 ns design budget. |
 | set pulse | 7 stages (CK7 to CK13) | Long enough to set the timing latch under mismatch at ff, 1.32 V, -40 C, where five stages gave an 80 ps pulse that failed. Shorter than the fastest replica loop, so the latch cannot be set twice in a cycle. |
 | timing latch | LATB pull-down 1.5, pull-ups 1.2 | LATB carries about 6 um of gates and must fall well inside the set pulse at ff. |
 | sense amplifier | cross-coupled NMOS 1.2/0.26 and PMOS 0.6/0.26, tail 2.0/0.13, isolation PMOS 0.6/0.13 | Long and wide pairs for an offset sigma under 12 mV. The sense-node buffers have a low threshold, so that the common-mode dip at SAE does not fire both. The output latch is written only through SAE-gated stacks, so Q holds through writes. |
@@ -237,7 +237,7 @@ macro.
 | t_done_sae_ns | ns | DONE to SAE at the far column |
 | t_sae_q_ns | ns | SAE to Q, loaded by a `sg13g2_buf_1` and 10 fF |
 | swing_mv | mV | bitline differential at SAE, the smaller of a read of 0 and of 1 |
-| offset_mv | mV | sense offset: the extracted column's systematic offset plus 4.5 times the plan's 12 mV bound on its sigma |
+| offset_mv | mV | sense offset: the extracted column's systematic offset plus 4.5 times the design's 12 mV bound on its sigma |
 | leak_ua | uA | standby current, 16 columns, 22 registers, decoder, control and replica each on its own supply |
 
 The `model` bench writes the file at each corner from its block decks, runs the model in Icarus on
@@ -259,7 +259,7 @@ Delays are in ns, swing and offset in mV and the standby current in uA. The tran
 
 The model's access time agrees with the transistors within 15% at every corner, as the
 specification requires (`model_access`), and its own access stays under 5 ns (`model_t_access`).
-The plan budgets each stage at ss for a read of 2.65 ns, and own rows hold each stage to its
+The design budgets each stage at ss for a read of 2.65 ns, and own rows hold each stage to its
 budget there. Four of the six meet it. DONE to SAE is 0.244 ns against 0.15 ns, because the last
 stage alone, SAELB to SAE into about 130 fF of drawn-column wire and 16 sense amplifiers, takes
 about 0.15 ns. SAE to Q is 1.229 ns against 0.5 ns, set by the slow fall of Q on a read of a 0

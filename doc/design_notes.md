@@ -20,7 +20,7 @@ batches of 60.
 | Target | Condition | Value | Reason |
 |---|---|---|---|
 | read current | ss, pass gate and pull-down in series, BL and WL at VDD, QB held at VDD (operating point) | at least 18 uA | two replica cells must pull RBL (19.6 fF) from VDD to 0.36 V, where DONE rises, within 0.4 ns, which leaves 0.1 ns of the 0.5 ns budget from far-end RWL to done for the wordline edge |
-| cell ratio | (W/L) of the pull-down over (W/L) of the pass gate, from the drawn sizes | at least 2.5 | read stability, the plan's lower bound |
+| cell ratio | (W/L) of the pull-down over (W/L) of the pass gate, from the drawn sizes | at least 2.5 | read stability, the design's lower bound |
 | read margin, nominal devices | fs at 1.08 V and 125 C, and ff at 1.08 V and 125 C, the butterfly of the `snm` bench | 120 mV + 5.6 sigma | the mean less 4.5 sigma meets the specification's 120 mV, and the mean lies 1.1 sigma below the nominal figure |
 | write margin, nominal devices | sf and ff at 1.08 V and -40 C, the wordline sweep of the `wm` bench | 250 mV + 5.2 sigma | the mean less 4.5 sigma meets the specification's 250 mV, and the mean lies 0.7 sigma below the nominal figure |
 
@@ -188,7 +188,7 @@ cap and reltol 1e-4 (3.367 ns) came out as follows (ngspice alone on one core, s
 | 1e-4 | 3.395 ns | 0.8% | 810 s |
 
 At 3e-4 and a 20 ps cap it was 3.382 ns (0.5%) in 883 s, so the cap, not only the tolerance,
-sets the error, but the deck keeps the 50 ps cap of the plan. The decks run at 2e-4, the loosest
+sets the error, but the deck keeps its 50 ps cap. The decks run at 2e-4, the loosest
 of these within 2%. The error is in the slow direction: CLK to SAE was 2.393 ns at 2e-4 against
 2.345 ns in the reference.
 
