@@ -3,7 +3,7 @@
 isasram16x16 is a single-port synchronous SRAM of 16 words by 16 bits (256 bits) on IHP SG13G2.
 It is built from 6T cells and sg13_lv devices only, and runs from one supply of 1.2 V nominal,
 over 1.08 V to 1.32 V and -40 C to 125 C. Every access starts at the rising edge of CLK. The
-wordline pulse is timed by a replica bitline. Two replica cells that hold a 0 discharge the dummy
+wordline pulse is timed by a replica bitline. Three replica cells that hold a 0 discharge the dummy
 bitline RBL while the selected row discharges the data bitlines, and a detector on RBL ends the
 wordline and fires sense enable (SAE). There is no column multiplexer, so each of the 16 columns
 holds one bit of every word and has its own precharge, write driver and latch-type sense
@@ -17,26 +17,26 @@ names its run.
 
 ## Ports
 
-| Port | Direction | Capacitance at tt (fF) | Capacitance at ss (fF) | Description |
-|---|---|---|---|---|
-| CLK | input | 68.5 | 67.2 | every access starts at its rising edge |
-| CS | input | 0.91 | 0.86 | high selects the macro for the cycle |
-| WE | input | 0.91 | 0.86 | high writes D, low reads into Q |
-| A[3:0] | input | 0.91 each | 0.86 each | word address |
-| D[15:0] | input | 0.91 each | 0.86 each | write data |
-| Q[15:0] | output | | | read data, held until the next read |
-| VDD | supply | | | 1.2 V nominal, cells and periphery |
-| VSS | ground | | | substrate |
+| Port | Direction | Capacitance at tt (fF) | Description |
+|---|---|---|---|
+| CLK | input | 8.41 | every access starts at its rising edge |
+| CS | input | 2.48 | high selects the macro for the cycle |
+| WE | input | 2.48 | high writes D, low reads into Q |
+| A[3:0] | input | 2.48 each | word address |
+| D[15:0] | input | 2.48 each | write data |
+| Q[15:0] | output | | read data, held until the next read |
+| VDD | supply | | 1.2 V nominal, cells and periphery |
+| VSS | ground | | substrate |
 
 The capacitance of a pin is the charge that it draws over a full swing from a kit
 `sg13g2_buf_2`, divided by the swing, taking the larger of the rising and the falling swing
-(`pins` run, with CS low so that no access starts). CLK drives the clock inverters of all 22
-input registers, the pulse generator of the control and about 16 fF of clock wire directly, with
-no buffer inside the macro, so its load is about 75 times that of a data pin. Driven by a
-`sg13g2_buf_2`, the rising CLK edge at the pin takes 252 ps at tt and 382 ps at ss from 10% to
-90% of the supply, and every access time below was taken with that driver. Each of the other
-inputs drives one minimum inverter in its register, so they are alike. Every characterisation
-loads each Q with a kit `sg13g2_buf_1` and 10 fF of wire.
+(`pins` run at tt, with CS low so that no access starts; the column at ss was not rerun on this
+design). CLK drives one clock buffer in the control, whose output clocks all 22 input registers
+and the pulse generator, and about 2 fF of wire. Driven by a `sg13g2_buf_2`, the rising CLK edge
+at the pin takes 39 ps at tt from 10% to 90% of the supply. Each of the other inputs drives one
+long-channel inverter in its register, which delays the data as the clock buffer delays the
+clock, so they are alike. Every characterisation loads each Q with a kit `sg13g2_buf_1` and
+10 fF of wire.
 
 The SPICE subcircuit `isasram16x16` has its ports in the order
 `CLK CS WE A0 A1 A2 A3 D0 .. D15 Q0 .. Q15 VDD VSS`.
@@ -63,11 +63,26 @@ one pulse.
 | CLK rising to Q valid on a read | | 3.19 | ns |
 
 Setup and hold are taken at the pins against CLK at half supply, and the macro bench switches its
-inputs at these limits. The register itself needs 204.7 ps of setup at ss, 1.08 V, -40 C
-(`dff` bench in `make crossings`, 2026-12-25), and the rest of the 0.4 ns covers the skew of the
-clock net across the 22 registers. The hold lies below the clock-to-output delay of the kit's
-fastest standard-cell flip-flop, so a controller on the same clock needs no hold buffers against
-a zero-skew clock. The clock was run at 100 MHz with a 50% duty cycle.
+inputs at these limits. The clock buffer delays every register's clock against its data pin, and
+the register's first data inverter (0.5 um long) delays the data by about as much, so the hold at
+the pins stays within 0.05 ns for CLK edges up to 150 ps and the setup stays well inside 0.4 ns.
+A slower CLK edge delays the buffer more and moves the hold out, as the table shows for the near
+and the far register of the clock net together (`pin_timing` bench, `signoff sim
+signoff/isasram16x16.toml pin_timing --corner ss,ff --at tclk=50p,150p,300p,600p`, on the design
+of commit 555aa89, a data edge of about 40 ps at the pins). A negative hold means the data may
+change that long before the clock edge.
+
+| CLK edge, 10 to 90% | setup at ss | hold at ss | setup at ff | hold at ff |
+|---|---|---|---|---|
+| 50 ps | 240 ps | -23 ps | 86 ps | 1 ps |
+| 150 ps | 203 ps | 9 ps | 60 ps | 32 ps |
+| 300 ps | 150 ps | 56 ps | FF300S | FF300H |
+| 600 ps | 74 ps | 126 ps | FF600S | FF600H |
+
+The macro benches drive CLK from a kit `sg13g2_buf_2`, a 39 ps edge at tt. The hold lies below
+the clock-to-output delay of the kit's fastest standard-cell flip-flop for edges up to 150 ps, so
+a controller on the same clock needs no hold buffers against a zero-skew clock. The clock was run
+at 100 MHz with a 50% duty cycle.
 
 ## Read access
 
