@@ -33,56 +33,61 @@ no bias point to start up.
 
 ## Results
 
-Figures from one `.ci/run` on a clean clone of commit 57dc422 on 2026-12-26 (`signoff run` of
+Figures from one `.ci/run` on a clean clone of commit a8a07bd on 2026-12-26 (`signoff run` of
 both configurations), with 30 mismatch samples at each corner where the row has samples. The
 corners are tt (1.2 V, 27 C), ss (1.08 V, 125 C), ff (1.32 V, -40 C), sf (1.08 V, -40 C) and
-fs (1.08 V, 125 C). Every bench of the macro runs on the extracted column: the 16 data columns of
-the macro, address, power, leak and model reference benches, and the far column of readpath,
-powerup and the model's stage deck. The cell benches run the bitcell's schematic alone, and the
-other blocks (decoder, control, registers, replica) are schematics with estimated wire loads.
-The verdict was SIGNOFF OPEN: every row is met except two of the model's read stages at ss,
-which are on the open list with three attempts each, and the column's configuration gave SIGNOFF
-PASS. Each of the four planted faults was caught.
+fs (1.08 V, 125 C). Every bench of the macro runs on the extracted column tile: the 16 data
+columns of the macro, address, power, leak, pins and model reference benches, and the far column
+of readpath, powerup, dead_replica and the model's stage deck. The cell benches run the bitcell's
+schematic alone, and the other blocks (decoder, control, registers, replica) are schematics with
+estimated wire loads. VERDICT_TEXT
 
-| Row | Limit | Value | Worst corner | From | Run |
-|---|---|---|---|---|---|
-| function_tt, bit errors of checkerboard and inverse at 100 MHz | 0 | 0 | tt | transistors, extracted column | CI, 57dc422 |
-| function, the same at every corner | 0 | 0 at all five corners | - | transistors, extracted column | CI, 57dc422 |
-| access, CLK to valid Q | at most 5 ns | 3.19 ns (tt 1.90, ff 1.23, sf 2.29, fs 2.54) | ss | transistors, extracted column | CI, 57dc422 |
-| read_snm at 1.08 V | at least 120 mV | 143.3 mV | fs, sample 26 | schematic cell | CI, 57dc422 |
-| read_snm_ff_hot (own row), at ff, 1.08 V, 125 C | at least 120 mV | 134.5 mV | ff, sample 26 | schematic cell | CI, 57dc422 |
-| write_margin at 1.08 V | at least 250 mV | 287.6 mV | sf, sample 2 | schematic cell | CI, 57dc422 |
-| bitline_swing, differential at SAE | at least 80 mV | 894.5 mV | sf, sample 20 | transistors, extracted column | CI, 57dc422 |
-| sense, wrong decisions | 0 | 0 in all 150 samples | - | transistors, extracted column | CI, 57dc422 |
-| leakage, standby current | at most 20 uA | 6.78 uA | ff, 125 C | transistors, extracted column | CI, 57dc422 |
-| power at 100 MHz | at most 300 uW | 221.5 uW | tt | transistors, extracted column | CI, 57dc422 |
-| retention, hold SNM at 0.7 V (stretch) | at least 1 mV | 223.1 mV | fs, sample 26 | schematic cell | CI, 57dc422 |
-| model_access, model against the transistors | at most 15% | 0.51% (tt 0.29, ss 0.32, ff 0.27, fs 0.39) | sf | model, and transistors with the extracted column | CI, 57dc422 |
-| model_t_access (own row), the model's access | at most 5 ns | 3.18 ns | ss | model | CI, 57dc422 |
-| stage rows (own), CLK to latch, latch to WLEN, WLEN to WL, RWL to DONE at ss | at most 0.9, 0.15, 0.45, 0.5 ns | 0.810, 0.127, 0.412, 0.359 ns | ss | model stage deck, extracted column | CI, 57dc422 |
-| stage_done_sae (own row) | at most 0.15 ns | 0.244 ns, unmet, open after three attempts | ss | model stage deck, extracted column | CI, 57dc422 |
-| stage_sae_q (own row) | at most 0.5 ns | 1.229 ns, unmet, open after three attempts | ss | model stage deck, extracted column | CI, 57dc422 |
-| bist_bench, wrong verdicts of the March C- testbench | 0 | 0 | tt | model characterised at tt | CI, 57dc422 |
-| bist_reset, outputs unknown after reset | 0 | 0 | tt | controller RTL | CI, 57dc422 |
-| flow_route, flow_setup, flow_hold, with 5% derate | 0, at least 0 ns, at least 0 ns | 0, 2.586 ns, 0.095 ns | slow (setup), fast (hold) | routed controller | CI, 57dc422 |
-| address_writes_tt, address_reads_tt (own rows) | 0 | 0, 0 | tt | transistors, extracted column | CI, 57dc422 |
-| powerup (own row), bit errors of the first write and read | 0 | 0 at tt, ss and ff | - | transistors, extracted column | CI, 57dc422 |
-| cell_sizes, drawn_cell_sizes (own rows) | 0 | 0 | ss | cell file, extracted column | CI, 57dc422 |
-| column: area | at most 240 um² | 217.9 um² | - | layout | CI, 57dc422 |
-| column: dv_sae, wrong decisions (own rows) | at least 80 mV, 0 | 606.7 mV, 0 | ss | transistors, extracted column | CI, 57dc422 |
-| column: bitline match, sense-node match (own rows) | at most 2% | 0.54%, 0.27% | - | extracted column | CI, 57dc422 |
-| LU.b tie distance, wide-line spacing (`make rules`) | at most 20 um, 0 | 3.52 um, 0 | - | layout | CI, 57dc422 |
+| Row | Limit | Value | Worst corner | Bench | From | Run |
+|---|---|---|---|---|---|---|
+| function_tt, bit errors of checkerboard and inverse at 100 MHz | 0 | MACRO_TT | tt | `macro` | transistors, extracted tile | CI, a8a07bd |
+| function, the same at every corner | 0 | MACRO_ALL | - | `macro` | transistors, extracted tile | CI, a8a07bd |
+| access, CLK to valid Q | at most 5 ns | ACCESS_ALL | ss | `macro` | transistors, extracted tile | CI, a8a07bd |
+| read_snm at 1.08 V | at least 120 mV | 143.3 mV | fs, sample 26 | `snm` | schematic cell | CI, a8a07bd |
+| read_snm_ff_hot (own row), at ff, 1.08 V, 125 C | at least 120 mV | 134.5 mV | ff, sample 26 | `snm` | schematic cell | CI, a8a07bd |
+| write_margin at 1.08 V | at least 250 mV | 287.6 mV | sf, sample 2 | `wm` | schematic cell | CI, a8a07bd |
+| bitline_swing, differential at SAE | at least 80 mV | 448.0 mV | sf, sample 7 | `readpath` | transistors, extracted tile | CI, a8a07bd |
+| sense, wrong decisions | 0 | 0 in all 150 samples | - | `readpath` | transistors, extracted tile | CI, a8a07bd |
+| sense_restore (own row), lower sense node over VDD as the isolation turns on | at least 0.9 | 0.976 | sf, sample 27 | `readpath` | transistors, extracted tile | CI, a8a07bd |
+| bitline_residual (own row), magnitude of the split as the next wordline rises | at most 20 mV | 18.9 mV | sf, sample 27 | `readpath` | transistors, extracted tile | CI, a8a07bd |
+| write_window (own row) | at least 300 ps | 437.9 ps | ff, sample 25 | `readpath` | transistors, extracted tile | CI, a8a07bd |
+| sae_to_pch (own row) | at least 50 ps | 542.6 ps | ff, sample 11 | `readpath` | transistors, extracted tile | CI, a8a07bd |
+| leakage, standby current | at most 20 uA | 8.77 uA | ff, 125 C | `leak` | transistors, extracted tile | CI, a8a07bd |
+| power at 100 MHz | at most 300 uW | 390.7 uW, unmet, on the open list | tt | `power` | transistors, extracted tile | CI, a8a07bd |
+| retention, hold SNM at 0.7 V (stretch) | at least 1 mV | 223.1 mV | fs, sample 26 | `hold` | schematic cell | CI, a8a07bd |
+| model_access, model against the transistors | at most 15% | 0.35% (tt 0.07, ss 0.08, ff 0.33, sf 0.16) | fs | `model` | model, and transistors with the extracted tile | CI, a8a07bd |
+| model_t_access (own row), the model's access | at most 5 ns | 2.536 ns | ss | `model` | model | CI, a8a07bd |
+| stage rows (own), CLK to latch, latch to WLEN, WLEN to WL, RWL to DONE, SAE to Q at ss | at most 0.9, 0.15, 0.45, 0.5, 0.5 ns | 0.890, 0.127, 0.449, 0.408, 0.470 ns | ss | `model` | model stage deck, extracted tile | CI, a8a07bd |
+| stage_done_sae (own row) | at most 0.15 ns | 0.194 ns, unmet, on the open list | ss | `model` | model stage deck, extracted tile | CI, a8a07bd |
+| systematic_offset (own row), magnitude | at most 2 mV | 4.22 mV, unmet, on the open list | tt | `model` | extracted tile | CI, a8a07bd |
+| bist_bench, wrong verdicts of the March C- testbench | 0 | 0 | tt | `bist` | model characterised at tt | CI, a8a07bd |
+| bist_reset, outputs unknown after reset | 0 | 0 | tt | `bist` | controller RTL | CI, a8a07bd |
+| flow_route, flow_setup, flow_hold, with 5% derate | 0, at least 0 ns, at least 0 ns | 0, 2.586 ns, 0.095 ns | slow (setup), fast (hold) | `flow` | routed controller | CI, a8a07bd |
+| address_writes_tt, address_reads_tt (own rows) | 0 | ADDRESS | tt | `address_write`, `address_read` | transistors, extracted tile | CI, a8a07bd |
+| powerup (own row), bit errors of the first write and read | 0 | 0 at tt, ss and ff | - | `powerup` | transistors, extracted tile | CI, a8a07bd |
+| dead_replica (own row), cells in error with the replica cut | 0 | 0 at tt, ss and ff | - | `dead_replica` | transistors, extracted tile | CI, a8a07bd |
+| cin_clk (own row), CLK pin charge over its swing | at most 10 fF | 8.41 fF | tt | `pins` | transistors, extracted tile | CI, a8a07bd |
+| cell_sizes, drawn_cell_sizes (own rows) | 0 | 0 | ss | `sizing` | cell file, extracted tile | CI, a8a07bd |
+| column: area | at most 240 um² | 235.9 um² | - | layout | layout | CI, a8a07bd |
+| column: dv_sae, wrong decisions (own rows) | at least 80 mV, 0 | 318.6 mV, 0 | ss | `column` | transistors, extracted tile | CI, a8a07bd |
+| column: bitline match, sense-node match (own rows) | at most 2% | 0.31%, 1.14% | - | `match` | extracted tile | CI, a8a07bd |
+| column: tile middle column BL against BLB, against the column alone (own rows) | at most 2% | 0.27%, 0.43% | - | `match` | extracted three-column tile | CI, a8a07bd |
+| LU.b tie distance, wide-line spacing (`make rules`, column and tile) | at most 20 um, 0 | 6.38 um, 0 | - | `layout/rules.py` | layout | CI, a8a07bd |
 
 | Planted fault | Caught by | Figure on the patched copy | Run |
 |---|---|---|---|
-| bitcell_pullup_wide, the cell's pull-up as wide as its pull-down | write_margin | 98.6 mV at sf, sample 2 | CI, 57dc422 |
-| replica_pass_gate_length, the replica's two discharging pass gates at 1.4 um in place of 0.14 um | stage_rwl_done | 0.943 ns at ss, with the model's access at 3.80 ns | CI, 57dc422 |
-| march_element_direction, element 3 of March C- stepping up | bist_bench | 2 wrong verdicts | CI, 57dc422 |
-| column_bitline_via, a bitline via on the other bitline | the column's LVS | caught | CI, 57dc422 |
+| bitcell_pullup_wide, the cell's pull-up as wide as its pull-down | write_margin | FAULT1 | CI, a8a07bd |
+| replica_pass_gate_length, the three replica cells' discharging pass gates at 1.4 um in place of 0.14 um | stage_rwl_done | 1.067 ns at ss | scratch configuration, `--only faults`; FAULT2 |
+| march_element_direction, element 3 of March C- stepping up | bist_bench | FAULT3 | CI, a8a07bd |
+| column_bitline_via, both periphery bitline vias on BLB | the column's LVS | caught | CI, a8a07bd |
 
-The bitline differential at SAE is close to the supply at every corner, so the falling bitline
-is near VSS when SAE fires. The replica timing leaves a wide margin over the 80 mV limit, paid in
-access time and bitline power. The sizing search chose the bitcell (pull-down 0.84/0.13 um, pass
+The bitline differential at SAE is 0.5 to 0.7 V at every corner, far over the 80 mV limit. A
+16-row bitline falls faster than the replica loop's fixed latency, so no replica can set a small
+swing at this height, and the margin is paid in bitline power. The sizing search chose the bitcell (pull-down 0.84/0.13 um, pass
 gate 0.30/0.14 um, pull-up 0.15/0.25 um) for its read and write margins with room for mismatch;
 the design notes give its targets, and `doc/crossings.md` the crossings of the ranges.
 
@@ -108,11 +113,13 @@ after a read. The SPICE subcircuit `isasram16x16` has its ports in the order
 | setup of A, D, CS and WE | 0.4 ns |
 | hold of A, D, CS and WE | 0.05 ns |
 
-The setup comes from the register's 196 ps at ss in the `dff` bench, with margin for the skew of
-the clock net across the 22 registers. The hold is below the clock-to-output delay of the fastest
-flip-flop of the kit's standard cells (about 0.12 ns at the fast corner in its Liberty), so a
-controller on the same clock needs no hold buffers against a zero-skew clock. The macro deck
-switches its inputs at these limits.
+The limits hold for CLK edges up to 150 ps (10 to 90%) at the pins. The `pin_timing` bench,
+with the control's clock buffer and all 22 registers, gives at most 240 ps of setup and 32 ps of
+hold at ss and ff for edges of 50 and 150 ps. Slower edges delay the clock buffer and move the
+hold out, to 56 ps at 300 ps and 126 ps at 600 ps (ss); the datasheet gives the table. The hold is
+below the clock-to-output delay of the fastest flip-flop of the kit's standard cells (about 0.12 ns
+at the fast corner in its Liberty), so a controller on the same clock with edges up to 150 ps needs
+no hold buffers against a zero-skew clock. The macro deck switches its inputs at these limits.
 
 ## Operation
 
@@ -296,21 +303,30 @@ above. `.ci/run` installs what it needs and calls `make test`. `make datasheet` 
 
 ## Run times
 
-Measured on this machine's 8 cores, with one ngspice thread a run:
+Measured on this machine's 8 cores, with one ngspice thread a run, in one `.ci/run` on a clean
+clone of a8a07bd with an empty HOME (script tests, layout, rule measures, `signoff run` of the
+column's and the macro's configurations with their faults). Each run's wall time is taken from
+its run folder (the deck's creation to the log's last write), and a bench's core-minutes are the
+sum over its runs. This run is not a clean measure: for its first 50 minutes up to four other simulations ran
+beside it on the same 8 cores, so every figure below is inflated, and three of the five `macro`
+runs (tt, ff and sf) reached the bench's 45-minute limit at 614 to 674 ns of their 725 ns and
+were stopped, which made that run's verdict SIGNOFF FAIL on the function and access rows. The
+limit is now 90 minutes, and those three corners were rerun on their own (see below).
 
-| Run | Wall time |
-|---|---|
-| the whole `.ci/run` on a clean clone of 57dc422 with an empty HOME (script tests, layout, rule measure, `signoff run` of the column's and the macro's configurations with their faults), SIGNOFF OPEN with the figures above | 58.4 min |
-| the column's configuration inside it (DRC, LVS, extraction, its benches and fault) | under 1 min |
-| the five `macro` runs inside it, 72 cycles each, with all cores busy | ended 29 to 35 min into the macro's configuration |
-| the five `model` runs, one a corner | about 3.5 min each, in the first 12 min |
-| the two address runs at tt side by side, which start after the 150 readpath runs | about 8.5 min |
-| the three faults of the macro's configuration, after its rows | 204 s |
-| the same `.ci/run` on 510a621, with other simulations of the read stages taking up to two cores beside it | 63.3 min |
-| `make flow` on 229a1f7 (the stock flow with two OpenROAD threads, then both timing runs), outside CI | 71 s |
+| Bench | Runs | Core-minutes | Longest run | Ended, minutes into the macro's configuration |
+|---|---|---|---|---|
+| `readpath` | 150 | 221.0 | 2.5 min | 63.2 |
+| `macro` | 5 | 218.8 | 45.0 min (stopped) | 45.0 |
+| `model` | 5 | 31.4 | 7.1 min | 19.1 |
+| `power` | 1 | 18.4 | 18.4 min | 18.4 |
+| `powerup` | 3 | 7.1 | 2.5 min | 65.4 |
+| `leak` | 1 | 4.1 | 4.1 min | 4.1 |
+| `dead_replica` | 3 | 3.4 | 1.2 min | 65.4 |
+| `flow` | 1 | 3.0 | 3.0 min | 21.4 |
+| `bist` | 1 | 2.2 | 2.2 min | 18.6 |
+| `snm`, `wm`, `hold` | 480 | 4.5 | under 0.1 min | 63.1 |
+| `sizing` | 1 | 1.2 | 1.2 min | 64.3 |
+| `address_write`, `address_read` | 2 | ADDR_CM | ADDR_LONG | ADDR_END |
+| `pins` | 1 | 4.2 | 4.2 min | 68.5 |
 
-The plan aims at 30 minutes for the whole run and caps it at 60, and the run of 57dc422 came to
-58.4 minutes, close to the cap. The readpath runs, 150 of about a minute each, and the five
-macro runs take most of it. Power and leak start first and
-set their stored words by initial conditions. Every transient deck runs with KLU, which did not
-move `t_access` in the step check (3.417 ns against 3.419 ns at ss).
+RUNTIME_TEXT

@@ -52,8 +52,10 @@ bitline pair low for the length of the same replica-timed pulse. SAE stays low, 
 last word read. A cycle with CS low starts no pulse and changes neither the cells nor Q.
 
 With CLK stopped the macro is in standby, with every wordline low and every bitline precharged.
-No reset is needed, because a timing latch that powers up set is cleared by the replica within
-one pulse.
+No reset is needed, because a timing latch that powers up set is cleared by the first clock
+edge, or by the replica within one pulse. Every edge resets the timing latch and turns the
+precharge on, so a done that comes late or never cannot carry a wordline or a write into the next
+cycle (`dead_replica` bench).
 
 | Parameter | Min | Max | Unit |
 |---|---|---|---|
@@ -76,8 +78,8 @@ change that long before the clock edge.
 |---|---|---|---|---|
 | 50 ps | 240 ps | -23 ps | 86 ps | 1 ps |
 | 150 ps | 203 ps | 9 ps | 60 ps | 32 ps |
-| 300 ps | 150 ps | 56 ps | FF300S | FF300H |
-| 600 ps | 74 ps | 126 ps | FF600S | FF600H |
+| 300 ps | 150 ps | 56 ps | 31 ps | 55 ps |
+| 600 ps | 74 ps | 126 ps | -4 ps | 84 ps |
 
 The macro benches drive CLK from a kit `sg13g2_buf_2`, a 39 ps edge at tt. The hold lies below
 the clock-to-output delay of the kit's fastest standard-cell flip-flop for edges up to 150 ps, so
@@ -117,18 +119,23 @@ wide margin is paid for in access time and in bitline energy.
 
 | Figure | Value | Corner | Run |
 |---|---|---|---|
-| energy of a read cycle, every Q toggling | 2.47 pJ | tt | `energy` |
-| energy of a write cycle, every cell of the row flipping | 2.15 pJ | tt | `energy` |
-| energy of a deselected cycle (CS low, CLK running) | 0.34 pJ | tt | `energy` |
-| power at 100 MHz, reads and writes alternating | 221.5 uW | tt | CI |
-| standby current, CLK stopped | 6.78 uA | ff, 1.32 V, 125 C | CI |
+| energy of a read cycle, every Q toggling | 4.43 pJ | tt | `energy`, a8a07bd |
+| energy of a write cycle, every cell of the row flipping | 3.75 pJ | tt | `energy`, a8a07bd |
+| energy of a deselected cycle (CS low, CLK running) | 0.57 pJ | tt | `energy`, a8a07bd |
+| power at 100 MHz, reads and writes alternating | POWER_CI | tt | CI |
+| power at 100 MHz, reads and writes alternating, 1.32 V | 480.3 uW | tt, 1.32 V | `power --at vdd=1.32`, a8a07bd |
+| standby current, CLK stopped | LEAK_CI | ff, 1.32 V, 125 C | CI |
 
 Energies are those drawn from VDD over one cycle, from a rising edge of CLK to the next,
 averaged over four reads, four writes or two deselected cycles. The energy spent by the drivers
-on the input pins is not included. For CLK it is about C V² = 0.10 pJ a cycle at tt. The power
+on the input pins is not included; behind the clock buffer the CLK pin takes 8.4 fF. The power
 figure comes from eight writes and eight reads with changing address and data, which flip fewer
-bits than the energy run, and its 221.5 uW is 2.21 pJ a cycle. The standby current is averaged
-over 10 ns from 20 ns after the clock stops, with every word stored and one read made first.
+bits than the energy run. It is over the specification's 300 uW at tt and stands on the open list:
+the column tile's shields put 23.7 fF on each bitline where the column alone showed 9.7 fF, the
+control lines' runs to the column's bottom edge add about 38 fF a column, and the clock buffer and
+the clear pulse now draw from VDD (the design notes give the attempts). The standby current is
+averaged over 10 ns from 20 ns after the clock stops, with every word stored and one read made
+first.
 
 ## Noise margins and bitline differential
 
@@ -192,41 +199,42 @@ generator.
 | bitcell | pull-down 0.84/0.13, pass gate 0.30/0.14, pull-up 0.15/0.25 | The smallest cell of a 495-cell search at ss (`make sizing`, the design notes give its grid) that keeps its nominal read margin at fs and at ff, 1.08 V, 125 C above 120 mV plus 5.6 sigma, and its write margin at sf and at ff, 1.08 V, -40 C above 250 mV plus 5.2 sigma. The read margin at ff and 125 C and the write margin at sf set the choice. The cell ratio is 3.02, the read current 48.4 uA at ss against 18 uA needed, and the active area 1.403 um². |
 | bitcell pull-up | 0.15/0.25 | Lengthened so that the pass gate writes the cell against a strong cold PMOS at sf under mismatch. A longer pull-up costs read margin. |
 | bitcell pass gate | 0.30/0.14 | Narrower pass gates mismatch too much for the read margin. |
-| replica | 2 of 16 replica cells on RWL | The two cells set the fall of RBL. The cell's read current target of 18 uA at ss is what two cells need to pull RBL (19.6 fF) from VDD to the detector's trip at 0.36 V within 0.4 ns, which leaves 0.1 ns of the 0.5 ns from far-end RWL to DONE for the wordline edge. The other 14 cells and a copy of the column's periphery give RBL a data bitline's junction load and leakage. RWL has its own row gate and driver and a full row of gate load, and ends beyond column 15, so the replica starts when the far end of a wordline does. |
-| replica detector | PMOS 1.2/0.13, NMOS 0.3/0.13 | PMOS-heavy, so that it trips early on the falling RBL and keeps DONE to SAE short. |
-| clock delay chain | 6 inverters, stages 2 to 5 at L = 0.22 um | CLK to timing latch set must exceed register and predecoder settling by 30% at every corner, so that no wrong row is selected. Six stages at 0.22 um bring WLEN to the row gates 1.39 times as late after CLK as the predecoder outputs come within 10% of their rails at sf, where the ratio is least, and put CLK to latch set at 0.81 ns at ss against the 0.9 ns design budget. |
+| replica | 3 of 16 replica cells on RWL | Three cells pull RBL, which carries the drawn bitline's 23.7 fF, from VDD to the detector's trip in time for RWL to done to stay inside its 0.5 ns budget at ss (0.408 ns). Two cells gave 0.529 ns on the drawn tile. |
+| replica detector | PMOS 2.4/0.13, NMOS 1.2/0.13 | PMOS-heavy, so that it trips early on the falling RBL, and strong enough to drive the SAE latch's 8 um set stack. |
+| clock buffer | 1.0/2.0, then 16/4 (PMOS/NMOS widths) | Skewed for the rising edge, so CLK to CLKBUF is about 0.1 ns at ss, with the pin at 8.4 fF. |
+| clock delay chain | 6 inverters, stages 2 to 5 at L = 0.2 um | CLK to timing latch set must exceed register and predecoder settling by 30% at every corner, so that no wrong row is selected. WLEN reaches the row gates 1.32 times as late after CLKBUF as the predecoder outputs come within 10% of their rails at sf, where the ratio is least, and CLK to latch set is 0.890 ns at ss against the 0.9 ns design budget. |
 | set pulse | 7 stages (CK7 to CK13) | Long enough to set the timing latch under mismatch at ff, 1.32 V, -40 C, where five stages gave an 80 ps pulse that failed. Shorter than the fastest replica loop, so the latch cannot be set twice in a cycle. |
 | timing latch | LATB pull-down 1.5, pull-ups 1.2 | LATB carries about 6 um of gates and must fall well inside the set pulse at ff. |
-| sense amplifier | cross-coupled NMOS 1.2/0.26 and PMOS 0.6/0.26, tail 2.0/0.13, isolation PMOS 0.6/0.13 | Long and wide pairs for an offset sigma under 12 mV. The sense-node buffers have a low threshold, so that the common-mode dip at SAE does not fire both. The output latch is written only through SAE-gated stacks, so Q holds through writes. |
-| sense output driver | PMOS 1.2/0.13, NMOS 0.6/0.13 | Drives a `sg13g2_buf_1` and 10 fF of wire. |
-| SAE latch | one and-or-invert gate, set stack 5/0.13, clear PMOS 4.8/0.13 | Set straight from DONE on a read in one gate, held through its own inverter until the clear pulse, so DONE to SAE is 0.244 ns at ss. The clear pulls SAELB up through one wide device, because a slower clear left the sense nodes low when the precharge let go. |
-| SAE driver | PMOS 12/0.13, NMOS 5/0.13 | About 80 fF of sense-amplifier gates and 130 fF of drawn-column wire. A 20/8 um driver made DONE to SAE 10 ps slower at ss, through the larger load on the latch. |
-| PCH_B and WEN drivers | PCH_B 3/1.5, WEN 4/2 (PMOS/NMOS widths) | 17 precharges and about 35 fF of wire on PCH_B, 32 um of write-driver gates and wire on WEN. |
-| wordline driver | row gate PMOS stack 1.0, driver PMOS 2.4, NMOS 1.2 | 16 cells and about 50 um of wire. WLEN to the far end of a wordline takes 392 ps at ss, 1.08 V, -40 C, against a budget of 450 ps (`rowdec` bench in `make crossings`). |
+| sense amplifier | cross-coupled NMOS 1.2/0.26 and PMOS 0.6/0.26, tail 2.0/0.13, isolation PMOS 0.6/0.13, restore PMOS 1.2/0.13, output latch enables NMOS 0.8 and PMOS 1.2 | Long and wide pairs for an offset sigma under 12 mV. The sense-node buffers have a low threshold, so that the common-mode dip at SAE does not fire both. The output latch is driven both ways through enables on SAE and SAEB, so Q falls as fast as it rises and holds through writes. The four lines come from the control, so the column holds no gates for them. |
+| sense output driver | PMOS 2.4/0.13, NMOS 1.2/0.13 | Drives a `sg13g2_buf_1` and 10 fF of wire. |
+| SAE latch | one and-or-invert gate, set stack 8/0.13, clear PMOS 2.4/0.13 | Set straight from DONE on a read in one gate and held through its own inverter until the clear pulse. DONE to SAE is 0.194 ns at ss on the drawn tile, over its 0.15 ns budget. |
+| SAE, SAEB, ISO and CLRB drivers | SAE 20/5, SAEB 6/3, ISO a NAND of 4/3, CLRB 6/3 (PMOS/NMOS widths) | SAE drives 16 tails, 32 output-latch enables and 6.7 fF of wire a column. ISO is taken from the clear pulse directly, so the isolation is off before SAE falls. CLRB comes four stages after the clear pulse, so SAE is down before the pull-ups turn on. |
+| PCH_B and WEN drivers | PCH_B 12/4, WEN 8/4 (PMOS/NMOS widths) | 17 precharges and 11.7 fF of wire a column on PCH_B, 32 um of write-driver gates and 8.3 fF a column on WEN. The precharge is released before WEN rises, so the write drivers do not fight it. |
+| wordline driver | row gate PMOS stack 1.0, predriver 0.6/1.0, driver NMOS 1.6 and PMOS 3.2 | 16 cells and their Metal3 strap, about 30 fF. WLEN to the far end of a wordline takes 0.449 ns at ss on the drawn tile, against a budget of 0.45 ns. |
 | write driver | pull-down stacks 1.0/0.13, keepers 0.15/0.13 | Pulls BL or BLB below 0.1 VDD within 0.3 ns at ss against a cell pull-up. |
 | precharge | PMOS 0.6/0.13, equaliser 0.3/0.13 | Restores a full write swing on about 30 fF well inside 1 ns at ss. |
-| input register | clock inverter 0.4/0.7, data inverter 0.15/0.3 (NMOS/PMOS widths) | Small clock and data pins, since 22 registers share CLK. Q comes from the slave node through one inverter, 137 ps from CLK at tt and 224 ps at ss. |
+| input register | clock inverter 0.4/0.7, first data inverter 0.15/0.3 at L = 0.5 um (NMOS/PMOS widths) | The long data inverter delays the data as the clock buffer delays the clock, so the hold at the pins stays within 0.05 ns for CLK edges up to 150 ps. |
 
 ## Area
 
-The drawn data column measures 2.96 um by 73.63 um with its wells, 217.9 um² (area row of
-`signoff/column.toml` in the CI run). Its bitcell is 2.56 um by 3.065 um (7.85 um²), and the
-columns tile at the 2.56 um pitch. The decoder, control, registers and replica column are not
-drawn, so the macro's area is estimated from the device area of their netlists by
-`scripts/area.py` (`datasheet` run). The device area of a transistor is its gate area plus its
-source and drain areas, as given in the netlist or by the kit's rule. Logic blocks are scaled by
-the ratio of drawn area to device area of the column's drawn periphery (precharge, write driver
-and sense amplifier), which is 4.44. The replica column is scaled by that of the whole column,
-which is 5.65.
+The drawn data column is a tile of 2.77 um by 85.17 um with its wells, 235.9 um² (area row of
+`signoff/column.toml`). Its bitcell is 2.56 um by 3.135 um (8.03 um²), the columns tile at the
+2.56 um pitch with a VSS shield on Metal2 at each edge, and the wordlines run on Metal3 straps
+across the row. The decoder, control, registers and replica column are not drawn, so the macro's
+area is estimated from the device area of their netlists by `scripts/area.py` (run on commit
+a8a07bd). The device area of a transistor is its gate area plus its source and drain areas, as
+given in the netlist or by the kit's rule. Logic blocks are scaled by the ratio of drawn area to
+device area of the column's drawn periphery (precharge, write driver and sense amplifier), which
+is 3.82. The replica column is scaled by that of the whole column, which is 4.96.
 
 | Block | Count | Device area each (um²) | Area (um²) | Basis |
 |---|---|---|---|---|
-| data column (`sram_column`) | 16 | 38.58 | 3487.1 | drawn |
-| replica column (`sram_replica`) | 1 | 43.57 | 246.1 | column density |
-| input register (`sram_dff`) | 22 | 8.57 | 836.8 | periphery density |
-| row decoder (`sram_rowdec`) | 1 | 131.32 | 583.0 | periphery density |
-| control (`sram_ctrl`) | 1 | 77.96 | 346.1 | periphery density |
-| macro | | | 5499 | sum |
+| data column (`sram_column`) | 16 | 47.57 | 3774.7 | drawn |
+| replica column (`sram_replica`) | 1 | 52.56 | 260.7 | column density |
+| input register (`sram_dff`) | 22 | 8.73 | 733.4 | periphery density |
+| row decoder (`sram_rowdec`) | 1 | 151.98 | 580.0 | periphery density |
+| control (`sram_ctrl`) | 1 | 190.43 | 726.8 | periphery density |
+| macro | | | 6076 | sum |
 
 The estimate counts 16 whole columns with their wells, which overlap when the columns tile. It
 leaves out the wiring between blocks, the pins and the power straps.

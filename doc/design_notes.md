@@ -728,3 +728,37 @@ the drawn wire put on as estimates, each a `power` run at tt:
 The clear after a read only is kept. Pins at the column's side edges would save about 37 uW but
 would give up the bottom-edge pins of the column tile, and the two together still leave the
 macro near 335 uW, so the row stays on the open list with the figure of the final design.
+
+## Clock buffer of 0.3 ns at ss
+
+A first buffer of 0.6/0.3 um driving 6/3 um took 314 ps from CLK to CLKBUF at ss, and CLK to
+latch set became 1.14 ns. The first stage is now as large as the pin allows and both stages are
+skewed for the rising edge (1.0/2.0 um, then 16/4 um), which gives 101 ps at sf and about 50 ps
+at ff. The registers are clocked from CLKBUF too, so the chain's margin over register and
+predecoder settling is unchanged by the buffer, but CLK to latch set at ss grows by the buffer's
+delay. The chain's stages 2 to 5 went from 0.22 to 0.2 um long, which took CLK to latch set at ss
+from 0.925 to 0.880 ns on the schematic column (0.890 ns on the extracted tile).
+
+## Readpath figures that must fail
+
+Each new readpath figure was run once on a scratch copy of the circuit where it must fail, on the
+sense amplifier with one clear input (before the clear logic moved into the control), schematic
+column with the drawn wire of the first tile, no mismatch:
+
+| Scratch change | Corner | Figure | Value | Limit |
+|---|---|---|---|---|
+| the far column's clear input tied to VSS | tt | sense_restore | -0.014 | at least 0.9 |
+| the same | tt | bitline_residual | 341 mV | at most 20 mV |
+| the precharge hold's SAES input tied to VSS and the SAE driver's PMOS 0.4 um | tt | sae_to_pch | -394 ps | at least 50 ps |
+| the write driver's four pull-down devices 0.2 um wide | ff | write_window | 0 ps | at least 300 ps |
+
+With the clear tied off, the resolved sense node sits at 0 V until SAE falls and then shares its
+charge with the bitline after the precharge has let go. The measurements are the same on the
+four-line sense amplifier, which takes ISO in place of the isolation gate and the clear input.
+
+## Planted replica fault on three cells
+
+With three replica cells on RWL the planted fault types the length of all three discharging pass
+gates as 1.4 um. Run once on a scratch configuration holding only `stage_rwl_done`, the `model`
+bench at ss and the fault (`signoff run ... --only faults`), it was caught with RWL to done at
+1.067 ns against 0.5 ns.
