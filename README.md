@@ -40,13 +40,17 @@ fs (1.08 V, 125 C). Every bench of the macro runs on the extracted column tile: 
 columns of the macro, address, power, leak, pins and model reference benches, and the far column
 of readpath, powerup, dead_replica and the model's stage deck. The cell benches run the bitcell's
 schematic alone, and the other blocks (decoder, control, registers, replica) are schematics with
-estimated wire loads. VERDICT_TEXT
+estimated wire loads. The run's verdict was SIGNOFF FAIL, because three of the five `macro`
+runs were stopped at the bench's 45-minute limit with other simulations beside them (see Run
+times); the limit is now 90 minutes. Every other row is met except power, DONE to SAE and the
+systematic offset, which are on the open list with their attempts, and the column's configuration
+gave SIGNOFF PASS.
 
 | Row | Limit | Value | Worst corner | Bench | From | Run |
 |---|---|---|---|---|---|---|
-| function_tt, bit errors of checkerboard and inverse at 100 MHz | 0 | MACRO_TT | tt | `macro` | transistors, extracted tile | CI, a8a07bd |
-| function, the same at every corner | 0 | MACRO_ALL | - | `macro` | transistors, extracted tile | CI, a8a07bd |
-| access, CLK to valid Q | at most 5 ns | ACCESS_ALL | ss | `macro` | transistors, extracted tile | CI, a8a07bd |
+| function_tt, bit errors of checkerboard and inverse at 100 MHz | 0 | not established: stopped at 674 ns of 725 ns by the 45-minute limit | tt | `macro` | transistors, extracted tile | CI, a8a07bd |
+| function, the same at every corner | 0 | 0 at ss and fs; tt, ff and sf stopped by the limit | - | `macro` | transistors, extracted tile | CI, a8a07bd |
+| access, CLK to valid Q | at most 5 ns | 2.56 ns (fs 2.02); tt, ff and sf stopped by the limit, model reference 1.56, 1.02, 1.96 | ss | `macro` | transistors, extracted tile | CI, a8a07bd |
 | read_snm at 1.08 V | at least 120 mV | 143.3 mV | fs, sample 26 | `snm` | schematic cell | CI, a8a07bd |
 | read_snm_ff_hot (own row), at ff, 1.08 V, 125 C | at least 120 mV | 134.5 mV | ff, sample 26 | `snm` | schematic cell | CI, a8a07bd |
 | write_margin at 1.08 V | at least 250 mV | 287.6 mV | sf, sample 2 | `wm` | schematic cell | CI, a8a07bd |
@@ -329,4 +333,10 @@ limit is now 90 minutes, and those three corners were rerun on their own (see be
 | `address_write`, `address_read` | 2 | ADDR_CM | ADDR_LONG | ADDR_END |
 | `pins` | 1 | 4.2 | 4.2 min | 68.5 |
 
-RUNTIME_TEXT
+The whole run took RUN_WALL min of wall time. The readpath runs (150 of about 1.5 minutes each beside
+the other simulations) and the five macro runs take most of it. The macro and step50 decks now
+hold the 50 ps step cap only around the edges, which took the step pattern at ss from 27,317 to
+18,742 Newton iterations (design notes), and readpath runs five cycles from initial conditions,
+which halved its ngspice time in a run side by side with others (54 s against 103 s at tt). The
+aim of 30 minutes on 8 cores and 200 core-minutes was not reached, and no clean whole run was
+timed in this round, so where the run stands against it is not known.

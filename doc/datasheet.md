@@ -62,7 +62,7 @@ cycle (`dead_replica` bench).
 | clock period | 10 | | ns |
 | setup of A, D, CS and WE to CLK rising | 0.4 | | ns |
 | hold of A, D, CS and WE after CLK rising | 0.05 | | ns |
-| CLK rising to Q valid on a read | | 3.19 | ns |
+| CLK rising to Q valid on a read | | 2.56 | ns |
 
 Setup and hold are taken at the pins against CLK at half supply, and the macro bench switches its
 inputs at these limits. The clock buffer delays every register's clock against its data pin, and
@@ -90,30 +90,31 @@ at 100 MHz with a 50% duty cycle.
 
 The access time is the largest delay from CLK at half supply to the last crossing of Q through
 half supply, over every read and every bit that changes in the `macro` bench (a checkerboard and
-its inverse written and read over 72 cycles at 100 MHz). Figures are from the CI run.
+its inverse written and read over 72 cycles at 100 MHz). Figures are from the CI run of a8a07bd
+on the extracted column tile where its `macro` runs finished; the runs at tt, ff and sf were
+stopped at the bench's 45-minute limit with other simulations beside them, and the model's
+transistor reference (one write and one read on the same macro) is given for every corner.
 
-| Corner | Process | VDD | Temperature | Access (ns) | Limit (ns) |
-|---|---|---|---|---|---|
-| tt | tt | 1.2 V | 27 C | 1.90 | 5 |
-| ss | ss | 1.08 V | 125 C | 3.19 | 5 |
-| ff | ff | 1.32 V | -40 C | 1.23 | 5 |
-| sf | sf | 1.08 V | -40 C | 2.29 | 5 |
-| fs | fs | 1.08 V | 125 C | 2.54 | 5 |
+| Corner | Process | VDD | Temperature | Access, `macro` (ns) | Access, model reference (ns) | Limit (ns) |
+|---|---|---|---|---|---|---|
+| tt | tt | 1.2 V | 27 C | ACC_TT | 1.562 | 5 |
+| ss | ss | 1.08 V | 125 C | 2.561 | 2.538 | 5 |
+| ff | ff | 1.32 V | -40 C | ACC_FF | 1.020 | 5 |
+| sf | sf | 1.08 V | -40 C | ACC_SF | 1.964 | 5 |
+| fs | fs | 1.08 V | 125 C | 2.017 | 2.002 | 5 |
+
+The output latch is driven both ways through enables on SAE and SAEB, so Q falls as fast as it
+rises, and SAE to Q at ss is 0.470 ns against 1.229 ns before. The plots below
+(`access_corners.png`, `read_ss.png`) were made on commit 57dc422, before the column tile and the
+four sense lines, and were not remade in this round.
 
 ![access time at each corner](access_corners.png)
 
-Reads that take Q from 1 to 0 set the access time. On a read of a 0 the output latch pulls its
-node O low through the SAE-gated stack, but its other node OB, which drives Q through the output
-inverter, rises only through the keeper PMOS (0.15/0.39 um). A read of a 1 pulls OB down through
-a stack instead. In the `readpath` bench at ss on 57dc422 (the plot below), the far column's Q
-rose 2.35 ns after CLK and fell 3.19 ns after it, as in the macro's reads at ss (3.19 ns).
-
 ![reads of a 1 and a 0 at ss](read_ss.png)
 
-The bitline differential at SAE is close to the supply at every corner (894.5 mV in the worst
-sample of the CI run, against the specification's 80 mV). The 16-cell bitline reaches VSS well
-before the replica loop fires SAE, so the swing is set by the rail and not by the replica. The
-wide margin is paid for in access time and in bitline energy.
+The bitline differential at SAE is 448 mV in the worst sample of the CI run (sf), against the
+specification's 80 mV. The 16-cell bitline falls faster than the replica loop's fixed latency, so
+the swing is not set by the replica, and the wide margin is paid for in bitline energy.
 
 ## Power
 
@@ -122,9 +123,9 @@ wide margin is paid for in access time and in bitline energy.
 | energy of a read cycle, every Q toggling | 4.43 pJ | tt | `energy`, a8a07bd |
 | energy of a write cycle, every cell of the row flipping | 3.75 pJ | tt | `energy`, a8a07bd |
 | energy of a deselected cycle (CS low, CLK running) | 0.57 pJ | tt | `energy`, a8a07bd |
-| power at 100 MHz, reads and writes alternating | POWER_CI | tt | CI |
+| power at 100 MHz, reads and writes alternating | 390.7 uW, over the 300 uW row | tt | CI, a8a07bd |
 | power at 100 MHz, reads and writes alternating, 1.32 V | 480.3 uW | tt, 1.32 V | `power --at vdd=1.32`, a8a07bd |
-| standby current, CLK stopped | LEAK_CI | ff, 1.32 V, 125 C | CI |
+| standby current, CLK stopped | 8.77 uA | ff, 1.32 V, 125 C | CI, a8a07bd |
 
 Energies are those drawn from VDD over one cycle, from a rising edge of CLK to the next,
 averaged over four reads, four writes or two deselected cycles. The energy spent by the drivers
@@ -267,15 +268,16 @@ The `model` bench writes the file at each corner from its block decks, runs the 
 a write and a read of the inverse word, and runs the same write and read on the macro's
 transistors with the extracted column. `make model-params` writes the five corners' files into
 `build/model/`. Each stage is the slower of a read of a 1 from row 15 and a read of a 0 from
-row 0. The figures below are from the `model` bench in the CI run.
+row 0. The figures below are from the `model` bench in the CI run of a8a07bd, on the extracted
+column tile.
 
 | Corner | CLK to latch | latch to WLEN | WLEN to WL | RWL to DONE | DONE to SAE | SAE to Q | model access | transistors | error | swing | offset | standby |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.500 | 0.080 | 0.257 | 0.212 | 0.152 | 0.690 | 1.890 | 1.895 | 0.29% | 1120.4 | 58.2 | 0.0317 |
-| ss | 0.810 | 0.127 | 0.412 | 0.359 | 0.244 | 1.229 | 3.180 | 3.190 | 0.32% | 1004.2 | 58.2 | 0.1483 |
-| ff | 0.329 | 0.053 | 0.168 | 0.134 | 0.100 | 0.443 | 1.227 | 1.230 | 0.27% | 1201.7 | 58.2 | 0.0623 |
-| sf | 0.622 | 0.103 | 0.318 | 0.274 | 0.180 | 0.778 | 2.275 | 2.287 | 0.51% | 989.6 | 58.2 | 0.0046 |
-| fs | 0.633 | 0.101 | 0.328 | 0.272 | 0.200 | 0.995 | 2.529 | 2.539 | 0.39% | 1003.9 | 57.6 | 1.5961 |
+| tt | 0.555 | 0.080 | 0.279 | 0.236 | 0.119 | 0.291 | 1.561 | 1.562 | 0.07% | 652.9 | 58.2 | 0.0387 |
+| ss | 0.890 | 0.127 | 0.449 | 0.408 | 0.194 | 0.470 | 2.536 | 2.538 | 0.08% | 587.9 | 58.2 | 0.1924 |
+| ff | 0.371 | 0.053 | 0.181 | 0.146 | 0.078 | 0.188 | 1.017 | 1.020 | 0.33% | 682.6 | 57.9 | 0.0749 |
+| sf | 0.691 | 0.104 | 0.344 | 0.309 | 0.145 | 0.368 | 1.961 | 1.964 | 0.16% | 534.7 | 57.9 | 0.0058 |
+| fs | 0.711 | 0.102 | 0.356 | 0.301 | 0.157 | 0.369 | 1.995 | 2.002 | 0.35% | 626.7 | 58.2 | 1.8599 |
 | ss budget | 0.9 | 0.15 | 0.45 | 0.5 | 0.15 | 0.5 | 2.65 | | | | | |
 
 Delays are in ns, swing and offset in mV and the standby current in uA. The transistors' access is the slowest changing bit of Q on the same write and read on the macro with the extracted column, with no bit error at any corner. The model's standby current is taken with every block at the corner's own temperature, so at ff it is the cold figure; the specification's standby limit is held by the `leak` row at ff, 1.32 V and 125 C.
@@ -283,12 +285,12 @@ Delays are in ns, swing and offset in mV and the standby current in uA. The tran
 The model's access time agrees with the transistors within 15% at every corner, as the
 specification requires (`model_access`), and its own access stays under 5 ns (`model_t_access`).
 The design budgets each stage at ss for a read of 2.65 ns, and own rows hold each stage to its
-budget there. Four of the six meet it. DONE to SAE is 0.244 ns against 0.15 ns, because the last
-stage alone, SAELB to SAE into about 130 fF of drawn-column wire and 16 sense amplifiers, takes
-about 0.15 ns. SAE to Q is 1.229 ns against 0.5 ns, set by the slow fall of Q on a read of a 0
-(see Read access). SAE-gated pull-ups on the output latch brought it to 0.46 ns in the read path
-at ss, and they wait for the column to be redrawn. Both stay on the open list with their attempts.
-The model's access at ss, 3.18 ns, stays within the specification's 5 ns.
+budget there. Five of the six meet it, CLK to latch and WLEN to WL with 10 ps and 1 ps to spare.
+DONE to SAE is 0.194 ns against 0.15 ns: SAE drives 16 tails and 32 output-latch enables, and the
+drawn tile puts 6.72 fF of SAE wire in every column, most of it on its run to the bottom edge. It
+stays on the open list with its attempts. The model's access at ss, 2.536 ns, stays within the
+specification's 5 ns. The sense offset is the extracted column's systematic offset (4.22 mV at
+tt, over its own 2 mV row) plus 4.5 times the design's 12 mV bound on its sigma.
 
 ## Self-test controller
 
