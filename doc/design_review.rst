@@ -293,7 +293,7 @@ plan was then changed, and the changed plan was reviewed once more (U1 to U5).
      - Pull-ups driven from SAE would fight the cells, and the isolation turned on while the tail
        still held the resolved node low.
      - serious
-     - ISO rises at the start of the clear pulse, before SAE falls, and CLRB falls four stages
+     - ISO stays high from SAE through the clear pulse after a read, and CLRB falls four stages
        later, once SAE is down; both are lines from the control.
      - ``sense_restore`` and ``bitline_residual`` at every corner with 30 samples.
    * - U4

@@ -159,8 +159,9 @@ XNSA1 SAEH SAELB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XPSAB SAEB SAEH VDD VDD sg13_lv_pmos w=6u l=0.13u
 XNSAB SAEB SAEH VSS VSS sg13_lv_nmos w=3u l=0.13u
 
-* isolation line, high while SAE is on and through the clear pulse; taken from RSTB directly so
-* the isolation is off before SAE falls and the resolved node cannot reach its bitline
+* isolation line, high while SAE is on and through the clear pulse after a read; the clear term
+* comes two stages after the edge and SAEB rises three stages after it, so the line never dips
+* and the resolved node cannot reach its bitline
 XPIS1 ISO SAEB VDD VDD sg13_lv_pmos w=4u l=0.13u
 XPIS2 ISO CLR2 VDD VDD sg13_lv_pmos w=4u l=0.13u
 XNIS1 ISO SAEB NIS VSS sg13_lv_nmos w=3u l=0.13u

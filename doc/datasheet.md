@@ -209,7 +209,7 @@ generator.
 | sense amplifier | cross-coupled NMOS 1.2/0.26 and PMOS 0.6/0.26, tail 2.0/0.13, isolation PMOS 0.6/0.13, restore PMOS 1.2/0.13, output latch enables NMOS 0.8 and PMOS 1.2 | Long and wide pairs for an offset sigma under 12 mV. The sense-node buffers have a low threshold, so that the common-mode dip at SAE does not fire both. The output latch is driven both ways through enables on SAE and SAEB, so Q falls as fast as it rises and holds through writes. The four lines come from the control, so the column holds no gates for them. |
 | sense output driver | PMOS 2.4/0.13, NMOS 1.2/0.13 | Drives a `sg13g2_buf_1` and 10 fF of wire. |
 | SAE latch | one and-or-invert gate, set stack 8/0.13, clear PMOS 2.4/0.13 | Set straight from DONE on a read in one gate and held through its own inverter until the clear pulse. DONE to SAE is 0.194 ns at ss on the drawn tile, over its 0.15 ns budget. |
-| SAE, SAEB, ISO and CLRB drivers | SAE 20/5, SAEB 6/3, ISO a NAND of 4/3, CLRB 6/3 (PMOS/NMOS widths) | SAE drives 16 tails, 32 output-latch enables and 6.7 fF of wire a column. ISO is taken from the clear pulse directly, so the isolation is off before SAE falls. CLRB comes four stages after the clear pulse, so SAE is down before the pull-ups turn on. |
+| SAE, SAEB, ISO and CLRB drivers | SAE 20/5, SAEB 6/3, ISO a NAND of 4/3, CLRB 6/3 (PMOS/NMOS widths) | SAE drives 16 tails, 32 output-latch enables and 6.7 fF of wire a column. ISO stays high from SAE through the clear pulse after a read, so the resolved node never reaches its bitline. CLRB comes four stages after the clear pulse, so SAE is down before the pull-ups turn on. |
 | PCH_B and WEN drivers | PCH_B 12/4, WEN 8/4 (PMOS/NMOS widths) | 17 precharges and 11.7 fF of wire a column on PCH_B, 32 um of write-driver gates and 8.3 fF a column on WEN. The precharge is released before WEN rises, so the write drivers do not fight it. |
 | wordline driver | row gate PMOS stack 1.0, predriver 0.6/1.0, driver NMOS 1.6 and PMOS 3.2 | 16 cells and their Metal3 strap, about 30 fF. WLEN to the far end of a wordline takes 0.449 ns at ss on the drawn tile, against a budget of 0.45 ns. |
 | write driver | pull-down stacks 1.0/0.13, keepers 0.15/0.13 | Pulls BL or BLB below 0.1 VDD within 0.3 ns at ss against a cell pull-up. |

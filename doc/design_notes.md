@@ -629,11 +629,12 @@ gate from it, with a clear device in series with the tail. That sense amplifier 
 and the column came to 272.6 um² against its 240 um² row. The control now makes the four lines
 once, and the sense amplifier holds 27 devices. SAE drives the tail and the output latch's NMOS
 enables, SAEB its PMOS enables, ISO the isolation devices and CLRB the restore pull-ups on SN and
-SNB. ISO is a NAND of SAEB and the clear, so the isolation turns off at the start of the clear
-pulse, one stage before SAE falls, and the resolved node never reaches its bitline. CLRB is four
-stages from the clear pulse, so SAE is down before the pull-ups turn on and they never fight the
-tail. A read flag, set while SAE is high and held through the clear pulse that follows, limits
-CLRB and the clear part of ISO to the edge after a read, since a write or a deselected cycle
+SNB. ISO is a NAND of SAEB and the gated clear: after a read it stays high from SAE through the
+clear pulse (the clear term comes two stages after the edge, SAEB rises three stages after it),
+so the resolved node never reaches its bitline. CLRB is four stages from the clear pulse, so SAE
+is down before the pull-ups turn on and they never fight the tail. A read flag, set while SAE is
+high and held through the clear pulse that follows, limits CLRB and the clear part of ISO to the
+edge after a read, since a write or a deselected cycle
 leaves the sense nodes with the precharged bitlines.
 
 ## Dead replica and the precharge between two pulses
