@@ -71,7 +71,7 @@ gave SIGNOFF PASS.
 | bist_bench, wrong verdicts of the March C- testbench | 0 | 0 | tt | `bist` | model characterised at tt | CI, a8a07bd |
 | bist_reset, outputs unknown after reset | 0 | 0 | tt | `bist` | controller RTL | CI, a8a07bd |
 | flow_route, flow_setup, flow_hold, with 5% derate | 0, at least 0 ns, at least 0 ns | 0, 2.586 ns, 0.095 ns | slow (setup), fast (hold) | `flow` | routed controller | CI, a8a07bd |
-| address_writes_tt, address_reads_tt (own rows) | 0 | ADDRESS | tt | `address_write`, `address_read` | transistors, extracted tile | CI, a8a07bd |
+| address_writes_tt, address_reads_tt (own rows) | 0 | 0, 0 (access of the address reads 1.56 ns) | tt | `address_write`, `address_read` | transistors, extracted tile | CI, a8a07bd |
 | powerup (own row), bit errors of the first write and read | 0 | 0 at tt, ss and ff | - | `powerup` | transistors, extracted tile | CI, a8a07bd |
 | dead_replica (own row), cells in error with the replica cut | 0 | 0 at tt, ss and ff | - | `dead_replica` | transistors, extracted tile | CI, a8a07bd |
 | cin_clk (own row), CLK pin charge over its swing | at most 10 fF | 8.41 fF | tt | `pins` | transistors, extracted tile | CI, a8a07bd |
@@ -84,9 +84,9 @@ gave SIGNOFF PASS.
 
 | Planted fault | Caught by | Figure on the patched copy | Run |
 |---|---|---|---|
-| bitcell_pullup_wide, the cell's pull-up as wide as its pull-down | write_margin | FAULT1 | CI, a8a07bd |
-| replica_pass_gate_length, the three replica cells' discharging pass gates at 1.4 um in place of 0.14 um | stage_rwl_done | 1.067 ns at ss | scratch configuration, `--only faults`; FAULT2 |
-| march_element_direction, element 3 of March C- stepping up | bist_bench | FAULT3 | CI, a8a07bd |
+| bitcell_pullup_wide, the cell's pull-up as wide as its pull-down | write_margin | 98.6 mV at sf, sample 2 | CI, a8a07bd |
+| replica_pass_gate_length, the three replica cells' discharging pass gates at 1.4 um in place of 0.14 um | stage_rwl_done | 1.067 ns at ss | CI, a8a07bd |
+| march_element_direction, element 3 of March C- stepping up | bist_bench | 2 wrong verdicts | CI, a8a07bd |
 | column_bitline_via, both periphery bitline vias on BLB | the column's LVS | caught | CI, a8a07bd |
 
 The bitline differential at SAE is 0.5 to 0.7 V at every corner, far over the 80 mV limit. A
@@ -330,10 +330,11 @@ limit is now 90 minutes, and those three corners were rerun on their own (see be
 | `bist` | 1 | 2.2 | 2.2 min | 18.6 |
 | `snm`, `wm`, `hold` | 480 | 4.5 | under 0.1 min | 63.1 |
 | `sizing` | 1 | 1.2 | 1.2 min | 64.3 |
-| `address_write`, `address_read` | 2 | ADDR_CM | ADDR_LONG | ADDR_END |
+| `address_write`, `address_read` | 2 | 21.2 | 10.8 min | 73.7 |
 | `pins` | 1 | 4.2 | 4.2 min | 68.5 |
 
-The whole run took RUN_WALL min of wall time. The readpath runs (150 of about 1.5 minutes each beside
+The whole run took 80 minutes of wall time (74 of them in the macro's configuration, and 197 s of
+that in its three faults) and exited non-zero on the stopped macro runs. The readpath runs (150 of about 1.5 minutes each beside
 the other simulations) and the five macro runs take most of it. The macro and step50 decks now
 hold the 50 ps step cap only around the edges, which took the step pattern at ss from 27,317 to
 18,742 Newton iterations (design notes), and readpath runs five cycles from initial conditions,
