@@ -334,7 +334,9 @@ limit is now 90 minutes, and those three corners were rerun on their own (see be
 | `pins` | 1 | 4.2 | 4.2 min | 68.5 |
 
 The whole run took 80 minutes of wall time (74 of them in the macro's configuration, and 197 s of
-that in its three faults) and exited non-zero on the stopped macro runs. The readpath runs (150 of about 1.5 minutes each beside
+that in its three faults) and exited non-zero on the stopped macro runs. The simulations add up to about 540 core-minutes in this
+contended run (readpath 221, macro 219 with three runs cut short), far over the 200 that a
+two-core machine needs to finish inside CI's 120 minutes. The readpath runs (150 of about 1.5 minutes each beside
 the other simulations) and the five macro runs take most of it. The macro and step50 decks now
 hold the 50 ps step cap only around the edges, which took the step pattern at ss from 27,317 to
 18,742 Newton iterations (design notes), and readpath runs five cycles from initial conditions,
