@@ -97,10 +97,10 @@ transistor reference (one write and one read on the same macro) is given for eve
 
 | Corner | Process | VDD | Temperature | Access, `macro` (ns) | Access, model reference (ns) | Limit (ns) |
 |---|---|---|---|---|---|---|
-| tt | tt | 1.2 V | 27 C | ACC_TT | 1.562 | 5 |
+| tt | tt | 1.2 V | 27 C | stopped by the limit | 1.562 | 5 |
 | ss | ss | 1.08 V | 125 C | 2.561 | 2.538 | 5 |
-| ff | ff | 1.32 V | -40 C | ACC_FF | 1.020 | 5 |
-| sf | sf | 1.08 V | -40 C | ACC_SF | 1.964 | 5 |
+| ff | ff | 1.32 V | -40 C | stopped by the limit | 1.020 | 5 |
+| sf | sf | 1.08 V | -40 C | stopped by the limit | 1.964 | 5 |
 | fs | fs | 1.08 V | 125 C | 2.017 | 2.002 | 5 |
 
 The output latch is driven both ways through enables on SAE and SAEB, so Q falls as fast as it
