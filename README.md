@@ -315,7 +315,9 @@ sum over its runs. This run is not a clean measure: for its first 50 minutes up 
 beside it on the same 8 cores, so every figure below is inflated, and three of the five `macro`
 runs (tt, ff and sf) reached the bench's 45-minute limit at 614 to 674 ns of their 725 ns and
 were stopped, which made that run's verdict SIGNOFF FAIL on the function and access rows. The
-limit is now 90 minutes, and those three corners were rerun on their own (see below).
+limit is now 90 minutes. A rerun of those three corners on their own (`signoff sim
+signoff/isasram16x16.toml macro --corner tt,ff,sf` on the same design) gave 0 bit errors and
+1.57 ns at tt and 0 and 1.98 ns at sf; the ff run had not finished when this was written.
 
 | Bench | Runs | Core-minutes | Longest run | Ended, minutes into the macro's configuration |
 |---|---|---|---|---|
