@@ -13,12 +13,16 @@ is taken with the passives at the opposite extreme. They are the two corners of
 ## Results
 
 Each block's shortest bench was run once at both corners by `make crossings` on 2026-12-25, on
-the schematic. `readpath` was run again on the extracted column with the SAE driver sized for
-its wire (`signoff sim crossings/isasram16x16.toml readpath --corner ss_cold,ff_hot --samples 0`,
-2026-12-26), and its rows below are from that run. The design notes explain the larger bitline
-dip, which the precharge restores before the wordline rises. The cell benches ran with 30
-mismatch samples and `readpath` with nominal devices (`--samples 0`). Worst of 30 samples is
-given for the cell benches.
+the schematic. `readpath` was run again on the extracted column of commit c6ce4ff, with the SAE
+driver sized for its wire, on 2026-12-26:
+
+    signoff sim crossings/isasram16x16.toml readpath --corner ss_cold,ff_hot --samples 0
+
+Its rows below are from that run. That design came before the column tile and the four sense
+lines, and these `readpath` rows were not rerun on the landed design. The design notes explain
+the larger bitline dip, which the precharge restores before the wordline rises. The cell benches
+ran with 30 mismatch samples and `readpath` with nominal devices (`--samples 0`). Worst of 30
+samples is given for the cell benches.
 
 | Bench | Figure | Specification's row | ss_cold | ff_hot | Met |
 |---|---|---|---|---|---|

@@ -144,11 +144,14 @@ Each margin was drawn 30 times at each corner with the kit's mismatch models and
 (CI run). The read static noise margin is the side of the smaller square in the butterfly with
 WL, BL and BLB at VDD, at 1.08 V. The write margin is the wordline voltage below VDD at which
 the cell flips against BL at 0, the smaller of the two sides, at 1.08 V. The hold margin is the
-butterfly with WL at 0 at 0.7 V. These three are taken on the bitcell's schematic. The bitline
-differential is taken on the extracted far column of the `readpath` bench when SAE passes half
-supply, signed towards the stored value. The worst of 30 samples says little about the weakest
-of the macro's 272 cells (256 data cells and 16 replica cells), so each margin is also given at
-the mean less 4.5 sigma.
+butterfly with WL at 0 at 0.7 V. These three are taken on the bitcell's schematic. The worst of
+30 samples says little about the weakest of the macro's 272 cells (256 data cells and 16 replica
+cells), so each of them is also given at the mean less 4.5 sigma.
+
+The bitline differential is taken on the extracted far column of the `readpath` bench when SAE
+passes half supply, signed towards the stored value, with 30 samples at each corner. It is given
+as the worst sample alone, from the CI run of a8a07bd (sf, sample 7): that run's samples are not
+kept with the project, so no mean, sigma or mean less 4.5 sigma is given for it.
 
 | Margin | Corner | Samples | Mean (mV) | Sigma (mV) | Worst (mV) | Worst sample | Mean less 4.5 sigma (mV) |
 |---|---|---|---|---|---|---|---|
@@ -168,18 +171,13 @@ the mean less 4.5 sigma.
 | hold_snm | ff, 0.7 V | 30 | 298.7 | 4.6 | 291.2 | 23 | 278.2 |
 | hold_snm | sf, 0.7 V | 30 | 302.7 | 4.1 | 294.2 | 23 | 284.4 |
 | hold_snm | fs, 0.7 V | 30 | 235.6 | 6.9 | 223.1 | 26 | 204.4 |
-| dv_sae | tt | 30 | 1106.3 | 14.8 | 1071.4 | 20 | 1039.6 |
-| dv_sae | ss | 30 | 987.5 | 17.5 | 947.5 | 20 | 908.8 |
-| dv_sae | ff | 30 | 1187.7 | 15.4 | 1153.8 | 20 | 1118.3 |
-| dv_sae | sf | 30 | 962.9 | 29.5 | 894.5 | 20 | 830.3 |
-| dv_sae | fs | 30 | 993.2 | 11.0 | 967.0 | 20 | 943.6 |
 
 | Margin | Specification | Worst sample | Mean less 4.5 sigma |
 |---|---|---|---|
 | read SNM, 1.08 V | at least 120 mV | 134.5 mV (ff, 1.08 V, 125 C) | 123.0 mV |
 | write margin, 1.08 V | at least 250 mV | 287.6 mV (sf) | 261.7 mV |
 | hold SNM, 0.7 V (stretch) | above 0 | 223.1 mV (fs) | 204.4 mV |
-| bitline differential at SAE | at least 80 mV | 894.5 mV (sf) | 830.3 mV |
+| bitline differential at SAE | at least 80 mV | 448.0 mV (sf) | not given |
 
 The rows named ff at 1.08 V and 125 C come from the project's own row `read_snm_ff_hot`, the
 worst read point of the ranges. The read butterfly there, without mismatch, is shown below
