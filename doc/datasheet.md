@@ -149,9 +149,9 @@ butterfly with WL at 0 at 0.7 V. These three are taken on the bitcell's schemati
 cells), so each of them is also given at the mean less 4.5 sigma.
 
 The bitline differential is taken on the extracted far column of the `readpath` bench when SAE
-passes half supply, signed towards the stored value, with 30 samples at each corner. It is given
-as the worst sample alone, from the CI run of a8a07bd (sf, sample 7): that run's samples are not
-kept with the project, so no mean, sigma or mean less 4.5 sigma is given for it.
+passes half supply, signed towards the stored value. It is given as the worst sample alone, from
+the CI run of a8a07bd (sf, sample 7): that run's samples are not kept with the project, so no
+mean, sigma or mean less 4.5 sigma is given for it.
 
 | Margin | Corner | Samples | Mean (mV) | Sigma (mV) | Worst (mV) | Worst sample | Mean less 4.5 sigma (mV) |
 |---|---|---|---|---|---|---|---|
